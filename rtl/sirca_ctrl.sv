@@ -1,0 +1,117 @@
+// =============================================================================
+// sirca_ctrl.sv  Conversion sequencer and DAC control
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module sirca_ctrl (
+  input  logic        clk,
+  input  logic        en,
+  input  logic        rst_n,
+  input  logic        dp,
+  input  logic        rdy,
+  output logic        sample,
+  output logic        cmp_clk,
+  output logic        bias_en,
+  output logic [11:0] ctl_p,
+  output logic [11:0] ctl_n,
+  output logic [12:0] raw,
+  output logic        complete
+);
+
+  // ---------------------------------------------------------------------------
+  // Step numbering
+  // ---------------------------------------------------------------------------
+  // Steps 0 to 9 track and steps 10 to 22 decide. The first conversion after
+  // enable starts at step 0 and tracks for ten cycles while the bias starts;
+  // every later one starts at step 8 (cycle c0), so step = c + 8.
+  localparam logic [4:0] FIRST_STEP   = 5'd0;
+  localparam logic [4:0] CYCLE_ZERO   = 5'd8;
+  localparam logic [4:0] FIRST_STROBE = 5'd10;
+  localparam logic [4:0] LAST_GROUP   = 5'd21;
+  localparam logic [4:0] LAST_STEP    = 5'd22;
+
+  logic        awake;
+  logic [1:0]  sync;
+  logic        enabled;
+  logic        busy;
+  logic        window;
+  logic [4:0]  step;
+  logic [4:0]  next_step;
+  logic        decision;
+  logic [11:0] group;
+
+  // ---------------------------------------------------------------------------
+  // Enable synchroniser
+  // ---------------------------------------------------------------------------
+  // en low clears everything at once; only its release waits two edges.
+  assign awake = en & rst_n;
+
+  always_ff @(posedge clk or negedge awake)
+    if (!awake) sync <= 2'b00;
+    else        sync <= {sync[0], 1'b1};
+
+  assign enabled = sync[1];
+
+  // ---------------------------------------------------------------------------
+  // Decision of the step now ending
+  // ---------------------------------------------------------------------------
+  // An unresolved latch (rdy low) is taken as 0.
+  assign decision = rdy & dp;
+
+  always_comb begin
+    group = 12'b0;
+    if (window && step <= LAST_GROUP)
+      group = 12'h800 >> (step - FIRST_STROBE);
+  end
+
+  assign next_step = (step == LAST_STEP) ? CYCLE_ZERO : step + 5'd1;
+
+  // ---------------------------------------------------------------------------
+  // Sequencer
+  // ---------------------------------------------------------------------------
+  always_ff @(posedge clk or negedge awake)
+    if (!awake) begin
+      busy     <= 1'b0;
+      step     <= FIRST_STEP;
+      sample   <= 1'b0;
+      window   <= 1'b0;
+      ctl_p    <= 12'b0;
+      ctl_n    <= 12'b0;
+      raw      <= 13'b0;
+      complete <= 1'b0;
+    end else if (!busy) begin
+      if (enabled) begin
+        busy   <= 1'b1;
+        step   <= FIRST_STEP;
+        sample <= 1'b1;
+      end
+    end else begin
+      step     <= next_step;
+      sample   <= next_step < FIRST_STROBE;
+      window   <= next_step >= FIRST_STROBE;
+      complete <= step == LAST_STEP;
+
+      if (window)
+        raw <= {raw[11:0], decision};
+
+      // c0 returns every bottom plate to vref
+      if (step == LAST_STEP) begin
+        ctl_p <= 12'b0;
+        ctl_n <= 12'b0;
+      end else if (decision) begin
+        ctl_p <= ctl_p | group;
+      end else begin
+        ctl_n <= ctl_n | group;
+      end
+    end
+
+  // ---------------------------------------------------------------------------
+  // Comparator clock and bias
+  // ---------------------------------------------------------------------------
+  // window changes on the rising edge, while clk is already high, so the
+  // gated low phase cannot glitch.
+  assign cmp_clk = ~clk & window;
+  assign bias_en = awake | busy;
+
+endmodule
