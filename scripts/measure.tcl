@@ -1,0 +1,256 @@
+# =============================================================================
+# measure.tcl  Figures computed from bench output files
+# =============================================================================
+
+namespace eval measure {
+    variable lsb [expr {1.0 / 585.0}]
+}
+
+# -----------------------------------------------------------------------------
+# Input
+# -----------------------------------------------------------------------------
+
+# Rows of whitespace-separated fields, less blank lines and # comments. Any
+# field that should be a number and is not stops the figure.
+proc measure::read_rows {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set rows {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend rows $line
+    }
+    if {[llength $rows] == 0} {
+        error "$path holds no rows"
+    }
+    return $rows
+}
+
+proc measure::number {word what} {
+    if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
+        error "$what is not a number: '$word'"
+    }
+    return $word
+}
+
+# -----------------------------------------------------------------------------
+# Settling
+# -----------------------------------------------------------------------------
+
+# Rows are: sequence speed step volts, with speed fast or slow and step 0 the
+# value before the first switch. The share is taken against the settled step.
+proc measure::unsettled_pct {rows {first 1} {last 9}} {
+    set values [dict create]
+    foreach row $rows {
+        if {[llength $row] != 4} {
+            error "settling row needs four fields: '$row'"
+        }
+        lassign $row sequence speed step volts
+        if {$speed ni {fast slow}} {
+            error "settling row has speed '$speed'"
+        }
+        if {![string is integer -strict $step]} {
+            error "settling row has step '$step'"
+        }
+        dict set values $sequence $speed $step [number $volts "step $step of $sequence"]
+    }
+    set worst -1.0
+    dict for {sequence speeds} $values {
+        for {set k $first} {$k <= $last} {incr k} {
+            foreach needed [list "fast $k" "slow $k" "slow [expr {$k - 1}]"] {
+                if {![dict exists $speeds {*}$needed]} {
+                    error "sequence $sequence lacks $needed"
+                }
+            }
+            set settled [dict get $speeds slow $k]
+            set step [expr {$settled - [dict get $speeds slow [expr {$k - 1}]]}]
+            if {$step == 0.0} {
+                error "sequence $sequence step $k did not move"
+            }
+            set share [expr {100.0 * abs([dict get $speeds fast $k] - $settled) / abs($step)}]
+            if {$share > $worst} {
+                set worst $share
+            }
+        }
+    }
+    return $worst
+}
+
+# -----------------------------------------------------------------------------
+# Transfer
+# -----------------------------------------------------------------------------
+
+# Rows are: differential input in volts, then the code. The ideal code is
+# 512 + floor(Vdiff / 1 LSB).
+proc measure::pairs {rows} {
+    set pairs {}
+    foreach row $rows {
+        if {[llength $row] != 2} {
+            error "transfer row needs input and code: '$row'"
+        }
+        lassign $row volts code
+        number $volts "input"
+        if {![string is integer -strict $code] || $code < 0 || $code > 1023} {
+            error "code is not 0 to 1023: '$code'"
+        }
+        lappend pairs [list $volts $code]
+    }
+    return $pairs
+}
+
+proc measure::ideal_code {volts} {
+    variable lsb
+    return [expr {512 + int(floor($volts / $lsb + 1e-9))}]
+}
+
+proc measure::code_error {rows} {
+    set worst 0
+    foreach pair [pairs $rows] {
+        lassign $pair volts code
+        set distance [expr {abs($code - [ideal_code $volts])}]
+        if {$distance > $worst} {
+            set worst $distance
+        }
+    }
+    return $worst
+}
+
+# Largest distance of a code from the least-squares line through all of them.
+proc measure::fit_error {rows} {
+    set pairs [pairs $rows]
+    set count [llength $pairs]
+    if {$count < 3} {
+        error "a fit needs three points or more, not $count"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach pair $pairs {
+        lassign $pair x y
+        set sx  [expr {$sx + $x}]
+        set sy  [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set denominator [expr {$count * $sxx - $sx * $sx}]
+    if {$denominator == 0.0} {
+        error "the inputs are all equal"
+    }
+    set slope  [expr {($count * $sxy - $sx * $sy) / $denominator}]
+    set offset [expr {($sy - $slope * $sx) / $count}]
+    set worst 0.0
+    foreach pair $pairs {
+        lassign $pair x y
+        set distance [expr {abs($y - ($offset + $slope * $x))}]
+        if {$distance > $worst} {
+            set worst $distance
+        }
+    }
+    return $worst
+}
+
+# -----------------------------------------------------------------------------
+# Wakeup
+# -----------------------------------------------------------------------------
+
+# Rows are: case, enable time, first valid time (seconds), first code and
+# settled code. Returns the latest first code after its enable, in ns, and
+# the largest distance of a first code from its settled code.
+proc measure::wakeup {rows} {
+    set latest -1.0
+    set worst 0
+    foreach row $rows {
+        if {[llength $row] != 5} {
+            error "wakeup row needs five fields: '$row'"
+        }
+        lassign $row case enable first code settled
+        number $enable "enable time of $case"
+        number $first "first code time of $case"
+        foreach word [list $code $settled] {
+            if {![string is integer -strict $word] || $word < 0 || $word > 1023} {
+                error "code of $case is not 0 to 1023: '$word'"
+            }
+        }
+        if {$first <= $enable} {
+            error "first code of $case comes before its enable"
+        }
+        set delay [expr {($first - $enable) * 1e9}]
+        if {$delay > $latest} {
+            set latest $delay
+        }
+        set distance [expr {abs($code - $settled)}]
+        if {$distance > $worst} {
+            set worst $distance
+        }
+    }
+    return [list $latest $worst]
+}
+
+# -----------------------------------------------------------------------------
+# Settling after enable
+# -----------------------------------------------------------------------------
+
+# Rows are: time and value. The final value is the mean of the last tenth of
+# the record, which must move by less than half the band. Returns the time
+# after enable, in ns, from which the value stays within the band (a share of
+# the final value).
+proc measure::settle_ns {rows enable {band 0.02}} {
+    number $enable "enable time"
+    set times {}
+    set values {}
+    foreach row $rows {
+        if {[llength $row] != 2} {
+            error "settling record row needs time and value: '$row'"
+        }
+        lappend times  [number [lindex $row 0] "time"]
+        lappend values [number [lindex $row 1] "value"]
+    }
+    set count [llength $values]
+    if {$count < 20} {
+        error "a settling record needs 20 points or more, not $count"
+    }
+    set tail [expr {max(1, $count / 10)}]
+    set ending [lrange $values end-[expr {$tail - 1}] end]
+    set final [expr {[tcl::mathop::+ {*}$ending] / double($tail)}]
+    if {$final == 0.0} {
+        error "the record settles at zero, so no band can be set"
+    }
+    set limit [expr {abs($final) * $band}]
+    set span [expr {[tcl::mathfunc::max {*}$ending] - [tcl::mathfunc::min {*}$ending]}]
+    if {$span > $limit / 2} {
+        error "the record has not settled, its last tenth still moves by [format %.3g $span]"
+    }
+    set last $enable
+    foreach time $times value $values {
+        if {$time >= $enable && abs($value - $final) > $limit} {
+            set last $time
+        }
+    }
+    if {$last >= [lindex $times end-$tail]} {
+        error "the record has not settled before its last tenth"
+    }
+    return [expr {($last - $enable) * 1e9}]
+}
+
+# Starts are: name, enable time and record rows. Returns the settling time of
+# each start by name, and last the latest of them under the name worst.
+proc measure::latest_settle {starts} {
+    if {[llength $starts] == 0} {
+        error "no start to judge"
+    }
+    set times [dict create]
+    set worst -1.0
+    foreach start $starts {
+        lassign $start name enable rows
+        set time [settle_ns $rows $enable]
+        dict set times $name $time
+        if {$time > $worst} {
+            set worst $time
+        }
+    }
+    dict set times worst $worst
+    return $times
+}
