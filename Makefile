@@ -1,0 +1,41 @@
+# =============================================================================
+# Makefile  Builds and tests the Sirca ADC macro
+# =============================================================================
+
+SIGNOFF ?= signoff
+CONFIG  := signoff/sirca.toml
+CORNER  ?= tt
+JOBS    ?= $(shell nproc)
+
+.PHONY: all test test-measure signoff convert sim clean
+
+all: cosim
+
+include rtl/logic.mk
+
+# -----------------------------------------------------------------------------
+# Tests
+# -----------------------------------------------------------------------------
+
+test: test-logic test-measure
+
+test-measure:
+	tclsh tests/measure/measure.test
+
+# -----------------------------------------------------------------------------
+# Simulation and sign-off
+# -----------------------------------------------------------------------------
+
+# One conversion bench at one corner, the main job while designing
+convert: all
+	$(SIGNOFF) sim $(CONFIG) conversion --corner $(CORNER)
+
+# Any bench, as make sim BENCH=settling CORNER=ss_cold
+sim: all
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,125 @@
+..
+   ============================================================================
+   design_review.rst  Review of the plan and the runs that cover it
+   ============================================================================
+
+Design review
+=============
+
+1. Scope
+--------
+
+The architecture plan was reviewed before any circuit was designed, by
+reviewers who had only the specification and the plan. A second reading of
+the plan and the specification added cases S1 and S2. Each finding below was
+worked as a concrete failing case, and each has a fix in the sources and a
+bench, row or test that covers it. Figures name the run that made them and
+say whether they come from the schematic, an extracted layout or the model.
+
+2. Findings
+-----------
+
+The table lists each finding with its failing case, severity, fix and
+coverage. Status gives the latest figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - At ss_cold 0.58 V of headroom leaves the PMOS pair near threshold, so
+       a residue of 80 to 120 LSB at decisions 1 to 3 may not resolve in the
+       half period, is taken as 0 and gives an error beyond the 73 LSB
+       tolerance (+90 LSB converts to 584 instead of 602).
+     - Serious
+     - One tail PMOS switched between vdda and vbp, a long-channel pair with
+       its n-well on the tail node, and a 3 ns budget for 50 mV at 0.50, 0.28
+       and 0.17 V common mode.
+     - Rows resolve_time, resolve_sign and resolve_lsb at every corner
+       (resolve bench, through the real cmp_clk path). Row
+       boundary_linearity at every corner (+90.5 LSB among its inputs).
+     - Schematic, run of 23 December 2026: resolve_time 1.99 ns and resolve_sign 0 at every corner, boundary_linearity 0.413 LSB. resolve_lsb misses at ss_cold with 2.52 ns and is open.
+   * - R2
+     - The first decisions fell 38 to 96 ns after en while the bias may take
+       100 ns, so every decision of the first conversion was taken as 0. A
+       start-up bench from a discharged state passes with a dead start-up
+       circuit.
+     - Serious
+     - The first conversion tracks for 10 cycles, so decision 1 falls after
+       104 ns. The startup bench starts from the sleep state and from a
+       discharged state and measures the bias current itself.
+     - Row startup at every corner. Rows wake_time and wake_error at every
+       corner, en at two clock phases and the outermost inputs. Logic test
+       schedule (first decision at least 104 ns after en).
+     - Schematic, same run: startup 47.1 ns from the worse state, wake_time 222.3 ns and wake_error 0 LSB at every corner. Logic test schedule passes, first decision 106 ns after en.
+   * - R3
+     - At ff_hot the plate near ground faces 0.88 V across its off switch for
+       about 70 ns, which uncancelled moves the held differential by 0.5 to
+       3 LSB. A model with weights, noise and settling alone misses it.
+     - Serious
+     - An always-off dummy switch from each top plate to the opposite input.
+       The model takes its weights and gain from a run of sampler, DAC and
+       comparator together, and a hold-droop term.
+     - Row hold_droop at ff_hot (hold bench at plus and minus 771.8 mV). The
+       model part waits for the model.
+     - Schematic, same run: hold_droop 0.236 LSB at ff_hot. The bench keeps the lower plate at its input, which is harsher than a conversion. The model part is open.
+   * - R4
+     - bias_en followed en directly, so en falling in c11 killed the tail
+       while the sequencer ran on and could assert valid. A short glitch
+       restarted the bias under a running conversion.
+     - Moderate
+     - en low clears the synchroniser and the sequencer at once, and only its
+       release is synchronised. bias_en follows en. A conversion cut short
+       never asserts valid.
+     - Logic test enable (en falling in each of c0 to c14, low glitches of
+       1, 3 and 10 ns at several phases).
+     - Logic test enable passes, 124 enable cases.
+   * - R5
+     - Decisions 6C to 9 tolerate 1 LSB, but 5% settling, 0.1 LSB of offset
+       drift and 3 sigma of 0.25 LSB rms noise sum to 1.25 LSB.
+     - Moderate
+     - Settling budgeted at 2.5% of the step and comparator noise at
+       0.34 mV rms at every corner.
+     - Row settling at every corner. Row comparator_noise at every corner
+       (an estimate from .noise). The model's count of decisions beyond
+       their tier waits for the model.
+     - Schematic, same run: settling 0.94 % at worst. The .noise bench and the model's count are not built yet and are open.
+   * - R6
+     - Planted faults rerun their rows at every corner after the main
+       checks, and a fault aimed at a whole-macro bench pushes CI past
+       30 minutes.
+     - Moderate
+     - Circuit faults aim at short benches (startup, settling, model). CI
+       times each phase.
+     - The phase times that .ci/run prints.
+     - The spec check of the same run took 708 s on seven workers. .ci/run prints each phase time.
+   * - S1
+     - The eight DC inputs leave residues of 61 to 67 LSB or of 191 LSB and
+       more at decisions 1 to 3, so a comparator that resolves 193.5 LSB but
+       not 100.5 LSB at 0.5 V goes unseen, although +100.5 LSB would then
+       convert to 584 instead of 612.
+     - Serious
+     - Inputs of plus and minus 80.5, 90.5, 336.5 and 464.5 LSB, whose early
+       residues sit at 80 to 130 LSB, and comparator rows at every corner
+       with both signs.
+     - Row boundary_linearity at every corner. Rows resolve_time and
+       resolve_sign at every corner.
+     - Schematic, same run: boundary_linearity 0.413 LSB, resolve_time and resolve_sign met at every corner.
+   * - S2
+     - A microcontroller drops en and stops clk together in c6. The
+       synchroniser never sees en fall, so the bias stays on through the
+       whole sleep (about 12 uA against 2 uA), and on return the old
+       conversion resumes on leaked plates and gives a wrong first code.
+     - Moderate
+     - en low clears the synchroniser and sequencer asynchronously, so
+       bias_en follows en with or without a clock, and every wakeup starts a
+       fresh conversion with ten tracking cycles.
+     - Logic test enable (clock stopped with en). Sleep bench and wakeup
+       bench each have a case with the clock stopped together with en.
+     - Logic test enable passes the stopped clock. Schematic, same run: sleep 0.148 uA at ff_hot over both cases, and the stopped case wakes with its settled code at every corner.

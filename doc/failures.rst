@@ -1,0 +1,94 @@
+..
+   ============================================================================
+   failures.rst  Design failures met, with cause and fix
+   ============================================================================
+
+Design failures
+===============
+
+Each failure below was met in simulation while the first cut of the macro was
+built. The note gives what was seen, its cause and the fix that stands in the
+sources.
+
+1. Sampler
+----------
+
+1.1 Boost capacitor drained after each track
+   For about 40 ns after track end the boost capacitor discharged, taking
+   45 to 60 uW at ss_cold. The base node was pulled down before the switch
+   gate fell, so the transfer PMOS fought the gate pull-down. Base is now
+   pulled down two gates later, the pull-down is a 6 um stack, and a 0.3 um
+   NMOS lifts the transfer gate in hold. Sampler power is now 2 to 4 uW.
+
+1.2 Slow turn-on
+   The tracking error was 0.22 LSB at ss_cold, because the transfer PMOS was
+   enabled two gates after sample. Its gate is now pulled low directly from
+   sample, and the boost capacitor grew from 1 pF to 2 pF.
+
+1.3 Gate pull-down overstressed in track
+   The upper device of the gate pull-down saw 1.52 V between gate and its
+   middle node for the whole track phase. A 0.5 um PMOS now holds the middle
+   node at vdda in track, so the device sees only the input.
+
+1.4 Base undershoot at turn-on
+   The base node undershot to -0.25 V. The base pull-down grew from 1 um to
+   4 um, and the undershoot is now about -0.12 V.
+
+2. Whole macro
+--------------
+
+2.1 No operating point in sleep
+   The whole-macro decks stopped with "Transient op failed" and NaN on vref.
+   In sleep the top plates float, held only by reverse junctions and MOS
+   gates, so the DC matrix is singular. The fixture sets rshunt to 1 Tohm,
+   whose 1 pA is far below one LSB over a conversion.
+
+2.2 Control scripts read as netlists
+   The shared code readers, called with ngspice's source command, failed with
+   "not enough parameters in line". ngspice reads a sourced file as a circuit
+   unless its first line is ``*ng_script``, which each reader now has.
+
+3. Comparator
+-------------
+
+3.1 Each decision favoured the opposite of the one before
+   With a constant input, the first comparator cut alternated its
+   decisions for inputs up to 2 mV at 0.28 V common mode and up to 10 mV at
+   0.015 V, and the whole macro missed linearity_tt with 3.8 to 5.5 LSB. The
+   integrating and latch nodes returned to the same state after every reset,
+   so the memory came from the NOR latch and the ready gate, which loaded the
+   latch nodes directly with an input capacitance that depends on their held
+   state. Each latch node now drives one small inverter and nothing else, and
+   the conversion bench gives 0.46 LSB at typical.
+
+3.2 Decision reversed at low common mode
+   A version with the latch nodes buffered but the first tail (14.4 um at
+   minimum length) and wider latch devices decided correctly at 0.5 V common
+   mode and with the opposite sign at 0.28 V and below. A tail at
+   L = 0.5 um with narrower latch devices decides correctly from 0.5 V down
+   to 0.015 V with 2 mV inputs, and the present cell keeps both.
+
+3.3 Offset three times the limit
+   The cut with a 10 um tail and a 12 um pair gave an offset sigma of
+   16.8 mV at 0.05 V common mode against 5 mV. The integrating nodes carried
+   little more than the latch gates, so they reached the latch threshold a
+   few hundred picoseconds into the strobe. The pair had gained little by
+   then, and the mismatch of the small latch devices, referred to the input,
+   set the offset. Each integrating node now has a 40 fF PMOS capacitor to
+   vdda, the pair is 20 um wide and the tail 20 um, so the pair integrates
+   longer. The offset sigma is now 4.52 mV, and ss_cold still resolves
+   50 mV within 2.7 ns.
+
+4. Logic
+--------
+
+4.1 Wide d_cosim port hangs
+   ngspice stopped responding on a 39-bit output port. The Icarus shim of
+   d_cosim loops on any port wider than 32 bits, so the wrapper splits the
+   outputs into a 27-bit and a 12-bit port. The SPICE side still sees one
+   output vector.
+
+4.2 Lenient comparator model in the logic bench
+   A design that ignored rdy passed the first bench, since an unresolved
+   decision left dp low anyway. The bench model now shows dp and dn both high
+   with rdy low for an unresolved decision.

@@ -1,0 +1,118 @@
+<!--
+============================================================================
+README.md  Sirca, a 10-bit 8 MS/s SAR ADC macro on IHP SG13G2
+============================================================================
+-->
+
+# Sirca
+
+Sirca is a 10-bit, 8 MS/s fully differential SAR ADC hard macro for the analog
+subsystem of a microcontroller, on IHP SG13G2 at 1.2 V. Bootstrapped switches
+sample the input on the top plates of two 585-unit MIM arrays. The bit cycle
+uses monotonic switching with binary-scaled error compensation, so a
+conversion takes 13 decisions and tolerates DAC steps that have not fully
+settled. A PMOS-input StrongARM comparator with a current-limited tail makes
+the decisions, fed by a power-gated beta-multiplier bias. The macro sleeps
+between bursts and gives its first code about 225 ns after enable.
+
+## 1 Block diagram
+
+The analog leaf cells sit between the reference, the input and the logic.
+
+```
+                 vref (1.0 V, 50 ohm off the macro)
+                   |
+              +----+---------+
+              | sirca_refcap |  20 pF MIM
+              +----+---------+
+                   | vref
+   ctl_p[11:0] +---v----------+ botp[11:0] +------------+ topp +------------------+ dp, dn, rdy
+  +----------->| sirca_drivers|----------->| sirca_cdac |----->| sirca_comparator |-----------+
+  | ctl_n[11:0]| 24 inverters |  botn[11:0]| 2 x 585    | topn | PMOS StrongARM   |           |
+  |            +--------------+            +-----^------+      +--------^---------+           |
+  |                                              | topp, topn           | vbp                 |
+  |   vinp, vinn +---------------+               |             +--------+--------+            |
+  |  ----------->| sirca_sampler |---------------+             | sirca_bias      |<-- bias_en |
+  |   sample --->| bootstrapped  |                             | beta multiplier |            |
+  |              +---------------+                             +-----------------+            |
+  |  +-----------------------------------------------------------------------------------+  |
+  +--| sirca_logic: sirca_ctrl and sirca_decode (SystemVerilog)                          |<-+
+     +-----------------------------------------------------------------------------------+
+        clk, en, rst_n in                                     data[9:0], valid, clip out
+```
+
+## 2 Results
+
+The table gives the worst figure over the corners tt, ss_cold and ff_hot of
+the sign-off run of 23 December 2026 (`signoff run signoff/sirca.toml`). Every
+figure comes from schematic netlists with estimated wire loads. No layout is
+drawn yet, so no figure comes from an extracted layout, and the rows that the
+specification sets on the extracted DAC are met on the schematic only. The
+model rows wait for the real-number model.
+
+| Row                | Figure                                             | Limit      | Worst      | Corner  | Status            |
+|--------------------|----------------------------------------------------|------------|------------|---------|-------------------|
+| transfer_tt        | Code error of eight DC inputs, typical             | 48 LSB     | 13 LSB     | tt      | met               |
+| transfer           | Code error of eight DC inputs                      | 48 LSB     | 14 LSB     | ff_hot  | met               |
+| linearity_tt       | Distance from fitted line, typical                 | 2 LSB      | 0.429 LSB  | tt      | met               |
+| linearity          | Distance from fitted line                          | 3 LSB      | 0.464 LSB  | ss_cold | met               |
+| settling           | Unsettled DAC error at the strobe                  | 5 %        | 0.94 %     | ss_cold | met               |
+| offset             | Comparator offset sigma at 0.05 V, 30 samples      | 5 mV       | 16.8 mV    | tt      | missed, open      |
+| power              | Analog supply and reference at 8 MS/s              | 250 uW     | 57.7 uW    | tt      | met               |
+| wake_time          | Enable to first code                               | 250 ns     | 222.3 ns   | ss_cold | met               |
+| wake_error         | First code against settled code                    | 1 LSB      | 0 LSB      | all     | met               |
+| sleep              | Power-down current                                 | 2 uA       | 0.148 uA   | ff_hot  | met               |
+| startup            | Bias settling from sleep and from discharged       | 100 ns     | 47.1 ns    | tt      | met               |
+| sndr               | Model SNDR, -1 dBFS at 3.9 MHz                     | 56 dB      |            |         | not built, open   |
+| agreement          | Model against transistors                          | 1 LSB      |            |         | not built, open   |
+| logic_bench        | Self-checking bench around the model               | 0          |            |         | not built, open   |
+| logic_reset        | Unknown outputs after reset                        | 0          |            |         | not built, open   |
+| flow_setup, flow_hold, flow_route | Routed control logic                | 0          |            |         | not built, open   |
+| resolve_time       | Comparator resolves 50 and 125 mV                  | 3 ns       | 1.99 ns    | ss_cold | met               |
+| resolve_sign       | Wrong comparator decisions                         | 0          | 0          | all     | met               |
+| resolve_lsb        | Comparator resolves 1 LSB near ground              | 2 ns       | 2.52 ns    | ss_cold | missed, open      |
+| track_error        | Sampler tracking error 5 ns after a full step      | 0.1 LSB    | 0.050 LSB  | ss_cold | met               |
+| hold_droop         | Held differential change over 70 ns                | 0.25 LSB   | 0.236 LSB  | ff_hot  | met               |
+| boundary_linearity | Inputs near the tier bounds, from fitted line      | 3 LSB      | 0.413 LSB  | ff_hot  | met               |
+
+The rows from resolve_time on are the project's own, from its design review.
+Only a sign-off whose last line is SIGNOFF PASS is signed off. This run ends in
+SIGNOFF OPEN, with every failure on the list in signoff/pending.
+
+## 3 Use
+
+Two commands serve on a fresh machine with the IHP kit under PDK_ROOT and the
+tools named in section 4. The first builds the logic model and converts the
+eight DC inputs at typical on transistors, the second runs the project's
+tests.
+
+```
+make convert
+make test
+```
+
+`make signoff` runs the whole sign-off, and `make sim BENCH=settling
+CORNER=ss_cold` runs one bench at one corner. `.ci/run` does what CI does.
+
+## 4 Tools
+
+The project needs ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog,
+Yosys with read_slang, tclsh with tcllib, GNU make and `signoff`, the sign-off
+command installed on the machine. `signoff run signoff/sirca.toml` judges the
+macro against the specification. Only a run whose last line reads SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that every failure is on the list of open
+items in signoff/pending.
+
+## 5 Files
+
+The sources are laid out as follows.
+
+| Folder   | Content                                                                 |
+|----------|-------------------------------------------------------------------------|
+| cells    | One SPICE subcircuit a block, and sirca_core, the analog top            |
+| rtl      | Conversion control, decoder, logic top and the d_cosim wrapper          |
+| benches  | ngspice decks, one a bench, and the whole-macro fixture they share       |
+| scripts  | Tcl measurements that turn bench output into figures                    |
+| tests    | Logic testbenches and the tests of the measurements                     |
+| signoff  | Sign-off configuration, the specification's limits and the open items   |
+| doc      | Datasheet, design review and design failures                            |
