@@ -62,31 +62,25 @@ rbottomn bottomn_source bottomn 20
 save v(topp) v(topn) i(vdda)
 tran 10p 300n 0 50p
 
-let lsb = 1/585
+* Plates at each hold's opening and 70 ns later, for the post script
+echo "# case open_p open_n close_p close_n" > held.txt
 let tclose1 = topen1 + 70n
-let tclose2 = topen2 + 70n
 meas tran held_p_open  find v(topp) at=$&topen1
 meas tran held_n_open  find v(topn) at=$&topen1
 meas tran held_p_close find v(topp) at=$&tclose1
 meas tran held_n_close find v(topn) at=$&tclose1
-let droop_p = ((held_p_close - held_n_close) - (held_p_open - held_n_open)) / lsb
+echo "plus $&held_p_open $&held_n_open $&held_p_close $&held_n_close" >> held.txt
+let tclose2 = topen2 + 70n
 meas tran held_p_open  find v(topp) at=$&topen2
 meas tran held_n_open  find v(topn) at=$&topen2
 meas tran held_p_close find v(topp) at=$&tclose2
 meas tran held_n_close find v(topn) at=$&tclose2
-let droop_n = ((held_p_close - held_n_close) - (held_p_open - held_n_open)) / lsb
-let droop = abs(droop_p)
-if abs(droop_n) > droop
-  let droop = abs(droop_n)
-end
+echo "minus $&held_p_open $&held_n_open $&held_p_close $&held_n_close" >> held.txt
 
 let tsleep_end = tsleep + 50n
 meas tran sleep_current avg i(vdda) from=$&tsleep to=$&tsleep_end
 let sleep = -sleep_current * 1e6
 
-echo "droop_p_lsb = $&droop_p"
-echo "droop_n_lsb = $&droop_n"
-echo "droop_lsb = $&droop"
 echo "vdda_sleep_ua = $&sleep"
 .endc
 

@@ -54,12 +54,12 @@ rholdn xfixture.xcomparator.integrate_n hold_source 1k noisy=0
 * the latch nodes reaching 0.2 V, where the cross-coupled NMOS pair takes
 * over. The input-referred density is integrated from 1 MHz to 1 / (2 x time),
 * the noise bandwidth of that integration. Slower drift counts as offset. The
-* worse of 0.01 V and 0.1 V common mode is printed.
+* post script takes the worse of 0.01 V and 0.1 V common mode.
 .csparam vsupply = {vdd}
 .csparam vhalf   = {vdd/2}
 
 .control
-set worst = 0
+echo "# common bandwidth noise" > noise.txt
 foreach level 0.01 0.1
   alterparam common = $level
   alterparam clock_dc = 0
@@ -83,12 +83,8 @@ foreach level 0.01 0.1
   reset
   noise v(xfixture.xcomparator.integrate_n, xfixture.xcomparator.integrate_p) vsourcep dec 40 1e6 $f_noise
   let noise_level = inoise_total * 1e6
-  echo "common mode $level V, noise bandwidth $f_noise Hz, $&noise_level uV rms"
-  if noise_level gt $worst
-    set worst = "$&noise_level"
-  end
+  echo "$level $f_noise $&noise_level" >> noise.txt
 end
-echo "noise_uv = $worst"
 .endc
 
 .end

@@ -84,11 +84,11 @@ xfixture clock_source enable_source source_p source_n dp dn rdy vbp
 save v(xfixture.cmp_clk) v(rdy) v(dp)
 tran 5p 270n 0 5p
 
+* One row a strobe for the post script. A ready time of 1 s means rdy never
+* rose inside the strobe.
 compose expected values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
 compose lsb_case values 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1
-let worst = 0
-let worst_lsb = 0
-let wrong = 0
+echo "# kind expected strobe reset ready stale decision" > strobes.txt
 let strobe = 0
 while strobe lt 32
   let edge = strobe + 1
@@ -96,11 +96,10 @@ while strobe lt 32
   meas tran t_strobe when v(xfixture.cmp_clk)=$&vhalf rise=$&edge
   meas tran t_reset when v(xfixture.cmp_clk)=$&vhalf fall=$&edge
 
-  * First sample with rdy high inside the strobe, or 1 s if none
+  * First sample with rdy high inside the strobe
   let inside = (time gt t_strobe) * (time lt t_reset)
   let ready = inside * (v(rdy) gt vhalf)
   let t_ready = vecmin(time + (1 - ready))
-  let resolved = t_ready lt t_reset
 
   * rdy already high at the strobe would fake a zero time
   let before = (time gt t_strobe - 100e-12) * (time lt t_strobe)
@@ -110,30 +109,14 @@ while strobe lt 32
   let late = (time gt t_reset - 100e-12) * (time lt t_reset)
   let decision = mean(v(dp) * late) / mean(late) gt vhalf
 
-  let delay = t_reset - t_strobe
-  if resolved and (stale eq 0)
-    let delay = t_ready - t_strobe
-  end
-  if (resolved eq 0) or (stale gt 0) or (decision ne expected[index])
-    let wrong = wrong + 1
-  end
+  let want = expected[index]
   if lsb_case[index] gt 0
-    if delay gt worst_lsb
-      let worst_lsb = delay
-    end
+    echo "lsb $&want $&t_strobe $&t_reset $&t_ready $&stale $&decision" >> strobes.txt
   else
-    if delay gt worst
-      let worst = delay
-    end
+    echo "large $&want $&t_strobe $&t_reset $&t_ready $&stale $&decision" >> strobes.txt
   end
   let strobe = strobe + 1
 end
-
-let resolve_ns = worst * 1e9
-let resolve_lsb_ns = worst_lsb * 1e9
-echo "resolve_ns = $&resolve_ns"
-echo "resolve_lsb_ns = $&resolve_lsb_ns"
-echo "wrong_decisions = $&wrong"
 .endc
 
 .end

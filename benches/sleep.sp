@@ -18,21 +18,15 @@ Sirca sleep bench: the whole macro asleep
 .control
 save vdda#branch vrefs#branch
 tran 50p 1267n
+
+* Mean branch currents of each case, for the post script
+echo "# case analog reference" > currents.txt
 meas tran analog    avg vdda#branch  from=200n to=400n
 meas tran reference avg vrefs#branch from=200n to=400n
-let sleep_idle_ua = -1e6 * (analog + reference)
-echo "sleep_idle_ua = $&sleep_idle_ua"
-
+echo "idle $&analog $&reference" >> currents.txt
 meas tran analog    avg vdda#branch  from=1067n to=1267n
 meas tran reference avg vrefs#branch from=1067n to=1267n
-let sleep_stopped_ua = -1e6 * (analog + reference)
-echo "sleep_stopped_ua = $&sleep_stopped_ua"
-
-let sleep_current_ua = sleep_idle_ua
-if sleep_stopped_ua > sleep_idle_ua
-  let sleep_current_ua = sleep_stopped_ua
-end
-echo "sleep_current_ua = $&sleep_current_ua"
+echo "stopped $&analog $&reference" >> currents.txt
 .endc
 
 .end

@@ -49,9 +49,8 @@ xdacn topn 0 cap_cmim w=40u l=40u
 save v(topp) v(topn) v(source_p) v(source_n) v(sample) i(vdda)
 tran 10p 148n 0 10p
 
-let lsb = 1/585
-let worst = 0
-let worst_end = 0
+* Plates and sources 5 ns into each track and at its end, for the post script
+echo "# edge moment top_p top_n source_p source_n" > track.txt
 foreach edge 1 2
   meas tran t_rise when v(sample)=$&vhalf rise=$edge
   meas tran t_fall when v(sample)=$&vlate fall=$edge
@@ -60,18 +59,12 @@ foreach edge 1 2
   meas tran top_n find v(topn) at=$&t_check
   meas tran source_dp find v(source_p) at=$&t_check
   meas tran source_dn find v(source_n) at=$&t_check
-  let error = abs((top_p - top_n) - (source_dp - source_dn)) / lsb
-  if error > worst
-    let worst = error
-  end
+  echo "$edge check $&top_p $&top_n $&source_dp $&source_dn" >> track.txt
   meas tran top_p find v(topp) at=$&t_fall
   meas tran top_n find v(topn) at=$&t_fall
   meas tran source_dp find v(source_p) at=$&t_fall
   meas tran source_dn find v(source_n) at=$&t_fall
-  let error = abs((top_p - top_n) - (source_dp - source_dn)) / lsb
-  if error > worst_end
-    let worst_end = error
-  end
+  echo "$edge end $&top_p $&top_n $&source_dp $&source_dn" >> track.txt
 end
 
 * One 8 MS/s period of vdda current, from just before the first track
@@ -80,8 +73,6 @@ let t_to = t_from + tperiod
 meas tran supply_current avg i(vdda) from=$&t_from to=$&t_to
 let power = -supply_current * vsupply * 1e6
 
-echo "track_error_lsb = $&worst"
-echo "track_error_end_lsb = $&worst_end"
 echo "vdda_power_uw = $&power"
 .endc
 

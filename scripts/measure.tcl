@@ -254,3 +254,172 @@ proc measure::latest_settle {starts} {
     dict set times worst $worst
     return $times
 }
+
+# -----------------------------------------------------------------------------
+# Hold droop
+# -----------------------------------------------------------------------------
+
+# Rows are: case, then both plates when the hold opens and when it closes.
+# Returns the change of the held differential of each case in LSB, and the
+# largest magnitude under the name worst.
+proc measure::droop {rows} {
+    variable lsb
+    set droops [dict create]
+    set worst -1.0
+    foreach row $rows {
+        if {[llength $row] != 5} {
+            error "hold row needs case and four plate voltages: '$row'"
+        }
+        lassign $row case open_p open_n close_p close_n
+        foreach word [lrange $row 1 end] {
+            number $word "plate voltage of $case"
+        }
+        set change [expr {(($close_p - $close_n) - ($open_p - $open_n)) / $lsb}]
+        dict set droops $case $change
+        if {abs($change) > $worst} {
+            set worst [expr {abs($change)}]
+        }
+    }
+    dict set droops worst $worst
+    return $droops
+}
+
+# -----------------------------------------------------------------------------
+# Tracking error
+# -----------------------------------------------------------------------------
+
+# Rows are: edge, moment (check or end), both plates and both sources. Returns
+# the largest distance of the plate differential from the source differential
+# in LSB, at the check moments and at the track ends.
+proc measure::track_error {rows} {
+    variable lsb
+    set worst [dict create]
+    foreach row $rows {
+        if {[llength $row] != 6} {
+            error "track row needs edge, moment and four voltages: '$row'"
+        }
+        lassign $row edge moment top_p top_n source_p source_n
+        if {$moment ni {check end}} {
+            error "track row has moment '$moment'"
+        }
+        foreach word [lrange $row 2 end] {
+            number $word "voltage at $moment of edge $edge"
+        }
+        set error [expr {abs(($top_p - $top_n) - ($source_p - $source_n)) / $lsb}]
+        if {![dict exists $worst $moment] || $error > [dict get $worst $moment]} {
+            dict set worst $moment $error
+        }
+    }
+    foreach moment {check end} {
+        if {![dict exists $worst $moment]} {
+            error "no track row at moment $moment"
+        }
+    }
+    return [list [dict get $worst check] [dict get $worst end]]
+}
+
+# -----------------------------------------------------------------------------
+# Supply current
+# -----------------------------------------------------------------------------
+
+# Rows are: case, then the mean branch currents of the analog supply and the
+# reference source in ampere, negative while they deliver. Returns the current
+# drawn in each case in uA, and the largest under the name worst.
+proc measure::drawn_current {rows} {
+    set currents [dict create]
+    set worst ""
+    foreach row $rows {
+        if {[llength $row] != 3} {
+            error "current row needs case and two branch currents: '$row'"
+        }
+        lassign $row case analog reference
+        number $analog "analog current of $case"
+        number $reference "reference current of $case"
+        set drawn [expr {-1e6 * ($analog + $reference)}]
+        dict set currents $case $drawn
+        if {$worst eq "" || $drawn > $worst} {
+            set worst $drawn
+        }
+    }
+    dict set currents worst $worst
+    return $currents
+}
+
+# -----------------------------------------------------------------------------
+# Comparator decisions
+# -----------------------------------------------------------------------------
+
+# Rows are one strobe each: kind (large or lsb), expected decision, strobe,
+# reset and first ready time in seconds, whether rdy was already high at the
+# strobe, and the decision just ahead of the reset. A ready time past the
+# reset means the strobe never resolved. An unresolved or stale strobe counts
+# as wrong and as taking the whole strobe. Returns the longest strobe-to-ready
+# time of each kind in ns and the count of wrong decisions.
+proc measure::resolve {rows} {
+    set longest [dict create]
+    set wrong 0
+    foreach row $rows {
+        if {[llength $row] != 7} {
+            error "strobe row needs seven fields: '$row'"
+        }
+        lassign $row kind expected strobe reset ready stale decision
+        if {$kind ni {large lsb}} {
+            error "strobe row has kind '$kind'"
+        }
+        foreach word [list $expected $stale $decision] {
+            if {$word ni {0 1}} {
+                error "strobe row has '$word' where 0 or 1 belongs"
+            }
+        }
+        foreach word [list $strobe $reset $ready] {
+            number $word "strobe time"
+        }
+        if {$reset <= $strobe} {
+            error "strobe row resets before its strobe: '$row'"
+        }
+        set resolved [expr {$ready > $strobe && $ready < $reset && !$stale}]
+        if {$resolved} {
+            set delay [expr {($ready - $strobe) * 1e9}]
+        } else {
+            set delay [expr {($reset - $strobe) * 1e9}]
+        }
+        if {!$resolved || $decision != $expected} {
+            incr wrong
+        }
+        if {![dict exists $longest $kind] || $delay > [dict get $longest $kind]} {
+            dict set longest $kind $delay
+        }
+    }
+    foreach kind {large lsb} {
+        if {![dict exists $longest $kind]} {
+            error "no strobe of kind $kind"
+        }
+    }
+    return [list [dict get $longest large] [dict get $longest lsb] $wrong]
+}
+
+# -----------------------------------------------------------------------------
+# Comparator noise
+# -----------------------------------------------------------------------------
+
+# Rows are: common mode in volts, noise bandwidth in Hz and input-referred
+# noise in uV rms. Returns the largest noise.
+proc measure::worst_noise {rows} {
+    set worst ""
+    foreach row $rows {
+        if {[llength $row] != 3} {
+            error "noise row needs common mode, bandwidth and noise: '$row'"
+        }
+        lassign $row common bandwidth noise
+        number $common "common mode"
+        number $bandwidth "bandwidth at $common V"
+        number $noise "noise at $common V"
+        if {$bandwidth <= 0 || $noise <= 0} {
+            error "noise row at $common V is not positive: '$row'"
+        }
+        if {$worst eq "" || $noise > $worst} {
+            set worst $noise
+        }
+    }
+    return $worst
+}

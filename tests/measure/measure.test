@@ -204,6 +204,164 @@ test settle-latest-none "no start at all fails" -body {
     measure::latest_settle {}
 } -returnCodes error -match glob -result "*no start*"
 
+# -----------------------------------------------------------------------------
+# Hold droop
+# -----------------------------------------------------------------------------
+
+# A case whose p plate sags by a given number of LSB over the hold
+proc held_row {case sag} {
+    set open_p 0.886
+    set open_n 0.114
+    return [list $case $open_p $open_n [expr {$open_p - $sag / 585.0}] $open_n]
+}
+
+test droop-known "a p plate sagging 0.2 LSB reads -0.2 LSB" -body {
+    format %.3f [dict get [measure::droop [list [held_row plus 0.2]]] plus]
+} -result -0.200
+
+test droop-sign "a rise of the n plate reads as a fall of the differential" -body {
+    format %.3f [dict get [measure::droop {{minus 0.1 0.9 0.1 0.90171}}] minus]
+} -result -1.000
+
+test droop-worst-first "the larger magnitude wins when listed first" -body {
+    format %.3f [dict get [measure::droop [list [held_row plus -0.3] [held_row minus 0.1]]] worst]
+} -result 0.300
+
+test droop-worst-last "the larger magnitude wins when listed last" -body {
+    format %.3f [dict get [measure::droop [list [held_row plus 0.1] [held_row minus -0.3]]] worst]
+} -result 0.300
+
+test droop-garbled "a word where a voltage belongs fails" -body {
+    measure::droop {{plus 0.886 0.114 nan 0.114}}
+} -returnCodes error -match glob -result "*not a number*"
+
+test droop-fields "a row short of a plate fails" -body {
+    measure::droop {{plus 0.886 0.114 0.886}}
+} -returnCodes error -match glob -result "*four plate voltages*"
+
+# -----------------------------------------------------------------------------
+# Tracking error
+# -----------------------------------------------------------------------------
+
+# Plates short of the source differential by a given number of LSB
+proc track_row {edge moment short} {
+    return [list $edge $moment [expr {0.8 - $short / 585.0}] 0.2 0.8 0.2]
+}
+
+test track-known "plates 0.05 LSB short read 0.05 LSB" -body {
+    lmap value [measure::track_error [list [track_row 1 check 0.05] [track_row 1 end 0.01]]] {format %.3f $value}
+} -result {0.050 0.010}
+
+test track-sign "an overshoot counts as much as a lag" -body {
+    format %.3f [lindex [measure::track_error [list [track_row 1 check -0.08] [track_row 1 end 0]]] 0]
+} -result 0.080
+
+test track-worst-first "the worse edge wins when listed first" -body {
+    format %.3f [lindex [measure::track_error [list [track_row 1 check 0.09] [track_row 2 check 0.02] [track_row 1 end 0]]] 0]
+} -result 0.090
+
+test track-worst-last "the worse edge wins when listed last" -body {
+    format %.3f [lindex [measure::track_error [list [track_row 1 check 0.02] [track_row 2 check 0.09] [track_row 1 end 0]]] 0]
+} -result 0.090
+
+test track-moment "rows of one moment only fail" -body {
+    measure::track_error [list [track_row 1 check 0.02]]
+} -returnCodes error -match glob -result "*moment end*"
+
+test track-garbled "a word where a voltage belongs fails" -body {
+    measure::track_error {{1 check 0.8 0.2 volts 0.2} {1 end 0.8 0.2 0.8 0.2}}
+} -returnCodes error -match glob -result "*not a number*"
+
+# -----------------------------------------------------------------------------
+# Supply current
+# -----------------------------------------------------------------------------
+
+test current-known "branch currents of -0.1 and -0.05 uA draw 0.15 uA" -body {
+    format %.3f [dict get [measure::drawn_current {{idle -1e-7 -5e-8}}] idle]
+} -result 0.150
+
+test current-sign "a current delivered back reads negative" -body {
+    format %.3f [dict get [measure::drawn_current {{idle 2e-7 0}}] idle]
+} -result -0.200
+
+test current-worst-first "the larger draw wins when listed first" -body {
+    format %.3f [dict get [measure::drawn_current {{stopped -3e-7 0} {idle -1e-7 -1e-8}}] worst]
+} -result 0.300
+
+test current-worst-last "the larger draw wins when listed last" -body {
+    format %.3f [dict get [measure::drawn_current {{idle -1e-7 -1e-8} {stopped -3e-7 0}}] worst]
+} -result 0.300
+
+test current-garbled "a failed measure fails" -body {
+    measure::drawn_current {{idle failed -1e-8}}
+} -returnCodes error -match glob -result "*not a number*"
+
+# -----------------------------------------------------------------------------
+# Comparator decisions
+# -----------------------------------------------------------------------------
+
+# A strobe at 10 ns, reset at 14.17 ns and ready after delay ns
+proc strobe_row {kind expected delay {decision ""} {stale 0}} {
+    if {$decision eq ""} {
+        set decision $expected
+    }
+    return [list $kind $expected 10e-9 14.17e-9 [expr {10e-9 + $delay * 1e-9}] $stale $decision]
+}
+
+test resolve-known "ready 1.5 ns and 2.2 ns after the strobes read so" -body {
+    lmap value [measure::resolve [list [strobe_row large 1 1.5] [strobe_row lsb 0 2.2]]] {format %.2f $value}
+} -result {1.50 2.20 0.00}
+
+test resolve-worst-first "the slower strobe wins when listed first" -body {
+    format %.2f [lindex [measure::resolve [list [strobe_row large 1 2.6] [strobe_row large 0 1.1] [strobe_row lsb 1 1]]] 0]
+} -result 2.60
+
+test resolve-worst-last "the slower strobe wins when listed last" -body {
+    format %.2f [lindex [measure::resolve [list [strobe_row large 1 1.1] [strobe_row large 0 2.6] [strobe_row lsb 1 1]]] 0]
+} -result 2.60
+
+test resolve-sign "a decision against its input counts as wrong" -body {
+    lindex [measure::resolve [list [strobe_row large 1 1 0] [strobe_row lsb 0 1 1] [strobe_row lsb 1 1]]] 2
+} -result 2
+
+test resolve-unresolved "a strobe that never readies takes the whole strobe and is wrong" -body {
+    set result [measure::resolve [list [strobe_row large 1 1] [list lsb 0 10e-9 14.17e-9 1 0 0]]]
+    list [format %.2f [lindex $result 1]] [lindex $result 2]
+} -result {4.17 1}
+
+test resolve-stale "rdy high at the strobe is not a zero time" -body {
+    set result [measure::resolve [list [strobe_row large 1 0.01 1 1] [strobe_row lsb 1 1]]]
+    list [format %.2f [lindex $result 0]] [lindex $result 2]
+} -result {4.17 1}
+
+test resolve-kind "no strobe of one kind fails" -body {
+    measure::resolve [list [strobe_row large 1 1]]
+} -returnCodes error -match glob -result "*kind lsb*"
+
+test resolve-garbled "a decision that is not 0 or 1 fails" -body {
+    measure::resolve {{large 1 10e-9 14e-9 11e-9 0 high} {lsb 1 10e-9 14e-9 11e-9 0 1}}
+} -returnCodes error -match glob -result "*0 or 1*"
+
+# -----------------------------------------------------------------------------
+# Comparator noise
+# -----------------------------------------------------------------------------
+
+test noise-worst-first "the larger noise wins when listed first" -body {
+    measure::worst_noise {{0.01 9e8 321.3} {0.1 9.5e8 307.0}}
+} -result 321.3
+
+test noise-worst-last "the larger noise wins when listed last" -body {
+    measure::worst_noise {{0.01 9e8 235.8} {0.1 9.5e8 239.0}}
+} -result 239.0
+
+test noise-garbled "a failed noise figure fails" -body {
+    measure::worst_noise {{0.01 9e8 nan}}
+} -returnCodes error -match glob -result "*not a number*"
+
+test noise-zero "a zero bandwidth fails" -body {
+    measure::worst_noise {{0.01 0 200}}
+} -returnCodes error -match glob -result "*not positive*"
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
