@@ -18,8 +18,8 @@ meas tran analog    avg vdda#branch  from=$&tfirst to=$&tlast
 meas tran reference avg vrefs#branch from=$&tfirst to=$&tlast
 meas tran vdda_level avg v(vdda)        from=$&tfirst to=$&tlast
 meas tran vref_level avg v(vref_source) from=$&tfirst to=$&tlast
-let power_uw = -1e6 * (analog * vdda_level + reference * vref_level)
-echo "power_uw = $&power_uw"
+echo "# analog reference vdda vref" > supplies.txt
+echo "$&analog $&reference $&vdda_level $&vref_level" >> supplies.txt
 .endc
 
 .end

@@ -423,3 +423,28 @@ proc measure::worst_noise {rows} {
     }
     return $worst
 }
+
+# -----------------------------------------------------------------------------
+# Power
+# -----------------------------------------------------------------------------
+
+# One row: mean branch currents of the analog supply and the reference source
+# in ampere, negative while they deliver, then their mean voltages. Returns
+# the power they deliver in uW.
+proc measure::power_uw {rows} {
+    if {[llength $rows] != 1} {
+        error "power needs one row, not [llength $rows]"
+    }
+    set row [lindex $rows 0]
+    if {[llength $row] != 4} {
+        error "power row needs two currents and two voltages: '$row'"
+    }
+    lassign $row analog reference vdda vref
+    foreach word $row what {"analog current" "reference current" "vdda" "vref"} {
+        number $word $what
+    }
+    if {$vdda <= 0 || $vref <= 0} {
+        error "a supply voltage is not positive: '$row'"
+    }
+    return [expr {-1e6 * ($analog * $vdda + $reference * $vref)}]
+}

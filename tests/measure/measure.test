@@ -362,6 +362,30 @@ test noise-zero "a zero bandwidth fails" -body {
     measure::worst_noise {{0.01 0 200}}
 } -returnCodes error -match glob -result "*not positive*"
 
+# -----------------------------------------------------------------------------
+# Power
+# -----------------------------------------------------------------------------
+
+test power-known "60 uA at 1.2 V and 10 uA at 1.0 V give 82 uW" -body {
+    format %.1f [measure::power_uw {{-60e-6 -10e-6 1.2 1.0}}]
+} -result 82.0
+
+test power-supplies "each current takes its own supply voltage" -body {
+    format %.1f [measure::power_uw {{-10e-6 -60e-6 1.2 1.0}}]
+} -result 72.0
+
+test power-sign "current delivered back lowers the power" -body {
+    format %.1f [measure::power_uw {{-60e-6 10e-6 1.2 1.0}}]
+} -result 62.0
+
+test power-garbled "a failed measure fails" -body {
+    measure::power_uw {{-60e-6 failed 1.2 1.0}}
+} -returnCodes error -match glob -result "*not a number*"
+
+test power-rows "a second row fails" -body {
+    measure::power_uw {{-60e-6 -10e-6 1.2 1.0} {-60e-6 -10e-6 1.2 1.0}}
+} -returnCodes error -match glob -result "*one row*"
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
