@@ -112,7 +112,7 @@ xload_rdy load_rdy rdy vddd 0 sg13g2_buf_1
 * Each sequence runs at the real period and at three times it. The slow run
 * gives the settled value of every step, since its strobe waits 12 ns more.
 * Steps 1 to 9 are the groups of 4 units and more. The differential top-plate
-* voltage at each strobe goes to steps.txt for unsettled.tcl.
+* voltage at each strobe goes to steps.txt for the post script.
 .control
 set numdgt=12
 save topp topn

@@ -386,6 +386,37 @@ test power-rows "a second row fails" -body {
     measure::power_uw {{-60e-6 -10e-6 1.2 1.0} {-60e-6 -10e-6 1.2 1.0}}
 } -returnCodes error -match glob -result "*one row*"
 
+# -----------------------------------------------------------------------------
+# Post script
+# -----------------------------------------------------------------------------
+
+set figures [file join [file dirname [info script]] .. .. scripts figures.tcl]
+
+# A bench folder holding one file
+proc bench_folder {name text} {
+    set folder [makeDirectory bench]
+    set handle [open [file join $folder $name] w]
+    puts -nonewline $handle $text
+    close $handle
+    return $folder
+}
+
+test figures-noise "the post script prints the worse noise" -body {
+    exec tclsh $figures noise [bench_folder noise.txt "# common bandwidth noise\n0.01 9e8 235.8\n0.1 9.5e8 239.0\n"]
+} -result "noise_uv = 239.00"
+
+test figures-count "a file short of its rows fails" -body {
+    exec tclsh $figures noise [bench_folder noise.txt "0.01 9e8 235.8\n"]
+} -returnCodes error -match glob -result "*holds 1 rows, not 2*"
+
+test figures-missing "a missing file fails" -body {
+    exec tclsh $figures droop [bench_folder noise.txt "0.01 9e8 235.8\n"]
+} -returnCodes error -match glob -result "*cannot read*held.txt*"
+
+test figures-kind "an unknown kind fails" -body {
+    exec tclsh $figures noises [bench_folder noise.txt ""]
+} -returnCodes error -match glob -result "*usage*"
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
