@@ -32,7 +32,7 @@ vsourcen source_n 0 dc {common}
 xfixture clock_source enable_source source_p source_n dp dn rdy vbp
 + vdda vdda_comparator vddd comparator_fixture rsource=1m
 
-.ic v(xfixture.xcomparator.hold_p)=0 v(xfixture.xcomparator.hold_n)={vdd}
+.ic v(xfixture.xcomparator.keep_p_b)={vdd} v(xfixture.xcomparator.keep_n_b)=0
 
 * -----------------------------------------------------------------------------
 * Integration phase frozen for .noise

@@ -29,7 +29,7 @@ vsourcen source_n 0 {common-vdiff/2}
 xfixture clock_source enable_source source_p source_n dp dn rdy vbp
 + vdda vdda_comparator vddd comparator_fixture
 
-.ic v(xfixture.xcomparator.hold_p)=0 v(xfixture.xcomparator.hold_n)={vdd}
+.ic v(xfixture.xcomparator.keep_p_b)={vdd} v(xfixture.xcomparator.keep_n_b)=0
 
 * -----------------------------------------------------------------------------
 * Bisection on the input difference

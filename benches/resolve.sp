@@ -72,7 +72,7 @@ vsourcen source_n 0 pwl(
 xfixture clock_source enable_source source_p source_n dp dn rdy vbp
 + vdda vdda_comparator vddd comparator_fixture
 
-.ic v(xfixture.xcomparator.hold_p)=0 v(xfixture.xcomparator.hold_n)={vdd}
+.ic v(xfixture.xcomparator.keep_p_b)={vdd} v(xfixture.xcomparator.keep_n_b)=0
 
 * -----------------------------------------------------------------------------
 * Measurement
@@ -81,14 +81,14 @@ xfixture clock_source enable_source source_p source_n dp dn rdy vbp
 .csparam vhalf = {vdd/2}
 
 .control
-save v(xfixture.cmp_clk) v(rdy) v(dp)
+save v(xfixture.cmp_clk) v(rdy) v(dp) v(dn)
 tran 5p 270n 0 5p
 
 * One row a strobe for the post script. A ready time of 1 s means rdy never
 * rose inside the strobe.
 compose expected values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
 compose lsb_case values 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1
-echo "# kind expected strobe reset ready stale decision" > strobes.txt
+echo "# kind expected strobe reset ready stale decision dp_ready dn_ready" > strobes.txt
 let strobe = 0
 while strobe lt 32
   let edge = strobe + 1
@@ -101,6 +101,11 @@ while strobe lt 32
   let ready = inside * (v(rdy) gt vhalf)
   let t_ready = vecmin(time + (1 - ready))
 
+  * Both outputs at that first sample, which must already agree with the end
+  let first = ready * (time eq t_ready)
+  let dp_ready = vecmax(first * (v(dp) gt vhalf))
+  let dn_ready = vecmax(first * (v(dn) gt vhalf))
+
   * rdy already high at the strobe would fake a zero time
   let before = (time gt t_strobe - 100e-12) * (time lt t_strobe)
   let stale = vecmax(before * (v(rdy) gt vhalf))
@@ -111,9 +116,9 @@ while strobe lt 32
 
   let want = expected[index]
   if lsb_case[index] gt 0
-    echo "lsb $&want $&t_strobe $&t_reset $&t_ready $&stale $&decision" >> strobes.txt
+    echo "lsb $&want $&t_strobe $&t_reset $&t_ready $&stale $&decision $&dp_ready $&dn_ready" >> strobes.txt
   else
-    echo "large $&want $&t_strobe $&t_reset $&t_ready $&stale $&decision" >> strobes.txt
+    echo "large $&want $&t_strobe $&t_reset $&t_ready $&stale $&decision $&dp_ready $&dn_ready" >> strobes.txt
   end
   let strobe = strobe + 1
 end

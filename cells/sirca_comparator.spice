@@ -48,7 +48,7 @@ xinputn    integrate_n inn tail tail sg13_lv_pmos w=20u l=0.3u ng=5
 * Integrating capacitance
 * -----------------------------------------------------------------------------
 
-* PMOS capacitors to vdda: inverted, about 40 fF, while an integrating node is
+* PMOS capacitors to vdda: inverted, about 60 fF, while an integrating node is
 * below vdda - |Vtp| and depleted above it. The integration phase therefore
 * lasts long enough for the noise budget, while the climb to vdda that
 * regeneration needs at ss_cold sees little of it.
@@ -65,8 +65,10 @@ xintcn     vdda integrate_n vdda vdda sg13_lv_pmos w=2.5u l=2u
 * the integrating nodes are low and vanishes once these reach the tail node.
 xlatchpp   latch_p latch_n integrate_n tail sg13_lv_pmos w=2u   l=0.13u
 xlatchpn   latch_n latch_p integrate_p tail sg13_lv_pmos w=2u   l=0.13u
-xlatchnp   latch_p latch_n vssa vssa sg13_lv_nmos w=0.7u l=0.4u
-xlatchnn   latch_n latch_p vssa vssa sg13_lv_nmos w=0.7u l=0.4u
+* The NMOS are 0.5 um wide for less load. Their mismatch refers to the input
+* at about 2 %, so their small area costs no offset.
+xlatchnp   latch_p latch_n vssa vssa sg13_lv_nmos w=0.5u l=0.4u
+xlatchnn   latch_n latch_p vssa vssa sg13_lv_nmos w=0.5u l=0.4u
 
 * -----------------------------------------------------------------------------
 * Reset
@@ -83,44 +85,60 @@ xresetln   latch_n     clock_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 
 * An inverter buffers each latch node. A NOR gate loading the node directly
 * presents a capacitance that depends on the stored decision, which gave the
-* comparator memory of the previous strobe. The inverter threshold sits above
-* the 0.5 V common-mode plateau that the latch nodes reach at ss_cold.
-xsensepp   sense_p latch_p vdda vdda sg13_lv_pmos w=1u   l=0.13u
-xsensepn   sense_p latch_p vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-xsensenp   sense_n latch_n vdda vdda sg13_lv_pmos w=1u   l=0.13u
-xsensenn   sense_n latch_n vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-xsetpp     set_p sense_p vdda vdda sg13_lv_pmos w=0.6u l=0.13u
-xsetpn     set_p sense_p vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-xsetnp     set_n sense_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u
-xsetnn     set_n sense_n vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+* comparator memory of the previous strobe. The inverter threshold, 0.55 V at
+* ss_cold, sits above the 0.4 V common-mode plateau that the latch nodes reach
+* there.
+xsensepp   sense_p latch_p vdda vdda sg13_lv_pmos w=1.5u l=0.13u
+xsensepn   sense_p latch_p vssa vssa sg13_lv_nmos w=0.6u l=0.13u
+xsensenp   sense_n latch_n vdda vdda sg13_lv_pmos w=1.5u l=0.13u
+xsensenn   sense_n latch_n vssa vssa sg13_lv_nmos w=0.6u l=0.13u
+* The set inverters drive the latch and the ready gate, four gates in all.
+xsetpp     set_p sense_p vdda vdda sg13_lv_pmos w=1.5u l=0.13u
+xsetpn     set_p sense_p vssa vssa sg13_lv_nmos w=0.6u l=0.13u
+xsetnp     set_n sense_n vdda vdda sg13_lv_pmos w=1.5u l=0.13u
+xsetnn     set_n sense_n vssa vssa sg13_lv_nmos w=0.6u l=0.13u
 
-* hold_n = NOR(set_p, hold_p), hold_p = NOR(set_n, hold_n)
-xholdnp1   hold_n_stack set_p  vdda vdda sg13_lv_pmos w=1u l=0.13u
-xholdnp2   hold_n hold_p hold_n_stack vdda sg13_lv_pmos w=1u l=0.13u
-xholdnn1   hold_n set_p  vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-xholdnn2   hold_n hold_p vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-xholdpp1   hold_p_stack set_n  vdda vdda sg13_lv_pmos w=1u l=0.13u
-xholdpp2   hold_p hold_n hold_p_stack vdda sg13_lv_pmos w=1u l=0.13u
-xholdpn1   hold_p set_n  vssa vssa sg13_lv_nmos w=0.3u l=0.13u
-xholdpn2   hold_p hold_n vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+* NOR latch whose halves clear from the opposite sense node rather than from
+* each other: dp = set_p + dp.sense_n, dn = set_n + dn.sense_p. Both outputs
+* therefore move together, one gate after the set signals, where the
+* cross-coupled form moved the losing output two gates later. The latch holds
+* the decision through reset, while set_p and set_n are low.
+xkeeppp1   keep_p_stack set_p   vdda         vdda sg13_lv_pmos w=1.5u l=0.13u
+xkeeppp2   keep_p_b     dp      keep_p_stack vdda sg13_lv_pmos w=1.5u l=0.13u
+xkeeppp3   keep_p_b     sense_n keep_p_stack vdda sg13_lv_pmos w=1.5u l=0.13u
+xkeeppn1   keep_p_b     set_p   vssa         vssa sg13_lv_nmos w=0.5u l=0.13u
+xkeeppn2   keep_p_b     dp      keep_p_mid   vssa sg13_lv_nmos w=0.5u l=0.13u
+xkeeppn3   keep_p_mid   sense_n vssa         vssa sg13_lv_nmos w=0.5u l=0.13u
+xkeepnp1   keep_n_stack set_n   vdda         vdda sg13_lv_pmos w=1.5u l=0.13u
+xkeepnp2   keep_n_b     dn      keep_n_stack vdda sg13_lv_pmos w=1.5u l=0.13u
+xkeepnp3   keep_n_b     sense_p keep_n_stack vdda sg13_lv_pmos w=1.5u l=0.13u
+xkeepnn1   keep_n_b     set_n   vssa         vssa sg13_lv_nmos w=0.5u l=0.13u
+xkeepnn2   keep_n_b     dn      keep_n_mid   vssa sg13_lv_nmos w=0.5u l=0.13u
+xkeepnn3   keep_n_mid   sense_p vssa         vssa sg13_lv_nmos w=0.5u l=0.13u
 
-xdpp       dp hold_n vdda vdda sg13_lv_pmos w=1u   l=0.13u
-xdpn       dp hold_n vssa vssa sg13_lv_nmos w=0.5u l=0.13u
-xdnp       dn hold_p vdda vdda sg13_lv_pmos w=1u   l=0.13u
-xdnn       dn hold_p vssa vssa sg13_lv_nmos w=0.5u l=0.13u
+* The outputs drive a standard-cell input, the latch and the ready gate.
+xdpp       dp keep_p_b vdda vdda sg13_lv_pmos w=2u   l=0.13u
+xdpn       dp keep_p_b vssa vssa sg13_lv_nmos w=1u   l=0.13u
+xdnp       dn keep_n_b vdda vdda sg13_lv_pmos w=2u   l=0.13u
+xdnn       dn keep_n_b vssa vssa sg13_lv_nmos w=1u   l=0.13u
 
 * -----------------------------------------------------------------------------
 * Ready
 * -----------------------------------------------------------------------------
 
-* ready = NAND(sense_p, sense_n). Two inverters follow so that rdy has as many
-* stages as dp and rises no earlier.
-xreadyp1   ready sense_p vdda vdda sg13_lv_pmos w=0.6u l=0.13u
-xreadyp2   ready sense_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u
-xreadyn1   ready sense_p ready_stack vssa sg13_lv_nmos w=0.6u l=0.13u
-xreadyn2   ready_stack sense_n vssa vssa sg13_lv_nmos w=0.6u l=0.13u
-xreadybp   ready_b ready vdda vdda sg13_lv_pmos w=0.6u l=0.13u
-xreadybn   ready_b ready vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+* rdy = set_p.dp + set_n.dn. The losing output falls from its sense node, a
+* gate ahead of the set signal, so rdy rises two gates after both outputs
+* hold the new decision. Taken from the sense nodes alone, rdy rose up to
+* 170 ps before a falling dp at ss_cold, and a register edge in that window
+* would read the previous decision as resolved.
+xreadyp1   ready_stack set_p vdda        vdda sg13_lv_pmos w=1.2u l=0.13u
+xreadyp2   ready_stack dp    vdda        vdda sg13_lv_pmos w=1.2u l=0.13u
+xreadyp3   ready_b     set_n ready_stack vdda sg13_lv_pmos w=1.2u l=0.13u
+xreadyp4   ready_b     dn    ready_stack vdda sg13_lv_pmos w=1.2u l=0.13u
+xreadyn1   ready_b     set_p ready_p     vssa sg13_lv_nmos w=0.6u l=0.13u
+xreadyn2   ready_p     dp    vssa        vssa sg13_lv_nmos w=0.6u l=0.13u
+xreadyn3   ready_b     set_n ready_n     vssa sg13_lv_nmos w=0.6u l=0.13u
+xreadyn4   ready_n     dn    vssa        vssa sg13_lv_nmos w=0.6u l=0.13u
 xrdyp      rdy ready_b vdda vdda sg13_lv_pmos w=1u   l=0.13u
 xrdyn      rdy ready_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 

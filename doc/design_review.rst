@@ -44,7 +44,7 @@ coverage. Status gives the latest figure.
      - Rows resolve_time, resolve_sign and resolve_lsb at every corner
        (resolve bench, through the real cmp_clk path). Row
        boundary_linearity at every corner (+90.5 LSB among its inputs).
-     - Schematic, run of 23 December 2026: resolve_time 1.99 ns and resolve_sign 0 at every corner, boundary_linearity 0.413 LSB. resolve_lsb misses at ss_cold with 2.52 ns and is open.
+     - Schematic, sign-off run of 24 December 2026: resolve_time 2.89 ns at ss_cold and resolve_sign 0 at every corner, boundary_linearity 0.404 LSB at worst. resolve_lsb misses at ss_cold with 2.37 ns after three attempts and is open.
    * - R2
      - The first decisions fell 38 to 96 ns after en while the bias may take
        100 ns, so every decision of the first conversion was taken as 0. A
@@ -57,7 +57,7 @@ coverage. Status gives the latest figure.
      - Row startup at every corner. Rows wake_time and wake_error at every
        corner, en at two clock phases and the outermost inputs. Logic test
        schedule (first decision at least 104 ns after en).
-     - Schematic, same run: startup 47.1 ns from the worse state, wake_time 222.3 ns and wake_error 0 LSB at every corner. Logic test schedule passes, first decision 106 ns after en.
+     - Schematic, same run: startup 29.6 ns from the worse state, wake_time 222.3 ns at worst, wake_error 0 LSB at tt and ss_cold and 1 LSB at ff_hot. Logic test schedule passes, first decision 106 ns after en.
    * - R3
      - At ff_hot the plate near ground faces 0.88 V across its off switch for
        about 70 ns, which uncancelled moves the held differential by 0.5 to
@@ -89,7 +89,7 @@ coverage. Status gives the latest figure.
      - Row settling at every corner. Row comparator_noise at every corner
        (an estimate from .noise). The model's count of decisions beyond
        their tier waits for the model.
-     - Schematic, same run: settling 0.94 % at worst. The .noise bench and the model's count are not built yet and are open.
+     - Schematic, same run: settling 1.20 % at worst, comparator_noise 321 uV at ff_hot as an estimate from .noise. The model's count is not built yet and is open.
    * - R6
      - Planted faults rerun their rows at every corner after the main
        checks, and a fault aimed at a whole-macro bench pushes CI past
@@ -98,7 +98,7 @@ coverage. Status gives the latest figure.
      - Circuit faults aim at short benches (startup, settling, model). CI
        times each phase.
      - The phase times that .ci/run prints.
-     - The spec check of the same run took 708 s on seven workers. .ci/run prints each phase time.
+     - The spec check of the same run took 817 s on eight workers. .ci/run prints each phase time.
    * - S1
      - The eight DC inputs leave residues of 61 to 67 LSB or of 191 LSB and
        more at decisions 1 to 3, so a comparator that resolves 193.5 LSB but
@@ -110,7 +110,7 @@ coverage. Status gives the latest figure.
        with both signs.
      - Row boundary_linearity at every corner. Rows resolve_time and
        resolve_sign at every corner.
-     - Schematic, same run: boundary_linearity 0.413 LSB, resolve_time and resolve_sign met at every corner.
+     - Schematic, same run: boundary_linearity 0.404 LSB, resolve_time and resolve_sign met at every corner.
    * - S2
      - A microcontroller drops en and stops clk together in c6. The
        synchroniser never sees en fall, so the bias stays on through the
@@ -122,4 +122,4 @@ coverage. Status gives the latest figure.
        fresh conversion with ten tracking cycles.
      - Logic test enable (clock stopped with en). Sleep bench and wakeup
        bench each have a case with the clock stopped together with en.
-     - Logic test enable passes the stopped clock. Schematic, same run: sleep 0.148 uA at ff_hot over both cases, and the stopped case wakes with its settled code at every corner.
+     - Logic test enable passes the stopped clock. Schematic, same run: sleep 0.179 uA at ff_hot over both cases, and the stopped case wakes within 1 LSB of its settled code at every corner (1 LSB at ff_hot).

@@ -74,10 +74,47 @@ sources.
    little more than the latch gates, so they reached the latch threshold a
    few hundred picoseconds into the strobe. The pair had gained little by
    then, and the mismatch of the small latch devices, referred to the input,
-   set the offset. Each integrating node now has a 40 fF PMOS capacitor to
-   vdda, the pair is 20 um wide and the tail 20 um, so the pair integrates
-   longer. The offset sigma is now 4.52 mV, and ss_cold still resolves
-   50 mV within 2.7 ns.
+   set the offset. Each integrating node now has a PMOS capacitor to vdda,
+   about 60 fF while inverted, the pair is 20 um wide and the tail 20 um, so
+   the pair integrates longer. The offset sigma is 4.43 mV at tt in the
+   sign-off run of 24 December 2026 (schematic).
+
+3.4 Ready ahead of the decision
+   With rdy taken as NAND of the two sense nodes, rdy rose about 170 ps
+   before a falling dp at ss_cold. The NOR latch moved the losing output two
+   gates after the winning one, and the ready path was shorter. A register
+   edge inside that window would read the previous decision as resolved. Each
+   half of the NOR latch now clears from the opposite sense node instead of
+   from the other half, so both outputs move together, and rdy is
+   set_p.dp + set_n.dn. The resolve bench now counts a strobe as wrong when
+   dp and dn do not both show the final decision at the first sample with rdy
+   high. The fix costs about 0.25 ns of strobe-to-ready time at ss_cold.
+
+3.5 One LSB decides late at ss_cold
+   The plan gives later decisions 2 ns from strobe to register for 1 LSB
+   below 0.12 V common mode at ss_cold, and the project's row resolve_lsb
+   holds the comparator to it. Three attempts are recorded, all from the
+   resolve bench at ss_cold on the schematic.
+
+   The table lists each attempt with its figure.
+
+   =======  ======================================================  ========
+   Attempt  Change                                                  1 LSB
+   =======  ======================================================  ========
+   1        First cut, 10 um tail, 12 um pair                        2.52 ns
+   2        Integrating capacitors, 20 um pair and tail              2.16 ns
+   3        Latch NMOS 0.5 um, larger sense inverters                2.12 ns
+   =======  ======================================================  ========
+
+   The figures of attempts 2 and 3 took rdy from the sense nodes, which rose
+   ahead of a falling dp (3.4). With rdy correct, attempt 3 gives 2.37 ns in
+   the sign-off run of 24 December 2026. Thick-oxide integrating capacitors,
+   which shrink once the nodes pass 0.4 V at ss_cold, gave 1.97 ns with the
+   early rdy but raised the ss_cold offset sigma to 5.41 mV, since a shorter
+   integration leaves more of the latch mismatch at the input. Speed for
+   1 LSB at ss_cold trades against offset with these means, and the row
+   stays open. The strobe still resolves well inside the 4.17 ns half
+   period.
 
 4. Logic
 --------

@@ -351,22 +351,24 @@ proc measure::drawn_current {rows} {
 
 # Rows are one strobe each: kind (large or lsb), expected decision, strobe,
 # reset and first ready time in seconds, whether rdy was already high at the
-# strobe, and the decision just ahead of the reset. A ready time past the
-# reset means the strobe never resolved. An unresolved or stale strobe counts
-# as wrong and as taking the whole strobe. Returns the longest strobe-to-ready
-# time of each kind in ns and the count of wrong decisions.
+# strobe, the decision just ahead of the reset, and dp and dn when rdy first
+# rose. A ready time past the reset means the strobe never resolved. An
+# unresolved or stale strobe counts as wrong and as taking the whole strobe,
+# and so does one whose outputs had not both taken the final decision when
+# rdy rose. Returns the longest strobe-to-ready time of each kind in ns and
+# the count of wrong decisions.
 proc measure::resolve {rows} {
     set longest [dict create]
     set wrong 0
     foreach row $rows {
-        if {[llength $row] != 7} {
-            error "strobe row needs seven fields: '$row'"
+        if {[llength $row] != 9} {
+            error "strobe row needs nine fields: '$row'"
         }
-        lassign $row kind expected strobe reset ready stale decision
+        lassign $row kind expected strobe reset ready stale decision dp_ready dn_ready
         if {$kind ni {large lsb}} {
             error "strobe row has kind '$kind'"
         }
-        foreach word [list $expected $stale $decision] {
+        foreach word [list $expected $stale $decision $dp_ready $dn_ready] {
             if {$word ni {0 1}} {
                 error "strobe row has '$word' where 0 or 1 belongs"
             }
@@ -377,7 +379,8 @@ proc measure::resolve {rows} {
         if {$reset <= $strobe} {
             error "strobe row resets before its strobe: '$row'"
         }
-        set resolved [expr {$ready > $strobe && $ready < $reset && !$stale}]
+        set settled [expr {$dp_ready == $decision && $dn_ready != $decision}]
+        set resolved [expr {$ready > $strobe && $ready < $reset && !$stale && $settled}]
         if {$resolved} {
             set delay [expr {($ready - $strobe) * 1e9}]
         } else {

@@ -300,12 +300,16 @@ test current-garbled "a failed measure fails" -body {
 # Comparator decisions
 # -----------------------------------------------------------------------------
 
-# A strobe at 10 ns, reset at 14.17 ns and ready after delay ns
-proc strobe_row {kind expected delay {decision ""} {stale 0}} {
+# A strobe at 10 ns, reset at 14.17 ns and ready after delay ns, with both
+# outputs settled at the ready time unless told
+proc strobe_row {kind expected delay {decision ""} {stale 0} {outputs ""}} {
     if {$decision eq ""} {
         set decision $expected
     }
-    return [list $kind $expected 10e-9 14.17e-9 [expr {10e-9 + $delay * 1e-9}] $stale $decision]
+    if {$outputs eq ""} {
+        set outputs [list $decision [expr {1 - $decision}]]
+    }
+    return [list $kind $expected 10e-9 14.17e-9 [expr {10e-9 + $delay * 1e-9}] $stale $decision {*}$outputs]
 }
 
 test resolve-known "ready 1.5 ns and 2.2 ns after the strobes read so" -body {
@@ -325,7 +329,7 @@ test resolve-sign "a decision against its input counts as wrong" -body {
 } -result 2
 
 test resolve-unresolved "a strobe that never readies takes the whole strobe and is wrong" -body {
-    set result [measure::resolve [list [strobe_row large 1 1] [list lsb 0 10e-9 14.17e-9 1 0 0]]]
+    set result [measure::resolve [list [strobe_row large 1 1] [list lsb 0 10e-9 14.17e-9 1 0 0 0 1]]]
     list [format %.2f [lindex $result 1]] [lindex $result 2]
 } -result {4.17 1}
 
@@ -334,12 +338,21 @@ test resolve-stale "rdy high at the strobe is not a zero time" -body {
     list [format %.2f [lindex $result 0]] [lindex $result 2]
 } -result {4.17 1}
 
+test resolve-early "rdy ahead of a falling dp counts as wrong and as the whole strobe" -body {
+    set result [measure::resolve [list [strobe_row large 0 1.2 0 0 {1 1}] [strobe_row lsb 1 1]]]
+    list [format %.2f [lindex $result 0]] [lindex $result 2]
+} -result {4.17 1}
+
+test resolve-early-dn "rdy ahead of a falling dn counts as wrong" -body {
+    lindex [measure::resolve [list [strobe_row large 1 1.2 1 0 {1 1}] [strobe_row lsb 1 1]]] 2
+} -result 1
+
 test resolve-kind "no strobe of one kind fails" -body {
     measure::resolve [list [strobe_row large 1 1]]
 } -returnCodes error -match glob -result "*kind lsb*"
 
 test resolve-garbled "a decision that is not 0 or 1 fails" -body {
-    measure::resolve {{large 1 10e-9 14e-9 11e-9 0 high} {lsb 1 10e-9 14e-9 11e-9 0 1}}
+    measure::resolve {{large 1 10e-9 14e-9 11e-9 0 high 1 0} {lsb 1 10e-9 14e-9 11e-9 0 1 1 0}}
 } -returnCodes error -match glob -result "*0 or 1*"
 
 # -----------------------------------------------------------------------------

@@ -44,7 +44,7 @@ The analog leaf cells sit between the reference, the input and the logic.
 ## 2 Results
 
 The table gives the worst figure over the corners tt, ss_cold and ff_hot of
-the sign-off run of 23 December 2026 (`signoff run signoff/sirca.toml`). Every
+the sign-off run of 24 December 2026 (`signoff run signoff/sirca.toml`). Every
 figure comes from schematic netlists with estimated wire loads. No layout is
 drawn yet, so no figure comes from an extracted layout, and the rows that the
 specification sets on the extracted DAC are met on the schematic only. The
@@ -52,31 +52,34 @@ model rows wait for the real-number model.
 
 | Row                | Figure                                             | Limit      | Worst      | Corner  | Status            |
 |--------------------|----------------------------------------------------|------------|------------|---------|-------------------|
-| transfer_tt        | Code error of eight DC inputs, typical             | 48 LSB     | 13 LSB     | tt      | met               |
-| transfer           | Code error of eight DC inputs                      | 48 LSB     | 14 LSB     | ff_hot  | met               |
-| linearity_tt       | Distance from fitted line, typical                 | 2 LSB      | 0.429 LSB  | tt      | met               |
-| linearity          | Distance from fitted line                          | 3 LSB      | 0.464 LSB  | ss_cold | met               |
-| settling           | Unsettled DAC error at the strobe                  | 5 %        | 0.94 %     | ss_cold | met               |
-| offset             | Comparator offset sigma at 0.05 V, 30 samples      | 5 mV       | 16.8 mV    | tt      | missed, open      |
-| power              | Analog supply and reference at 8 MS/s              | 250 uW     | 57.7 uW    | tt      | met               |
+| transfer_tt        | Code error of eight DC inputs, typical             | 48 LSB     | 15 LSB     | tt      | met               |
+| transfer           | Code error of eight DC inputs                      | 48 LSB     | 16 LSB     | ff_hot  | met               |
+| linearity_tt       | Distance from fitted line, typical                 | 2 LSB      | 0.428 LSB  | tt      | met               |
+| linearity          | Distance from fitted line                          | 3 LSB      | 0.428 LSB  | tt      | met               |
+| settling           | Unsettled DAC error at the strobe                  | 5 %        | 1.20 %     | ss_cold | met               |
+| offset             | Comparator offset sigma at 0.05 V, 30 samples      | 5 mV       | 4.43 mV    | tt      | met               |
+| power              | Analog supply and reference at 8 MS/s              | 250 uW     | 88.0 uW    | tt      | met               |
 | wake_time          | Enable to first code                               | 250 ns     | 222.3 ns   | ss_cold | met               |
-| wake_error         | First code against settled code                    | 1 LSB      | 0 LSB      | all     | met               |
-| sleep              | Power-down current                                 | 2 uA       | 0.148 uA   | ff_hot  | met               |
-| startup            | Bias settling from sleep and from discharged       | 100 ns     | 47.1 ns    | tt      | met               |
+| wake_error         | First code against settled code                    | 1 LSB      | 1 LSB      | ff_hot  | met               |
+| sleep              | Power-down current                                 | 2 uA       | 0.179 uA   | ff_hot  | met               |
+| startup            | Bias settling from sleep and from discharged       | 100 ns     | 29.6 ns    | ss_cold | met               |
 | sndr               | Model SNDR, -1 dBFS at 3.9 MHz                     | 56 dB      |            |         | not built, open   |
 | agreement          | Model against transistors                          | 1 LSB      |            |         | not built, open   |
 | logic_bench        | Self-checking bench around the model               | 0          |            |         | not built, open   |
 | logic_reset        | Unknown outputs after reset                        | 0          |            |         | not built, open   |
 | flow_setup, flow_hold, flow_route | Routed control logic                | 0          |            |         | not built, open   |
-| resolve_time       | Comparator resolves 50 and 125 mV                  | 3 ns       | 1.99 ns    | ss_cold | met               |
+| resolve_time       | Comparator resolves 50 and 125 mV                  | 3 ns       | 2.89 ns    | ss_cold | met               |
 | resolve_sign       | Wrong comparator decisions                         | 0          | 0          | all     | met               |
-| resolve_lsb        | Comparator resolves 1 LSB near ground              | 2 ns       | 2.52 ns    | ss_cold | missed, open      |
-| track_error        | Sampler tracking error 5 ns after a full step      | 0.1 LSB    | 0.050 LSB  | ss_cold | met               |
+| resolve_lsb        | Comparator resolves 1 LSB near ground              | 2 ns       | 2.37 ns    | ss_cold | missed, open      |
+| track_error        | Sampler tracking error 5 ns after a full step      | 0.1 LSB    | 0.049 LSB  | ss_cold | met               |
 | hold_droop         | Held differential change over 70 ns                | 0.25 LSB   | 0.236 LSB  | ff_hot  | met               |
-| boundary_linearity | Inputs near the tier bounds, from fitted line      | 3 LSB      | 0.413 LSB  | ff_hot  | met               |
+| boundary_linearity | Inputs near the tier bounds, from fitted line      | 3 LSB      | 0.404 LSB  | tt      | met               |
+| comparator_noise   | Comparator noise estimate from .noise              | 340 uV     | 321 uV     | ff_hot  | met               |
 
 The rows from resolve_time on are the project's own, from its design review.
-Only a sign-off whose last line is SIGNOFF PASS is signed off. This run ends in
+The offset row runs its 30 mismatch samples at tt alone. The same bench gives
+4.31 mV at ss_cold and 5.29 mV at ff_hot (`signoff sim` on 24 December 2026,
+schematic), so ff_hot exceeds 5 mV and stands as an open item. Only a sign-off whose last line is SIGNOFF PASS is signed off. This run ends in
 SIGNOFF OPEN, with every failure on the list in signoff/pending.
 
 ## 3 Use
