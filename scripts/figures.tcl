@@ -44,8 +44,10 @@ proc figures::unsettled {folder} {
     return [list unsettled_pct [format %.4f [measure::unsettled_pct $rows]]]
 }
 
+# power_uw checks that the file holds its one row.
 proc figures::power {folder} {
-    return [list power_uw [format %.3f [measure::power_uw [rows $folder supplies.txt 1]]]]
+    set rows [measure::read_rows [file join $folder supplies.txt]]
+    return [list power_uw [format %.3f [measure::power_uw $rows]]]
 }
 
 proc figures::wakeup {folder} {
