@@ -151,4 +151,5 @@ The items below are open and stand in signoff/pending with their reasons.
 - The corner crossings outside CI have not been run for every block yet. The
   sampler's tracking and hold benches were run at ss 85 C 1.08 V, ff -40 C,
   ff 85 C 1.08 V and with the opposite passive corners, and met their rows
-  there (0.099 LSB of tracking error at ss 85 C 1.08 V is the closest).
+  there (0.099 LSB of tracking error at ss 85 C 1.08 V is the closest, from
+  the schematic in runs of 23 December 2026).
