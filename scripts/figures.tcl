@@ -90,11 +90,21 @@ proc figures::noise {folder} {
     return [list noise_uv [format %.2f [measure::worst_noise [rows $folder noise.txt 2]]]]
 }
 
+# The worst group is printed as a bot net name, p11 for the 256-unit group.
+proc figures::weights {folder} {
+    set result [measure::weights [rows $folder plates.txt 13]]
+    puts "worst group bot[dict get $result worst_group]"
+    return [list worst_fraction      [format %.4f [dict get $result worst_fraction]] \
+                 worst_deviation_lsb [format %.4f [dict get $result worst_deviation]] \
+                 swing_p_v           [format %.5f [dict get $result swing_p]] \
+                 swing_n_v           [format %.5f [dict get $result swing_n]]]
+}
+
 # -----------------------------------------------------------------------------
 # Command
 # -----------------------------------------------------------------------------
 
-set kinds {transfer unsettled power wakeup sleep settle resolve droop track noise}
+set kinds {transfer unsettled power wakeup sleep settle resolve droop track noise weights}
 if {[llength $argv] != 2 || [lindex $argv 0] ni $kinds} {
     puts stderr "usage: tclsh figures.tcl kind folder, with kind one of: $kinds"
     exit 2

@@ -451,3 +451,63 @@ proc measure::power_uw {rows} {
     }
     return [expr {-1e6 * ($analog * $vdda + $reference * $vref)}]
 }
+
+# -----------------------------------------------------------------------------
+# DAC weights
+# -----------------------------------------------------------------------------
+
+# Group sizes from the 256-unit group down, and the error that the
+# redundancy tier switching each group tolerates, in LSB. The last 1-unit
+# group has no tier after it and is held to the last tier's bound.
+namespace eval measure {
+    variable group_sizes     {256 128 64 64 32 16 8 8 4 2 1 1}
+    variable tier_tolerances { 73  73 73  9  9  9 9 1 1 1 1 1}
+}
+
+# Rows are: slot topp topn, slot 0 before the first switch and slot k after
+# group k has switched. Each weight is the group's share of the whole swing
+# in units of the 584 switched units, so the top-plate parasitic, common to
+# all groups, drops out.
+proc measure::weights {rows} {
+    variable group_sizes
+    variable tier_tolerances
+    set count [llength $group_sizes]
+    if {[llength $rows] != $count + 1} {
+        error "weights need [expr {$count + 1}] slots, not [llength $rows]"
+    }
+    foreach row $rows {
+        if {[llength $row] != 3} {
+            error "weights row needs three fields: '$row'"
+        }
+        lassign $row slot p n
+        if {![string is integer -strict $slot] || $slot < 0 || $slot > $count} {
+            error "weights row has slot '$slot'"
+        }
+        if {[info exists plates($slot)]} {
+            error "weights rows repeat slot $slot"
+        }
+        set plates($slot) [list [number $p "topp of slot $slot"] [number $n "topn of slot $slot"]]
+    }
+
+    set result [dict create worst_fraction -1.0]
+    foreach side {p n} index {0 1} {
+        set swing [expr {[lindex $plates(0) $index] - [lindex $plates($count) $index]}]
+        if {$swing <= 0.0} {
+            error "top plate $side did not fall"
+        }
+        dict set result swing_$side $swing
+        for {set k 1} {$k <= $count} {incr k} {
+            set step [expr {[lindex $plates([expr {$k - 1}]) $index] - [lindex $plates($k) $index]}]
+            set weight [expr {584.0 * $step / $swing}]
+            set size [lindex $group_sizes [expr {$k - 1}]]
+            set fraction [expr {abs($weight - $size) / [lindex $tier_tolerances [expr {$k - 1}]]}]
+            dict lappend result weights_$side $weight
+            if {$fraction > [dict get $result worst_fraction]} {
+                dict set result worst_fraction $fraction
+                dict set result worst_group $side[expr {$count - $k}]
+                dict set result worst_deviation [expr {$weight - $size}]
+            }
+        }
+    }
+    return $result
+}

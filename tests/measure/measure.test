@@ -400,6 +400,76 @@ test power-rows "a second row fails" -body {
 } -returnCodes error -match glob -result "*one row*"
 
 # -----------------------------------------------------------------------------
+# DAC weights
+# -----------------------------------------------------------------------------
+
+# Plates of both sides for given weights in units, 1.0 V falling over 584
+# units with a swing of 0.98 V, as the top-plate parasitic leaves it.
+proc plate_rows {weights_p weights_n} {
+    set vp 1.0
+    set vn 1.0
+    set rows [list "0 $vp $vn"]
+    set k 1
+    foreach wp $weights_p wn $weights_n {
+        set vp [expr {$vp - 0.98 * $wp / 584.0}]
+        set vn [expr {$vn - 0.98 * $wn / 584.0}]
+        lappend rows "$k $vp $vn"
+        incr k
+    }
+    return $rows
+}
+
+set nominal {256 128 64 64 32 16 8 8 4 2 1 1}
+
+test weights-nominal "nominal weights leave no error and read the swing" -body {
+    set result [measure::weights [plate_rows $nominal $nominal]]
+    format "%.4f %.4f" [dict get $result worst_fraction] [dict get $result swing_p]
+} -result "0.0000 0.9800"
+
+# 0.5 units move from the 8-unit group of tier 6C to 9 to the 256-unit group,
+# so the 8-unit group is half its 1 LSB tolerance off.
+test weights-known "half an LSB on the last tier reads 0.5" -body {
+    set moved {256.5 128 64 64 32 16 8 7.5 4 2 1 1}
+    set result [measure::weights [plate_rows $nominal $moved]]
+    format "%.4f %s %.4f" [dict get $result worst_fraction] [dict get $result worst_group] [dict get $result worst_deviation]
+} -result "0.5000 n4 -0.5000"
+
+test weights-tier "the same error on the 256-unit group counts against 73 LSB" -body {
+    set moved {256.5 127.5 64 64 32 16 8 8 4 2 1 1}
+    format %.5f [dict get [measure::weights [plate_rows $moved $nominal]] worst_fraction]
+} -result 0.00685
+
+test weights-worst-p "the worse side wins when it is P" -body {
+    set small {256 128 64 64 32 16 8 8 4 2.1 0.9 1}
+    set large {256 128 64 64 32 16 8 8 4 2.3 0.7 1}
+    dict get [measure::weights [plate_rows $large $small]] worst_group
+} -result p2
+
+test weights-worst-n "the worse side wins when it is N" -body {
+    set small {256 128 64 64 32 16 8 8 4 2.1 0.9 1}
+    set large {256 128 64 64 32 16 8 8 4 2.3 0.7 1}
+    dict get [measure::weights [plate_rows $small $large]] worst_group
+} -result n2
+
+test weights-rising "a plate that rises fails" -body {
+    measure::weights [plate_rows [lmap w $nominal {expr {-$w}}] $nominal]
+} -returnCodes error -match glob -result "*top plate p did not fall*"
+
+test weights-short "a missing slot fails" -body {
+    measure::weights [lrange [plate_rows $nominal $nominal] 0 end-1]
+} -returnCodes error -match glob -result "*need 13 slots, not 12*"
+
+test weights-garbled "a garbled voltage fails" -body {
+    set rows [plate_rows $nominal $nominal]
+    measure::weights [lreplace $rows 5 5 "5 0.7 nan"]
+} -returnCodes error -match glob -result "*topn of slot 5 is not a number*"
+
+test weights-repeat "a repeated slot fails" -body {
+    set rows [plate_rows $nominal $nominal]
+    measure::weights [lreplace $rows 5 5 "4 0.7 0.7"]
+} -returnCodes error -match glob -result "*repeat slot 4*"
+
+# -----------------------------------------------------------------------------
 # Post script
 # -----------------------------------------------------------------------------
 
