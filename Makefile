@@ -7,7 +7,7 @@ CONFIG  := signoff/sirca.toml
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: all test test-measure signoff convert sim clean
+.PHONY: all test test-measure signoff convert sim crossings clean
 
 all: cosim
 
@@ -33,6 +33,10 @@ convert: all
 # Any bench, as make sim BENCH=settling CORNER=ss_cold
 sim: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Shortest block benches at the crossing corners, outside CI
+crossings: all
+	tclsh scripts/crossings.tcl
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)

@@ -10,10 +10,6 @@
 * needs a shunt. 1 Tohm leaks 1 pA, far below an LSB over a conversion.
 .option rshunt=1e12
 
-* reltol 1e-3 halves the run time. The eight codes of the conversion bench at
-* tt came out the same as with 1e-4.
-.option reltol=1e-3
-
 * -----------------------------------------------------------------------------
 * Defaults, which a deck overrides after the include
 * -----------------------------------------------------------------------------

@@ -2,10 +2,12 @@
 * sirca_macro.spice  Macro bench top with logic through d_cosim
 * =============================================================================
 
-* The logic runs in Icarus through d_cosim. Every logic output reaches its
-* block through a kit buffer on vddd, and the comparator outputs drive kit
-* buffer inputs ahead of the bridge, so each analog block sees a real driver
-* and a real load. Logic power is excluded, since vddd is its own supply.
+* The logic runs in Icarus through d_cosim. Every logic output that reaches
+* a block goes through a kit buffer on vddd, and the comparator outputs drive
+* kit buffer inputs ahead of the bridge, so each analog block sees a real
+* driver and a real load. The code outputs leave the bridge directly, since
+* only the deck reads them. Logic power is excluded, since vddd is its own
+* supply.
 .subckt sirca_macro vinp vinn vref vdda vssa vddd vssd clk en rst_n
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid clip
 
@@ -47,7 +49,7 @@ ainput [en_b rst_n_b dp_b dn_b rdy_b] [en_d rst_n_d dp_d dn_d rdy_d] logic_in
 aout [sample_d cmp_clk_d bias_en_d ctl_p0_d ctl_p1_d ctl_p2_d ctl_p3_d ctl_p4_d ctl_p5_d ctl_p6_d ctl_p7_d ctl_p8_d ctl_p9_d ctl_p10_d ctl_p11_d
 +     ctl_n0_d ctl_n1_d ctl_n2_d ctl_n3_d ctl_n4_d ctl_n5_d ctl_n6_d ctl_n7_d ctl_n8_d ctl_n9_d ctl_n10_d ctl_n11_d data0_d data1_d data2_d data3_d data4_d data5_d data6_d data7_d data8_d data9_d valid_d clip_d]
 +    [sample_l cmp_clk_l bias_en_l ctl_p0_l ctl_p1_l ctl_p2_l ctl_p3_l ctl_p4_l ctl_p5_l ctl_p6_l ctl_p7_l ctl_p8_l ctl_p9_l ctl_p10_l ctl_p11_l
-+     ctl_n0_l ctl_n1_l ctl_n2_l ctl_n3_l ctl_n4_l ctl_n5_l ctl_n6_l ctl_n7_l ctl_n8_l ctl_n9_l ctl_n10_l ctl_n11_l data0_l data1_l data2_l data3_l data4_l data5_l data6_l data7_l data8_l data9_l valid_l clip_l] logic_out
++     ctl_n0_l ctl_n1_l ctl_n2_l ctl_n3_l ctl_n4_l ctl_n5_l ctl_n6_l ctl_n7_l ctl_n8_l ctl_n9_l ctl_n10_l ctl_n11_l data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 valid clip] logic_out
 
 * Kit buffers into the blocks
 xdrv_sample  sample  sample_l  vddd vssd sg13g2_buf_4
@@ -78,17 +80,4 @@ xdrv_ctl_n2  ctl_n2  ctl_n2_l  vddd vssd sg13g2_buf_2
 xdrv_ctl_n1  ctl_n1  ctl_n1_l  vddd vssd sg13g2_buf_2
 xdrv_ctl_n0  ctl_n0  ctl_n0_l  vddd vssd sg13g2_buf_2
 
-* Code outputs, read by the decks
-xout_data0 data0 data0_l vddd vssd sg13g2_buf_1
-xout_data1 data1 data1_l vddd vssd sg13g2_buf_1
-xout_data2 data2 data2_l vddd vssd sg13g2_buf_1
-xout_data3 data3 data3_l vddd vssd sg13g2_buf_1
-xout_data4 data4 data4_l vddd vssd sg13g2_buf_1
-xout_data5 data5 data5_l vddd vssd sg13g2_buf_1
-xout_data6 data6 data6_l vddd vssd sg13g2_buf_1
-xout_data7 data7 data7_l vddd vssd sg13g2_buf_1
-xout_data8 data8 data8_l vddd vssd sg13g2_buf_1
-xout_data9 data9 data9_l vddd vssd sg13g2_buf_1
-xout_valid valid valid_l vddd vssd sg13g2_buf_1
-xout_clip  clip  clip_l  vddd vssd sg13g2_buf_1
 .ends sirca_macro

@@ -25,25 +25,33 @@ Sirca wakeup bench: first code after enable, from sleep
 .param vin1 =  0.771795 vin2 = -0.771795 vin3 = 0.771795 vin4 = 0.771795
 .param vin5 =  0.771795 vin6 =  0.771795 vin7 = 0.771795 vin8 = 0.771795
 
+.csparam vhalf   = {vdd/2}
+.csparam tperiod = {tper}
+
 .control
 setcs benches = "$ROOT/benches"
 set numdgt=12
-save v(valid) v(en_source)
+save v(valid) v(en_source) v(xmacro.sample) v(xmacro.cmp_clk) v(xmacro.dp)
++    v(xmacro.xcore.topp) v(xmacro.xcore.topn)
 +    v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9)
+* Truncation tolerance 70 at reltol 1e-4 gives the time steps of ngspice's
+* own default (7 at 1e-3), where XSPICE devices would force 1. Newton keeps
+* reltol 1e-4, which the charge on the floating top plates needs.
+set xtrtol=70
 tran 50p 1525n
-echo "# case enable first_code first settled" > wakeup.txt
+echo "# case enable first_code first settled first_decision first_residue settled_decision settled_residue" > wakeup.txt
 
 let after = 0
 source $benches/wake_codes.ngspice
-echo "rising $&tenable $&tfirst $&first $&settled" >> wakeup.txt
+echo "rising $&tenable $&tfirst $&first $&settled $&first_decision $&first_residue $&settled_decision $&settled_residue" >> wakeup.txt
 
 let after = 400n
 source $benches/wake_codes.ngspice
-echo "falling $&tenable $&tfirst $&first $&settled" >> wakeup.txt
+echo "falling $&tenable $&tfirst $&first $&settled $&first_decision $&first_residue $&settled_decision $&settled_residue" >> wakeup.txt
 
 let after = 1100n
 source $benches/wake_codes.ngspice
-echo "stopped $&tenable $&tfirst $&first $&settled" >> wakeup.txt
+echo "stopped $&tenable $&tfirst $&first $&settled $&first_decision $&first_residue $&settled_decision $&settled_residue" >> wakeup.txt
 .endc
 
 .end

@@ -51,8 +51,9 @@ proc figures::power {folder} {
 }
 
 proc figures::wakeup {folder} {
-    lassign [measure::wakeup [rows $folder wakeup.txt 3]] time error
-    return [list first_code_ns [format %.2f $time] first_code_error_lsb $error]
+    lassign [measure::wakeup [rows $folder wakeup.txt 3]] time error estimate
+    return [list first_code_ns [format %.2f $time] first_code_error_lsb $error \
+                 first_input_error_lsb [format %.3f $estimate]]
 }
 
 proc figures::sleep {folder} {

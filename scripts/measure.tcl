@@ -156,17 +156,23 @@ proc measure::fit_error {rows} {
 # Wakeup
 # -----------------------------------------------------------------------------
 
-# Rows are: case, enable time, first valid time (seconds), first code and
-# settled code. Returns the latest first code after its enable, in ns, and
-# the largest distance of a first code from its settled code.
+# Rows are: case, enable time, first valid time (seconds), first code,
+# settled code, then for the first and the settled conversion the last
+# decision (0 or 1) and the comparator input just before its strobe (volts).
+# Returns the latest first code after its enable, in ns, the largest distance
+# of a first code from its settled code, and the largest distance of their
+# input estimates in LSB. An estimate is the code less its last decision plus
+# the last residue, so it moves smoothly where the code steps.
 proc measure::wakeup {rows} {
+    variable lsb
     set latest -1.0
     set worst 0
+    set worst_estimate -1.0
     foreach row $rows {
-        if {[llength $row] != 5} {
-            error "wakeup row needs five fields: '$row'"
+        if {[llength $row] != 9} {
+            error "wakeup row needs nine fields: '$row'"
         }
-        lassign $row case enable first code settled
+        lassign $row case enable first code settled first_decision first_residue settled_decision settled_residue
         number $enable "enable time of $case"
         number $first "first code time of $case"
         foreach word [list $code $settled] {
@@ -174,6 +180,13 @@ proc measure::wakeup {rows} {
                 error "code of $case is not 0 to 1023: '$word'"
             }
         }
+        foreach word [list $first_decision $settled_decision] {
+            if {$word ni {0 1}} {
+                error "last decision of $case is not 0 or 1: '$word'"
+            }
+        }
+        number $first_residue "first residue of $case"
+        number $settled_residue "settled residue of $case"
         if {$first <= $enable} {
             error "first code of $case comes before its enable"
         }
@@ -185,8 +198,14 @@ proc measure::wakeup {rows} {
         if {$distance > $worst} {
             set worst $distance
         }
+        set first_estimate [expr {$code - $first_decision + $first_residue / $lsb}]
+        set settled_estimate [expr {$settled - $settled_decision + $settled_residue / $lsb}]
+        set distance [expr {abs($first_estimate - $settled_estimate)}]
+        if {$distance > $worst_estimate} {
+            set worst_estimate $distance
+        }
     }
-    return [list $latest $worst]
+    return [list $latest $worst $worst_estimate]
 }
 
 # -----------------------------------------------------------------------------

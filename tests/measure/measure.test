@@ -122,30 +122,49 @@ test transfer-fields "a row without its code fails" -body {
 # Wakeup
 # -----------------------------------------------------------------------------
 
+# A residue of 0.3 LSB before a high last decision and of -0.2 LSB before
+# a low one put both estimates 0.7 LSB below their codes.
+set residue_high [expr {0.3 / 585.0}]
+set residue_low  [expr {-0.2 / 585.0}]
+
 test wakeup-known "delays in ns and code distances come out as given" -body {
-    lassign [measure::wakeup {{a 20e-9 245e-9 963 962}}] time error
-    list [format %.1f $time] $error
-} -result {225.0 1}
+    lassign [measure::wakeup [list [list a 20e-9 245e-9 963 962 1 $residue_high 0 $residue_low]]] time error estimate
+    list [format %.1f $time] $error [format %.3f $estimate]
+} -result {225.0 1 0.500}
+
+test wakeup-estimate-sign "a lower first estimate counts as much as a higher one" -body {
+    lassign [measure::wakeup [list [list a 20e-9 245e-9 962 963 0 $residue_low 1 $residue_high]]] time error estimate
+    format %.3f $estimate
+} -result 0.500
 
 test wakeup-worst "the worst case wins in either order and sign" -body {
-    set early {a 20e-9 230e-9 60 63}
-    set late  {b 30e-9 270e-9 963 962}
-    lassign [measure::wakeup [list $early $late]] first_time first_error
-    lassign [measure::wakeup [list $late $early]] second_time second_error
-    list [format %.1f $first_time] $first_error [format %.1f $second_time] $second_error
-} -result {240.0 3 240.0 3}
+    set early [list a 20e-9 230e-9 60 63 1 0 1 0]
+    set late  [list b 30e-9 270e-9 963 962 1 $residue_high 0 $residue_low]
+    lassign [measure::wakeup [list $early $late]] first_time first_error first_estimate
+    lassign [measure::wakeup [list $late $early]] second_time second_error second_estimate
+    list [format %.1f $first_time] $first_error [format %.2f $first_estimate] \
+         [format %.1f $second_time] $second_error [format %.2f $second_estimate]
+} -result {240.0 3 3.00 240.0 3 3.00}
 
 test wakeup-order "a first code before its enable fails" -body {
-    measure::wakeup {{a 245e-9 20e-9 963 963}}
+    measure::wakeup {{a 245e-9 20e-9 963 963 1 0 1 0}}
 } -returnCodes error -match glob -result "*before its enable*"
 
 test wakeup-garbled "a failed measure in a row fails" -body {
-    measure::wakeup {{a 20e-9 failed 963 963}}
+    measure::wakeup {{a 20e-9 failed 963 963 1 0 1 0}}
 } -returnCodes error -match glob -result "*not a number*"
 
+test wakeup-residue "a failed residue fails" -body {
+    measure::wakeup {{a 20e-9 245e-9 963 963 1 0 1 nan}}
+} -returnCodes error -match glob -result "*settled residue of a is not a number*"
+
+test wakeup-decision "a last decision other than 0 or 1 fails" -body {
+    measure::wakeup {{a 20e-9 245e-9 963 963 0.6 0 1 0}}
+} -returnCodes error -match glob -result "*last decision of a*"
+
 test wakeup-fields "a short row fails" -body {
-    measure::wakeup {{a 20e-9 245e-9 963}}
-} -returnCodes error -match glob -result "*five fields*"
+    measure::wakeup {{a 20e-9 245e-9 963 963 1 0 1}}
+} -returnCodes error -match glob -result "*nine fields*"
 
 # -----------------------------------------------------------------------------
 # Settling after enable
