@@ -17,10 +17,17 @@ include rtl/logic.mk
 # Tests
 # -----------------------------------------------------------------------------
 
-test: test-logic test-measure
+test: test-logic test-measure test-rules
 
 test-measure:
 	tclsh tests/measure/measure.test
+
+# The layout rule script runs on the klayout module of Python
+PYTHON_EXE ?= python3
+
+.PHONY: test-rules
+test-rules:
+	$(PYTHON_EXE) tests/rules/rules_test.py
 
 # -----------------------------------------------------------------------------
 # Simulation and sign-off

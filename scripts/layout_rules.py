@@ -1,0 +1,244 @@
+# =============================================================================
+# layout_rules.py  Substrate tie distance and wide-line spacing
+# =============================================================================
+import math
+import os
+import sys
+import xml.etree.ElementTree as ElementTree
+
+import klayout.db as db
+
+# -----------------------------------------------------------------------------
+# Rules
+# -----------------------------------------------------------------------------
+# Names, thresholds and derivations follow the kit's KLayout rule deck,
+# sections 5.16, 5.17, 5.25 and 7.2. TM2.bR is one of its recommended rules.
+CIRCLE_POINTS = 256       # tie distance reads high by under 0.01 %
+SEARCH_REACH  = 2.0       # um beyond each required space
+
+# name, layer, width above (um), run above (um), space (um)
+WIDE_RULES = [
+    ("M1.e",   "Metal1",     0.30,  1.0, 0.22),
+    ("M1.f",   "Metal1",    10.00, 10.0, 0.60),
+    ("M2.e",   "Metal2",     0.39,  1.0, 0.24),
+    ("M2.f",   "Metal2",    10.00, 10.0, 0.60),
+    ("M3.e",   "Metal3",     0.39,  1.0, 0.24),
+    ("M3.f",   "Metal3",    10.00, 10.0, 0.60),
+    ("M4.e",   "Metal4",     0.39,  1.0, 0.24),
+    ("M4.f",   "Metal4",    10.00, 10.0, 0.60),
+    ("M5.e",   "Metal5",     0.39,  1.0, 0.24),
+    ("M5.f",   "Metal5",    10.00, 10.0, 0.60),
+    ("TM2.bR", "TopMetal2",  5.00, 50.0, 5.00),
+]
+
+LAYER_NAMES = [
+    "Activ.drawing", "pSD.drawing", "nSD.block", "NWell.drawing",
+    "PWell.block", "DigiSub.drawing", "IND.drawing",
+    "Metal1.drawing", "Metal2.drawing", "Metal3.drawing", "Metal4.drawing",
+    "Metal5.drawing", "TopMetal2.drawing",
+]
+
+
+class RuleError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Kit layers and layout
+# -----------------------------------------------------------------------------
+def kit_layers(properties_path):
+    """Map each needed layer name to (layer, datatype) from a .lyp file."""
+    try:
+        root = ElementTree.parse(properties_path).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise RuleError(f"cannot read the kit's layer map {properties_path}: {error}")
+    found = {}
+    for entry in root.iter("properties"):
+        name = entry.findtext("name")
+        source = entry.findtext("source")
+        if name in LAYER_NAMES and source:
+            numbers = source.split("@")[0].split("/")
+            try:
+                found[name] = (int(numbers[0]), int(numbers[1]))
+            except (ValueError, IndexError):
+                raise RuleError(f"layer {name} has an unreadable source {source!r}")
+    missing = [name for name in LAYER_NAMES if name not in found]
+    if missing:
+        raise RuleError(f"the kit's layer map lacks {', '.join(missing)}")
+    return found
+
+
+def kit_properties_path():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise RuleError("PDK_ROOT is not set")
+    return os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "klayout", "tech",
+                        "sg13g2.lyp")
+
+
+def load_cell(gds_path, top_name):
+    if not os.path.isfile(gds_path):
+        raise RuleError(f"no layout at {gds_path}")
+    layout = db.Layout()
+    try:
+        layout.read(gds_path)
+    except RuntimeError as error:
+        raise RuleError(f"cannot read {gds_path}: {error}")
+    cell = layout.cell(top_name)
+    if cell is None:
+        raise RuleError(f"{gds_path} has no cell {top_name}")
+    return layout, cell
+
+
+class Shapes:
+    """Flat, merged regions of one cell by kit layer name."""
+
+    def __init__(self, layout, cell, layers):
+        self.layout = layout
+        self.cell = cell
+        self.layers = layers
+        self.dbu = layout.dbu
+
+    def __getitem__(self, name):
+        number, datatype = self.layers[name]
+        index = self.layout.find_layer(number, datatype)
+        if index is None:
+            return db.Region()
+        return db.Region(self.cell.begin_shapes_rec(index)).merged()
+
+    def to_dbu(self, microns):
+        return int(round(microns / self.dbu))
+
+
+# -----------------------------------------------------------------------------
+# LU.b: farthest N+ point from a substrate tie
+# -----------------------------------------------------------------------------
+def tie_regions(shapes):
+    """N+ area in p-well and substrate ties, as the kit's deck derives them."""
+    chip = db.Region(shapes.cell.bbox())
+    digisub = shapes["DigiSub.drawing"]
+    digisub_gap = digisub - digisub.sized(-1)
+    pwell = chip - shapes["PWell.block"] - shapes["NWell.drawing"] - digisub_gap
+    activ = shapes["Activ.drawing"]
+    psd = shapes["pSD.drawing"]
+    nactiv = activ - (psd + shapes["nSD.block"])
+    pactiv = activ & psd
+    return nactiv & pwell, pactiv & pwell
+
+
+def circle(radius):
+    points = []
+    for k in range(CIRCLE_POINTS):
+        angle = 2.0 * math.pi * k / CIRCLE_POINTS
+        points.append(db.Point(round(radius * math.cos(angle)),
+                               round(radius * math.sin(angle))))
+    return db.Polygon(points)
+
+
+def covered(area, ties, radius):
+    if radius <= 0:
+        return (area - ties).is_empty()
+    return (area - ties.minkowski_sum(circle(radius)).merged()).is_empty()
+
+
+def tie_distance(shapes):
+    """Largest distance in um from a point of N+ area to the nearest tie.
+
+    Returns None when there is no N+ area outside an n-well. The circle is
+    inscribed, so the figure errs high by at most 0.01 % plus one grid step.
+    """
+    area, ties = tie_regions(shapes)
+    if area.is_empty():
+        return None
+    if ties.is_empty():
+        raise RuleError("the layout has N+ area outside an n-well and no "
+                        "substrate tie, so LU.b fails everywhere")
+
+    # Bisect on the grid
+    span = area.bbox() + ties.bbox()
+    low, high = 0, int(math.hypot(span.width(), span.height()) * 1.001) + 2
+    if covered(area, ties, 0):
+        return 0.0
+    if not covered(area, ties, high):
+        raise RuleError("the tie search did not converge")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if covered(area, ties, middle):
+            high = middle
+        else:
+            low = middle
+    return high * shapes.dbu
+
+
+# -----------------------------------------------------------------------------
+# Wide-line spacing: smallest margin over the rules
+# -----------------------------------------------------------------------------
+def space_margin(shapes):
+    """Smallest measured space minus required space, in um.
+
+    Each rule searches to its space plus SEARCH_REACH. Returns the margin,
+    the rule and the place of the worst pair, or SEARCH_REACH and None when
+    no wide line has a neighbour within reach.
+    """
+    worst = (SEARCH_REACH, None, None)
+    for name, layer, width, run, space in WIDE_RULES:
+        metal = shapes[layer + ".drawing"]
+        if metal.is_empty():
+            continue
+        judged = metal
+        if layer == "TopMetal2":
+            judged = metal - shapes["IND.drawing"]
+
+        # Wide parts by opening, as the kit's deck does
+        half = shapes.to_dbu(width / 2.0)
+        wide = judged.sized(-half).sized(half)
+        if wide.is_empty():
+            continue
+
+        # Shielding stays off: the wide region's edges lie on the metal's own
+        # edges and would shield every pair of two wide lines. A pair seen
+        # through a nearer line is farther than that line's own pair.
+        pairs = metal.separation_check(
+            wide, shapes.to_dbu(space + SEARCH_REACH), False, db.Metrics.Euclidian,
+            None, shapes.to_dbu(run + 0.001), None, False)
+        for pair in pairs.each():
+            margin = pair.distance() * shapes.dbu - space
+            if margin < worst[0]:
+                center = pair.bbox().center()
+                worst = (margin, name, (center.x * shapes.dbu, center.y * shapes.dbu))
+    return worst
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+def main(arguments):
+    if len(arguments) != 2:
+        raise RuleError("usage: layout_rules.py LAYOUT.gds TOP_CELL")
+    layers = kit_layers(kit_properties_path())
+    layout, cell = load_cell(arguments[0], arguments[1])
+    shapes = Shapes(layout, cell, layers)
+
+    distance = tie_distance(shapes)
+    if distance is None:
+        print("rules: the layout has no N+ area outside an n-well, "
+              "so the tie distance is vacuous")
+        distance = 0.0
+    print(f"tie_distance_um = {distance:.3f}")
+
+    margin, rule, place = space_margin(shapes)
+    if rule is None:
+        print(f"rules: no wide line has a neighbour within {SEARCH_REACH:g} um "
+              "of its required space, so the margin is the search reach")
+    else:
+        print(f"rules: worst space is {rule} near ({place[0]:.3f}, {place[1]:.3f}) um")
+    print(f"space_margin_um = {margin:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except RuleError as error:
+        print(f"layout_rules: {error}", file=sys.stderr)
+        sys.exit(1)

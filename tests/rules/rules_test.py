@@ -1,0 +1,264 @@
+# =============================================================================
+# rules_test.py  Known answers for the layout rule script
+# =============================================================================
+
+import os
+import subprocess
+import sys
+import tempfile
+
+import klayout.db as db
+
+HERE   = os.path.dirname(os.path.abspath(__file__))
+SCRIPT = os.path.join(HERE, "..", "..", "scripts", "layout_rules.py")
+TOP    = "top"
+
+# Kit layer numbers, typed in from the kit's layer map
+ACTIV     = (1, 0)
+PSD       = (14, 0)
+NWELL     = (31, 0)
+IND       = (27, 0)
+METAL1    = (8, 0)
+METAL2    = (10, 0)
+METAL3    = (30, 0)
+METAL4    = (50, 0)
+METAL5    = (67, 0)
+TOPMETAL2 = (134, 0)
+
+TOLERANCE = 0.005         # um
+VACUOUS_TIE   = "no N+ area outside an n-well"
+VACUOUS_SPACE = "no wide line has a neighbour"
+
+
+# -----------------------------------------------------------------------------
+# Drawing
+# -----------------------------------------------------------------------------
+class Drawing:
+    """A one-cell layout drawn in um, written to a temporary GDS."""
+
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(TOP)
+
+    def box(self, layer, left, bottom, right, top, cell=None):
+        index = self.layout.layer(*layer)
+        (self.top if cell is None else cell).shapes(index).insert(db.DBox(left, bottom, right, top))
+        return self
+
+    def n_plus(self, left, bottom, right, top):
+        return self.box(ACTIV, left, bottom, right, top)
+
+    def tie(self, left, bottom, right, top):
+        self.box(ACTIV, left, bottom, right, top)
+        return self.box(PSD, left - 0.1, bottom - 0.1, right + 0.1, top + 0.1)
+
+    def write(self, folder, name):
+        path = os.path.join(folder, name + ".gds")
+        self.layout.write(path)
+        return path
+
+
+def wide_pair(drawing, layer, width, length, space, neighbour=0.2, x=0.0, y=0.0):
+    """A wide line and a narrow neighbour facing it over its whole length."""
+    drawing.box(layer, x, y, x + width, y + length)
+    return drawing.box(layer, x + width + space, y, x + width + space + neighbour, y + length)
+
+
+# -----------------------------------------------------------------------------
+# Cases
+# -----------------------------------------------------------------------------
+def clean():
+    drawing = Drawing().n_plus(0, 0, 2, 2).tie(7, 0, 8, 2)
+    return wide_pair(drawing, METAL1, 1.0, 5.0, 0.30, y=10)
+
+
+def tie_far():
+    return Drawing().n_plus(0, 0, 1, 1).tie(25, 0, 26, 1)
+
+
+def tie_diagonal():
+    return Drawing().n_plus(0, 0, 1, 1).tie(13, 13, 14, 14)
+
+
+def tie_two(far_first):
+    """N+ areas 12 and 25 um from their ties, the far one drawn and placed first or last."""
+    drawing = Drawing()
+    pairs = [(12, 13), (25, 26)]
+    if far_first:
+        pairs.reverse()
+    for row, (left, right) in enumerate(pairs):
+        y = 200.0 * row
+        drawing.n_plus(0, y, 1, y + 1).tie(left, y, right, y + 1)
+    return drawing
+
+
+def tie_nwell():
+    drawing = Drawing().n_plus(0, 0, 1, 1).tie(5, 0, 6, 1)
+    drawing.n_plus(0, 60, 1, 61).box(NWELL, -1, 59, 2, 62)
+    return drawing
+
+
+def tie_in_nwell():
+    drawing = Drawing().n_plus(0, 0, 1, 1).tie(3, 0, 4, 1).box(NWELL, 2, -1, 5, 2)
+    return drawing.tie(10, 0, 11, 1)
+
+
+def tie_missing():
+    return Drawing().n_plus(0, 0, 1, 1)
+
+
+def metal_only():
+    return Drawing().box(METAL1, 0, 0, 1, 5)
+
+
+def metal1_close():
+    return wide_pair(Drawing(), METAL1, 1.0, 5.0, 0.20)
+
+
+def metal3_open():
+    return wide_pair(Drawing(), METAL3, 1.0, 5.0, 0.30)
+
+
+def metal2_ten():
+    return wide_pair(Drawing(), METAL2, 12.0, 20.0, 0.50, neighbour=0.5)
+
+
+def topmetal2():
+    return wide_pair(Drawing(), TOPMETAL2, 6.0, 60.0, 4.50, neighbour=2.0)
+
+
+def topmetal2_inductor():
+    return topmetal2().box(IND, -1, -1, 7, 61)
+
+
+def space_two(worse_on_metal1):
+    spaces = (0.17, 0.22) if worse_on_metal1 else (0.20, 0.19)
+    drawing = wide_pair(Drawing(), METAL1, 1.0, 5.0, spaces[0])
+    return wide_pair(drawing, METAL4, 1.0, 5.0, spaces[1], x=20)
+
+
+def short_run():
+    drawing = Drawing().box(METAL1, 0, 0, 1, 5)
+    return drawing.box(METAL1, 1.2, 4.2, 1.4, 5.0)
+
+
+def exactly_wide():
+    drawing = Drawing().box(METAL1, 0, 0, 0.3, 5)
+    return drawing.box(METAL1, 0.5, 0, 0.8, 5)
+
+
+def instances():
+    drawing = Drawing()
+    unit = drawing.layout.create_cell("unit")
+    drawing.box(METAL5, 0, 0, 2.8, 2.8, cell=unit)
+    for x in (0.0, 3.0):
+        drawing.top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x, 0.0)))
+    return drawing
+
+
+# name, drawing, tie distance, space margin, plain line
+CASES = [
+    ("clean",               clean,                       7.000,  0.080, None),
+    ("tie-far",             tie_far,                    25.000,  2.000, VACUOUS_SPACE),
+    ("tie-diagonal",        tie_diagonal,               18.385,  2.000, None),
+    ("tie-worst-last",      lambda: tie_two(False),     25.000,  2.000, None),
+    ("tie-worst-first",     lambda: tie_two(True),      25.000,  2.000, None),
+    ("tie-nwell-not-judged", tie_nwell,                  5.000,  2.000, None),
+    ("tie-in-nwell-no-tie", tie_in_nwell,               10.000,  2.000, None),
+    ("tie-vacuous",         metal_only,                  0.000,  2.000, VACUOUS_TIE),
+    ("metal1-close",        metal1_close,                0.000, -0.020, VACUOUS_TIE),
+    ("metal3-open",         metal3_open,                 0.000,  0.060, None),
+    ("metal2-ten",          metal2_ten,                  0.000, -0.100, None),
+    ("topmetal2",           topmetal2,                   0.000, -0.500, None),
+    ("topmetal2-inductor",  topmetal2_inductor,          0.000,  2.000, VACUOUS_SPACE),
+    ("space-worst-first",   lambda: space_two(True),     0.000, -0.050, None),
+    ("space-worst-last",    lambda: space_two(False),    0.000, -0.050, None),
+    ("short-run",           short_run,                   0.000,  2.000, VACUOUS_SPACE),
+    ("exactly-wide",        exactly_wide,                0.000,  2.000, VACUOUS_SPACE),
+    ("instances",           instances,                   0.000, -0.040, None),
+]
+
+
+# -----------------------------------------------------------------------------
+# Runner
+# -----------------------------------------------------------------------------
+def run(arguments, environment=None):
+    return subprocess.run([sys.executable, SCRIPT] + arguments, capture_output=True,
+                          text=True, env=environment, timeout=120)
+
+
+def figures(output):
+    found = {}
+    for line in output.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            if name in found:
+                raise ValueError(f"{name} printed twice")
+            found[name] = float(value)
+    return found
+
+
+def check_case(folder, name, builder, distance, margin, plain):
+    result = run([builder().write(folder, name), TOP])
+    if result.returncode != 0:
+        return f"exit {result.returncode}: {result.stderr.strip()}"
+    found = figures(result.stdout)
+    problems = []
+    for key, expected in (("tie_distance_um", distance), ("space_margin_um", margin)):
+        if key not in found:
+            problems.append(f"no {key}")
+        elif abs(found[key] - expected) > TOLERANCE:
+            problems.append(f"{key} {found[key]} against {expected}")
+    if plain and plain not in result.stdout:
+        problems.append(f"no line saying '{plain}'")
+    return "; ".join(problems)
+
+
+def check_failure(arguments, message, environment=None):
+    result = run(arguments, environment)
+    if result.returncode == 0:
+        return "exited 0"
+    if "_um = " in result.stdout:
+        return "printed a figure"
+    if message not in result.stderr:
+        return f"message lacks '{message}': {result.stderr.strip()}"
+    return ""
+
+
+def main():
+    passed = failed = 0
+
+    def report(name, problem):
+        nonlocal passed, failed
+        if problem:
+            failed += 1
+            print(f"FAIL {name}: {problem}")
+        else:
+            passed += 1
+            print(f"pass {name}")
+
+    with tempfile.TemporaryDirectory() as folder:
+        for name, builder, distance, margin, plain in CASES:
+            report(name, check_case(folder, name, builder, distance, margin, plain))
+
+        # Inputs that must fail
+        good = clean().write(folder, "good")
+        garbled = os.path.join(folder, "garbled.gds")
+        with open(garbled, "wb") as stream:
+            stream.write(b"\x00\x06\x00\x02garbled layout" * 8)
+        no_tie = tie_missing().write(folder, "no_tie")
+        wrong_kit = dict(os.environ, PDK_ROOT=os.path.join(folder, "nokit"))
+        report("missing-layout", check_failure([os.path.join(folder, "none.gds"), TOP], "no layout"))
+        report("garbled-layout", check_failure([garbled, TOP], "cannot read"))
+        report("missing-cell",   check_failure([good, "sirca_none"], "no cell sirca_none"))
+        report("no-tie",         check_failure([no_tie, TOP], "no substrate tie"))
+        report("wrong-kit",      check_failure([good, TOP], "layer map", wrong_kit))
+        report("no-arguments",   check_failure([], "usage"))
+
+    print(f"rules: {passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

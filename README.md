@@ -104,7 +104,9 @@ Yosys with read_slang, tclsh with tcllib, GNU make and `signoff`, the sign-off
 command installed on the machine. `signoff run signoff/sirca.toml` judges the
 macro against the specification. Only a run whose last line reads SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failure is on the list of open
-items in signoff/pending.
+items in signoff/pending. The layout rule script, which measures LU.b and the
+wide-line spacing on the drawn array, is Python on the klayout module, run by
+the interpreter in PYTHON_EXE (python3 by default).
 
 ## 5 Files
 
