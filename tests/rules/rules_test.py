@@ -25,9 +25,11 @@ METAL4    = (50, 0)
 METAL5    = (67, 0)
 TOPMETAL2 = (134, 0)
 
-TOLERANCE = 0.005         # um
+TOLERANCE     = 0.005     # um
 VACUOUS_TIE   = "no N+ area outside an n-well"
 VACUOUS_SPACE = "no wide line has a neighbour"
+MAGIC_RC      = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech",
+                             "magic", "ihp-sg13g2.magicrc")
 
 
 # -----------------------------------------------------------------------------
@@ -159,24 +161,24 @@ def instances():
 
 # name, drawing, tie distance, space margin, plain line
 CASES = [
-    ("clean",               clean,                       7.000,  0.080, None),
-    ("tie-far",             tie_far,                    25.000,  2.000, VACUOUS_SPACE),
-    ("tie-diagonal",        tie_diagonal,               18.385,  2.000, None),
-    ("tie-worst-last",      lambda: tie_two(False),     25.000,  2.000, None),
-    ("tie-worst-first",     lambda: tie_two(True),      25.000,  2.000, None),
-    ("tie-nwell-not-judged", tie_nwell,                  5.000,  2.000, None),
-    ("tie-in-nwell-no-tie", tie_in_nwell,               10.000,  2.000, None),
-    ("tie-vacuous",         metal_only,                  0.000,  2.000, VACUOUS_TIE),
-    ("metal1-close",        metal1_close,                0.000, -0.020, VACUOUS_TIE),
-    ("metal3-open",         metal3_open,                 0.000,  0.060, None),
-    ("metal2-ten",          metal2_ten,                  0.000, -0.100, None),
-    ("topmetal2",           topmetal2,                   0.000, -0.500, None),
-    ("topmetal2-inductor",  topmetal2_inductor,          0.000,  2.000, VACUOUS_SPACE),
-    ("space-worst-first",   lambda: space_two(True),     0.000, -0.050, None),
-    ("space-worst-last",    lambda: space_two(False),    0.000, -0.050, None),
-    ("short-run",           short_run,                   0.000,  2.000, VACUOUS_SPACE),
-    ("exactly-wide",        exactly_wide,                0.000,  2.000, VACUOUS_SPACE),
-    ("instances",           instances,                   0.000, -0.040, None),
+    ("clean",                clean,                      7.000,   0.080, None),
+    ("tie-far",              tie_far,                   25.000,   2.000, VACUOUS_SPACE),
+    ("tie-diagonal",         tie_diagonal,              18.385,   2.000, None),
+    ("tie-worst-last",       lambda: tie_two(False),    25.000,   2.000, None),
+    ("tie-worst-first",      lambda: tie_two(True),     25.000,   2.000, None),
+    ("tie-nwell-not-judged", tie_nwell,                  5.000,   2.000, None),
+    ("tie-in-nwell-no-tie",  tie_in_nwell,              10.000,   2.000, None),
+    ("tie-vacuous",          metal_only,                 0.000,   2.000, VACUOUS_TIE),
+    ("metal1-close",         metal1_close,               0.000,  -0.020, VACUOUS_TIE),
+    ("metal3-open",          metal3_open,                0.000,   0.060, None),
+    ("metal2-ten",           metal2_ten,                 0.000,  -0.100, None),
+    ("topmetal2",            topmetal2,                  0.000,  -0.500, None),
+    ("topmetal2-inductor",   topmetal2_inductor,         0.000,   2.000, VACUOUS_SPACE),
+    ("space-worst-first",    lambda: space_two(True),    0.000,  -0.050, None),
+    ("space-worst-last",     lambda: space_two(False),   0.000,  -0.050, None),
+    ("short-run",            short_run,                  0.000,   2.000, VACUOUS_SPACE),
+    ("exactly-wide",         exactly_wide,               0.000,   2.000, VACUOUS_SPACE),
+    ("instances",            instances,                  0.000,  -0.040, None),
 ]
 
 
@@ -203,7 +205,10 @@ def check_case(folder, name, builder, distance, margin, plain):
     result = run([builder().write(folder, name), TOP])
     if result.returncode != 0:
         return f"exit {result.returncode}: {result.stderr.strip()}"
-    found = figures(result.stdout)
+    try:
+        found = figures(result.stdout)
+    except ValueError as error:
+        return f"unreadable output: {error}"
     problems = []
     for key, expected in (("tie_distance_um", distance), ("space_margin_um", margin)):
         if key not in found:
@@ -213,6 +218,31 @@ def check_case(folder, name, builder, distance, margin, plain):
     if plain and plain not in result.stdout:
         problems.append(f"no line saying '{plain}'")
     return "; ".join(problems)
+
+
+def check_magic_units(folder):
+    """Three units from the kit's Magic generator, plates 0.22 um apart."""
+    script = os.path.join(HERE, "three_units.tcl")
+    try:
+        drawn = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGIC_RC, script],
+                               cwd=folder, capture_output=True, text=True, timeout=120)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        return f"magic did not run: {error}"
+    path = os.path.join(folder, "three_units.gds")
+    if drawn.returncode != 0 or not os.path.isfile(path):
+        return f"magic wrote no layout (exit {drawn.returncode})"
+    result = run([path, "three_units"])
+    if result.returncode != 0:
+        return f"exit {result.returncode}: {result.stderr.strip()}"
+    try:
+        found = figures(result.stdout)
+    except ValueError as error:
+        return f"unreadable output: {error}"
+    if abs(found.get("space_margin_um", 99.0) - -0.020) > TOLERANCE:
+        return f"space_margin_um {found.get('space_margin_um')} against -0.02"
+    if found.get("tie_distance_um") != 0.0 or VACUOUS_TIE not in result.stdout:
+        return "tie distance not reported as vacuous"
+    return ""
 
 
 def check_failure(arguments, message, environment=None):
@@ -241,6 +271,7 @@ def main():
     with tempfile.TemporaryDirectory() as folder:
         for name, builder, distance, margin, plain in CASES:
             report(name, check_case(folder, name, builder, distance, margin, plain))
+        report("magic-units", check_magic_units(folder))
 
         # Inputs that must fail
         good = clean().write(folder, "good")
