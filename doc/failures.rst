@@ -48,6 +48,39 @@ sources.
    "not enough parameters in line". ngspice reads a sourced file as a circuit
    unless its first line is ``*ng_script``, which each reader now has.
 
+2.3 Codes moved with reltol 1e-3
+   The fixture ran the whole-macro decks at reltol 1e-3, which gave the
+   eight conversion codes of reltol 1e-4 at tt. At ss_cold and ff_hot the
+   same deck gave codes one LSB off at both ends of the range (45 and 978
+   against 46 and 977 at ss_cold, 44 and 979 against 43 and 980 at ff_hot),
+   which is a gain error of the simulation, not of the circuit. The looser
+   Newton tolerance lets charge errors build up on the floating top plates
+   over the thirteen decisions. The decks now run at reltol 1e-4.
+
+2.4 Whole-macro decks too slow
+   A conversion deck took 10 to 11 minutes of one thread at reltol 1e-4,
+   against the 3 minutes a corner that the plan budgets. Device evaluation
+   took 85% of the time, in about 30 ps steps. ngspice drops the truncation
+   tolerance from 7 to 1 whenever a deck holds XSPICE devices, so the
+   time steps were set seven times tighter than its default. The decks now
+   set xtrtol to 70, which at reltol 1e-4 gives the default time-step
+   control and keeps the tighter Newton tolerance, and limit the step to
+   100 ps instead of 50 ps. The twelve kit buffers on the code outputs, which
+   only the deck reads, are gone. The table compares the conversion deck
+   before and after, each run alone on one thread beside other work on the
+   machine (runs of 24 December 2026, schematic).
+
+   =======  ==================  ==================  ================
+   Corner   reltol 1e-4 before  After               Codes
+   =======  ==================  ==================  ================
+   tt       646 s               235 s               the same eight
+   ss_cold  675 s               163 s               the same eight
+   ff_hot   605 s               154 s               the same eight
+   =======  ==================  ==================  ================
+
+   The boundary deck gives the same eight codes as at reltol 1e-4 at each
+   corner as well. A step limit of 500 ps moved one code at tt.
+
 3. Comparator
 -------------
 
