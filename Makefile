@@ -7,11 +7,29 @@ CONFIG  := signoff/sirca.toml
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: all test test-measure signoff convert sim clean
+.PHONY: all test test-measure signoff convert sim layout clean
 
 all: cosim
 
 include rtl/logic.mk
+
+# -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/sirca_cdac.gds
+
+# Magic reads the script in build/layout, where it writes the GDS and .mag
+build/layout/sirca_cdac.gds: scripts/cdac_layout.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../scripts/cdac_layout.tcl </dev/null >magic.log 2>&1 \
+	    || { cat magic.log; exit 1; }
+	@test -s $@ || { cat build/layout/magic.log; echo "no $@ written"; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Tests

@@ -129,3 +129,13 @@ sources.
    A design that ignored rdy passed the first bench, since an unresolved
    decision left dp low anyway. The bench model now shows dp and dn both high
    with rdy low for an unresolved decision.
+
+5. DAC array
+------------
+
+5.1 Via4 without an endcap at the end of a track
+   The first drawn array failed the kit's rule V4.c1 at 116 places. Each
+   Metal4 track ended flush with the Via4 of its last unit, 0.005 um beyond
+   the cut, where the rule asks 0.05 um at a line end. Each track now runs
+   0.05 um past its last Via4, and the drc check of the array's sign-off
+   passes.

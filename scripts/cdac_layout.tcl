@@ -1,0 +1,302 @@
+# =============================================================================
+# cdac_layout.tcl  Common-centroid MIM array of sirca_cdac
+# =============================================================================
+
+# Run by Magic in batch from build/layout, which receives sirca_cdac.gds and
+# the .mag files. Each side is 39 rows of 15 units inside a ring of dummy
+# units. Unit (row, column) of the P side has its centre at (column, row)
+# times the pitch. The N side is the P side mirrored about a vertical axis
+# beside the P ring, and its bottom-plate buses sit on the far right.
+
+drc off
+snap internal
+
+# -----------------------------------------------------------------------------
+# Dimensions, in um
+# -----------------------------------------------------------------------------
+
+set rows        39
+set columns     15
+set centre_row  19
+set centre_col  7
+set pitch       3.3      ;# 2.8 um Metal5 plate and 0.5 um gap; TopMetal1 patches 1.66 um apart
+set plate_half  1.4      ;# Metal5 of the 1.6 um unit with the 0.6 um MIM.c enclosure
+set patch_half  0.82     ;# TopMetal1 patch of the unit
+set strip_reach 0.52     ;# TopMetal1 joints stop 0.3 um into a patch, clear of its TopVia1
+set track_half  0.1      ;# Metal4 track 0.2 um wide
+set track_step  0.42     ;# 0.22 um between tracks
+set track_slots 7        ;# seven tracks under a 2.8 um plate
+set via_half    0.1      ;# Via3 and Via4 drawn 0.2 um, one 0.19 um cut
+set via_offset  1.05     ;# Via4 beside the MIM, 0.15 um clear of it
+set via_endcap  0.05     ;# V3.c1 and V4.c1
+set bus_half    0.15     ;# Metal3 bus 0.3 um wide, under the 0.39 um wide-line rules
+set bus_step    0.6
+set bus_first   -5.3     ;# first bus 0.45 um outside the ring plates
+set port_bottom -7.4
+set port_top    -6.8
+set vref_link   -6.2     ;# Metal2 joining the two vref buses below the rings
+set axis        [expr {($columns + 0.5) * $pitch}]
+
+# Groups by bit, bit 11 the 256-unit group; vref is the dummy unit
+set sizes {11 256 10 128 9 64 8 64 7 32 6 16 5 8 4 8 3 4 2 2 1 1 0 1}
+
+# -----------------------------------------------------------------------------
+# Drawing helpers
+# -----------------------------------------------------------------------------
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+# x of the P side drawn on the given side
+proc side_x {side x} {
+    global axis
+    return [expr {$side eq "p" ? $x : 2.0 * $axis - $x}]
+}
+
+proc rect {side layer x1 y1 x2 y2} {
+    set a [side_x $side $x1]
+    set b [side_x $side $x2]
+    box values [um [expr {min($a, $b)}]] [um $y1] [um [expr {max($a, $b)}]] [um $y2]
+    paint $layer
+}
+
+proc port_patch {side layer x1 y1 x2 y2 name index} {
+    rect $side $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+# Unit centred at (x, y) of the P side
+proc unit {side x y} {
+    global unit_cell plate_half
+    set xs [side_x $side $x]
+    box values [um [expr {$xs - $plate_half}]] [um [expr {$y - $plate_half}]] \
+        [um [expr {$xs - $plate_half}]] [um [expr {$y - $plate_half}]]
+    getcell $unit_cell
+}
+
+# -----------------------------------------------------------------------------
+# Placement
+# -----------------------------------------------------------------------------
+
+# Cells filled from the centre out in point-symmetric pairs, smallest group
+# first, so that every group shares its centroid with the array. The three
+# single units sit in the middle of the centre row.
+set group_of($centre_row,$centre_col) vref
+set group_of($centre_row,[expr {$centre_col - 1}]) 1
+set group_of($centre_row,[expr {$centre_col + 1}]) 0
+
+set pairs {}
+for {set k 2} {$k <= $centre_col} {incr k} {
+    lappend pairs [list $centre_row [expr {$centre_col - $k}] $centre_row [expr {$centre_col + $k}]]
+}
+set column_order [list $centre_col]
+for {set k 1} {$k <= $centre_col} {incr k} {
+    lappend column_order [expr {$centre_col - $k}] [expr {$centre_col + $k}]
+}
+for {set d 1} {$d <= $centre_row} {incr d} {
+    foreach c $column_order {
+        lappend pairs [list [expr {$centre_row - $d}] $c [expr {$centre_row + $d}] [expr {$columns - 1 - $c}]]
+    }
+}
+
+set next 0
+foreach {size bit} [lreverse $sizes] {
+    if {$size < 2} continue
+    for {set k 0} {$k < $size / 2} {incr k} {
+        lassign [lindex $pairs $next] r1 c1 r2 c2
+        set group_of($r1,$c1) $bit
+        set group_of($r2,$c2) $bit
+        incr next
+    }
+}
+if {$next != [llength $pairs]} {
+    error "placement left [expr {[llength $pairs] - $next}] pairs empty"
+}
+
+# Common centroid of every group of two units or more
+foreach {bit size} $sizes {
+    if {$size < 2} continue
+    set count 0
+    set moment_r 0
+    set moment_c 0
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            if {$group_of($r,$c) ne $bit} continue
+            incr count
+            incr moment_r [expr {$r - $centre_row}]
+            incr moment_c [expr {$c - $centre_col}]
+        }
+    }
+    if {$count != $size || $moment_r != 0 || $moment_c != 0} {
+        error "group $bit has $count units and moments $moment_r, $moment_c"
+    }
+}
+
+# Tracks of each row, one for each group present
+set buses [list vref 0 1 2 3 4 5 6 7 8 9 10 11]
+for {set r 0} {$r < $rows} {incr r} {
+    set present {}
+    for {set c 0} {$c < $columns} {incr c} {
+        set g $group_of($r,$c)
+        if {$g ni $present} {lappend present $g}
+        set last($r,$g) $c
+    }
+    if {[llength $present] > $track_slots} {
+        error "row $r holds [llength $present] groups, more than $track_slots tracks"
+    }
+    set slot 0
+    foreach g [lsort -command {apply {{a b} {
+            global buses
+            expr {[lsearch $buses $a] - [lsearch $buses $b]}}}} $present] {
+        set track($r,$g) $slot
+        incr slot
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Unit cell from the kit's generator
+# -----------------------------------------------------------------------------
+
+load sirca_cdac
+box values 0 0 0 0
+magic::gencell sg13g2::cap_cmim unit0 w 1.6 l 1.6 wmin 1.14 lmin 1.14
+set unit_cell [instance list celldef unit0]
+select cell unit0
+delete
+select clear
+
+# -----------------------------------------------------------------------------
+# Both sides
+# -----------------------------------------------------------------------------
+
+foreach side {p n} {
+    # Units, active and dummy
+    for {set r -1} {$r <= $rows} {incr r} {
+        for {set c -1} {$c <= $columns} {incr c} {
+            unit $side [expr {$c * $pitch}] [expr {$r * $pitch}]
+        }
+    }
+
+    # Top plates: a TopMetal1 strip along each row, joined at both ends
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [expr {$r * $pitch}]
+        for {set c 0} {$c < $columns - 1} {incr c} {
+            set x [expr {$c * $pitch}]
+            rect $side metal6 [expr {$x + $strip_reach}] [expr {$y - $patch_half}] \
+                [expr {$x + $pitch - $strip_reach}] [expr {$y + $patch_half}]
+        }
+        if {$r == $rows - 1} break
+        foreach c [list 0 [expr {$columns - 1}]] {
+            set x [expr {$c * $pitch}]
+            rect $side metal6 [expr {$x - $patch_half}] [expr {$y + $strip_reach}] \
+                [expr {$x + $patch_half}] [expr {$y + $pitch - $strip_reach}]
+        }
+    }
+
+    # Dummy ring: Metal5 and TopMetal1 joined around the ring, one TopVia1 in
+    # every gap, so both plates of each dummy sit on vssa
+    set ring {}
+    for {set c -1} {$c < $columns} {incr c} {
+        lappend ring [list $c -1 h] [list $c $rows h]
+    }
+    for {set r -1} {$r < $rows} {incr r} {
+        lappend ring [list -1 $r v] [list $columns $r v]
+    }
+    foreach joint $ring {
+        lassign $joint c r direction
+        set x [expr {$c * $pitch}]
+        set y [expr {$r * $pitch}]
+        if {$direction eq "h"} {
+            set mx [expr {$x + $pitch / 2.0}]
+            rect $side metal5 [expr {$x + $plate_half - 0.1}] [expr {$y - $plate_half}] \
+                [expr {$x + $pitch - $plate_half + 0.1}] [expr {$y + $plate_half}]
+            rect $side metal6 [expr {$x + $strip_reach}] [expr {$y - $patch_half}] \
+                [expr {$x + $pitch - $strip_reach}] [expr {$y + $patch_half}]
+            rect $side via5 [expr {$mx - 0.31}] [expr {$y - 0.31}] [expr {$mx + 0.31}] [expr {$y + 0.31}]
+        } else {
+            set my [expr {$y + $pitch / 2.0}]
+            rect $side metal5 [expr {$x - $plate_half}] [expr {$y + $plate_half - 0.1}] \
+                [expr {$x + $plate_half}] [expr {$y + $pitch - $plate_half + 0.1}]
+            rect $side metal6 [expr {$x - $patch_half}] [expr {$y + $strip_reach}] \
+                [expr {$x + $patch_half}] [expr {$y + $pitch - $strip_reach}]
+            rect $side via5 [expr {$x - 0.31}] [expr {$my - 0.31}] [expr {$x + 0.31}] [expr {$my + 0.31}]
+        }
+    }
+
+    # Bottom plates: a Via4 from each unit to its group's Metal4 track under
+    # the row, and a Via3 from each track to its group's Metal3 bus outside
+    # the ring
+    foreach g $buses {
+        set bus_x($g) [expr {$bus_first - $bus_step * [lsearch $buses $g]}]
+        set bus_top($g) $port_top
+    }
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [expr {$r * $pitch}]
+        for {set c 0} {$c < $columns} {incr c} {
+            set g $group_of($r,$c)
+            set x [expr {$c * $pitch}]
+            set ty [expr {$y - $plate_half + 0.14 + $track_step * $track($r,$g)}]
+            set vx [expr {$x + $via_offset}]
+            rect $side via4 [expr {$vx - $via_half}] [expr {$ty - $via_half}] \
+                [expr {$vx + $via_half}] [expr {$ty + $via_half}]
+            if {$c == $last($r,$g)} {
+                set bx $bus_x($g)
+                rect $side metal4 [expr {$bx - $bus_half}] [expr {$ty - $track_half}] \
+                    [expr {$vx + $via_half + $via_endcap}] [expr {$ty + $track_half}]
+                rect $side via3 [expr {$bx - $via_half}] [expr {$ty - $via_half}] \
+                    [expr {$bx + $via_half}] [expr {$ty + $via_half}]
+                set bus_top($g) [expr {max($bus_top($g), $ty + $via_half + $via_endcap)}]
+            }
+        }
+    }
+    foreach g $buses {
+        rect $side metal3 [expr {$bus_x($g) - $bus_half}] $port_bottom \
+            [expr {$bus_x($g) + $bus_half}] $bus_top($g)
+    }
+}
+
+# vref buses of both sides joined on Metal2
+foreach side {p n} {
+    set x $bus_x(vref)
+    rect $side via2 [expr {$x - $via_half}] [expr {$vref_link - $via_half}] \
+        [expr {$x + $via_half}] [expr {$vref_link + $via_half}]
+}
+rect p metal2 [expr {$bus_x(vref) - $bus_half}] [expr {$vref_link - $bus_half}] \
+    [side_x n [expr {$bus_x(vref) - $bus_half}]] [expr {$vref_link + $bus_half}]
+
+# P and N rings joined on Metal5
+set inner [expr {$columns * $pitch + $plate_half - 0.1}]
+rect p metal5 $inner [expr {-$pitch - $plate_half}] [side_x n $inner] \
+    [expr {$rows * $pitch + $plate_half}]
+
+# -----------------------------------------------------------------------------
+# Ports, in the order of the schematic
+# -----------------------------------------------------------------------------
+
+set y [expr {$centre_row * $pitch + $pitch / 2.0}]
+port_patch p metal6 [expr {-$patch_half}] [expr {$y - 0.5}] $patch_half [expr {$y + 0.5}] topp 1
+port_patch n metal6 [expr {-$patch_half}] [expr {$y - 0.5}] $patch_half [expr {$y + 0.5}] topn 2
+set index 3
+foreach side {p n} {
+    for {set bit 11} {$bit >= 0} {incr bit -1} {
+        set x $bus_x($bit)
+        port_patch $side metal3 [expr {$x - $bus_half}] $port_bottom [expr {$x + $bus_half}] $port_top \
+            bot$side$bit $index
+        incr index
+    }
+}
+set x $bus_x(vref)
+port_patch p metal3 [expr {$x - $bus_half}] $port_bottom [expr {$x + $bus_half}] $port_top vref 27
+port_patch p metal5 $inner [expr {-$pitch - 1.0}] [side_x n $inner] [expr {-$pitch + 1.0}] vssa 28
+
+# -----------------------------------------------------------------------------
+# Output
+# -----------------------------------------------------------------------------
+
+select top cell
+puts "sirca_cdac: [box values]"
+writeall force $unit_cell sirca_cdac
+gds write sirca_cdac.gds
+quit -noprompt

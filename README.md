@@ -95,12 +95,14 @@ make test
 ```
 
 `make signoff` runs the whole sign-off, and `make sim BENCH=settling
-CORNER=ss_cold` runs one bench at one corner. `.ci/run` does what CI does.
+CORNER=ss_cold` runs one bench at one corner. `make layout` draws the DAC
+array with Magic into build/layout, which the sign-off needs. `.ci/run` does
+what CI does.
 
 ## 4 Tools
 
 The project needs ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog,
-Yosys with read_slang, tclsh with tcllib, GNU make and `signoff`, the sign-off
+Yosys with read_slang, Magic, tclsh with tcllib, GNU make and `signoff`, the sign-off
 command installed on the machine. `signoff run signoff/sirca.toml` judges the
 macro against the specification. Only a run whose last line reads SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failure is on the list of open
