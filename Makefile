@@ -4,6 +4,7 @@
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/sirca.toml
+ARRAY   := signoff/sirca_cdac.toml
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
@@ -45,15 +46,16 @@ test-measure:
 # -----------------------------------------------------------------------------
 
 # One conversion bench at one corner, the main job while designing
-convert: all
+convert: all layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner $(CORNER)
 
 # Any bench, as make sim BENCH=settling CORNER=ss_cold
-sim: all
+sim: all layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: all
+signoff: all layout
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(SIGNOFF) run $(ARRAY) -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -134,8 +134,9 @@ sources.
 ------------
 
 5.1 Via4 without an endcap at the end of a track
-   The first drawn array failed the kit's rule V4.c1 at 116 places. Each
-   Metal4 track ended flush with the Via4 of its last unit, 0.005 um beyond
-   the cut, where the rule asks 0.05 um at a line end. Each track now runs
-   0.05 um past its last Via4, and the drc check of the array's sign-off
-   passes.
+   The first drawn array failed the kit's rule V4.c1 at 116 places in its
+   first sign-off run (`signoff run signoff/sirca_cdac.toml`, 24 December
+   2026, drawn layout). Each Metal4 track ended flush with the Via4 of its
+   last unit, 0.005 um beyond the cut, where the rule asks 0.05 um at a line
+   end. Each track now runs 0.05 um past its last Via4, and the drc check of
+   the array's sign-off passes.

@@ -37,7 +37,7 @@ set port_top    -6.8
 set vref_link   -6.2     ;# Metal2 joining the two vref buses below the rings
 set axis        [expr {($columns + 0.5) * $pitch}]
 
-# Groups by bit, bit 11 the 256-unit group; vref is the dummy unit
+# Units of each group by bit, bit 11 the 256-unit group
 set sizes {11 256 10 128 9 64 8 64 7 32 6 16 5 8 4 8 3 4 2 2 1 1 0 1}
 
 # -----------------------------------------------------------------------------
@@ -147,9 +147,8 @@ for {set r 0} {$r < $rows} {incr r} {
         error "row $r holds [llength $present] groups, more than $track_slots tracks"
     }
     set slot 0
-    foreach g [lsort -command {apply {{a b} {
-            global buses
-            expr {[lsearch $buses $a] - [lsearch $buses $b]}}}} $present] {
+    foreach g $buses {
+        if {$g ni $present} continue
         set track($r,$g) $slot
         incr slot
     }
