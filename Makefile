@@ -26,7 +26,7 @@ layout: build/layout/sirca_cdac.gds
 # Magic reads the script in build/layout, where it writes the GDS and .mag
 build/layout/sirca_cdac.gds: scripts/cdac_layout.tcl
 	mkdir -p build/layout
-	rm -f $@
+	rm -f build/layout/*.mag $@
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
 	    ../../scripts/cdac_layout.tcl </dev/null >magic.log 2>&1 \
 	    || { cat magic.log; exit 1; }

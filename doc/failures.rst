@@ -140,3 +140,22 @@ sources.
    last unit, 0.005 um beyond the cut, where the rule asks 0.05 um at a line
    end. Each track now runs 0.05 um past its last Via4, and the drc check of
    the array's sign-off passes.
+
+5.2 Array drawn over its previous run
+   A change of the track slots gave an array whose bottom-plate groups were
+   shorted together. Magic's load read the sirca_cdac.mag of the run before
+   and the script drew the new array over the old one, so tracks of both
+   versions crossed each other's Via3. The script now deletes the cells of
+   the last run before it loads, and make layout clears them too.
+
+5.3 Bottom-plate groups coupled through their wires
+   With the first extracted array the settling bench gave 2.62% at tt and
+   3.57% at ss_cold, against 1.23% at tt on the schematic
+   (`signoff sim signoff/sirca.toml settling`, 24 December 2026). The same
+   ff_hot run with the coupling between bottom-plate groups removed from the
+   extracted netlist fell from 2.13% to 1.18%, and with their capacitance to
+   ground removed only to 2.02%. Neighbouring Metal4 tracks 0.22 um apart
+   and Metal3 buses 0.3 um apart coupled neighbouring groups by up to 52 fF.
+   Tracks now spread over the seven slots under a row and buses stand 0.7 um
+   apart, which halves that coupling and gives 1.83% at ff_hot and 2.74% at
+   ss_cold (extracted array, same command) for 7.5% more area.

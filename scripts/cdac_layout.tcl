@@ -24,13 +24,13 @@ set plate_half  1.4      ;# Metal5 of the 1.6 um unit with the 0.6 um MIM.c encl
 set patch_half  0.82     ;# TopMetal1 patch of the unit
 set strip_reach 0.52     ;# TopMetal1 joints stop 0.3 um into a patch, clear of its TopVia1
 set track_half  0.1      ;# Metal4 track 0.2 um wide
-set track_step  0.42     ;# 0.22 um between tracks
+set track_step  0.42     ;# 0.22 um between neighbouring slots
 set track_slots 7        ;# seven tracks under a 2.8 um plate
 set via_half    0.1      ;# Via3 and Via4 drawn 0.2 um, one 0.19 um cut
 set via_offset  1.05     ;# Via4 beside the MIM, 0.15 um clear of it
 set via_endcap  0.05     ;# V3.c1 and V4.c1
 set bus_half    0.15     ;# Metal3 bus 0.3 um wide, under the 0.39 um wide-line rules
-set bus_step    0.6
+set bus_step    1.0      ;# 0.7 um between buses keeps the coupling of neighbouring groups low
 set bus_first   -5.3     ;# first bus 0.45 um outside the ring plates
 set port_bottom -7.4
 set port_top    -6.8
@@ -146,11 +146,17 @@ for {set r 0} {$r < $rows} {incr r} {
     if {[llength $present] > $track_slots} {
         error "row $r holds [llength $present] groups, more than $track_slots tracks"
     }
-    set slot 0
+    # Tracks spread over the slots, since neighbouring tracks couple groups
+    set count [llength $present]
+    set k 0
     foreach g $buses {
         if {$g ni $present} continue
-        set track($r,$g) $slot
-        incr slot
+        if {$count == 1} {
+            set track($r,$g) [expr {$track_slots / 2}]
+        } else {
+            set track($r,$g) [expr {round($k * ($track_slots - 1) / double($count - 1))}]
+        }
+        incr k
     }
 }
 
@@ -158,6 +164,10 @@ for {set r 0} {$r < $rows} {incr r} {
 # Unit cell from the kit's generator
 # -----------------------------------------------------------------------------
 
+# load would read a .mag left by the last run and draw over it
+foreach stale [glob -nocomplain sirca_cdac.mag sirca_cdac.gds cap_cmim_*.mag] {
+    file delete $stale
+}
 load sirca_cdac
 box values 0 0 0 0
 magic::gencell sg13g2::cap_cmim unit0 w 1.6 l 1.6 wmin 1.14 lmin 1.14
