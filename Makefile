@@ -8,7 +8,7 @@ ARRAY   := signoff/sirca_cdac.toml
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: all test test-measure signoff convert sim layout clean
+.PHONY: all test test-measure signoff convert sim crossings layout clean
 
 all: cosim
 
@@ -36,10 +36,17 @@ build/layout/sirca_cdac.gds: scripts/cdac_layout.tcl
 # Tests
 # -----------------------------------------------------------------------------
 
-test: test-logic test-measure
+test: test-logic test-measure test-rules
 
 test-measure:
 	tclsh tests/measure/measure.test
+
+# The layout rule script runs on the klayout module of Python
+PYTHON_EXE ?= python3
+
+.PHONY: test-rules
+test-rules:
+	$(PYTHON_EXE) tests/rules/rules_test.py
 
 # -----------------------------------------------------------------------------
 # Simulation and sign-off
@@ -52,6 +59,10 @@ convert: all layout
 # Any bench, as make sim BENCH=settling CORNER=ss_cold
 sim: all layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Shortest block benches at the crossing corners, outside CI
+crossings: all layout
+	tclsh scripts/crossings.tcl
 
 signoff: all layout
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
