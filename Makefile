@@ -4,14 +4,33 @@
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/sirca.toml
+ARRAY   := signoff/sirca_cdac.toml
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: all test test-measure signoff convert sim crossings clean
+.PHONY: all test test-measure signoff convert sim crossings layout clean
 
 all: cosim
 
 include rtl/logic.mk
+
+# -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/sirca_cdac.gds
+
+# Magic reads the script in build/layout, where it writes the GDS and .mag
+build/layout/sirca_cdac.gds: scripts/cdac_layout.tcl
+	mkdir -p build/layout
+	rm -f build/layout/*.mag $@
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../scripts/cdac_layout.tcl </dev/null >magic.log 2>&1 \
+	    || { cat magic.log; exit 1; }
+	@test -s $@ || { cat build/layout/magic.log; echo "no $@ written"; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Tests
@@ -34,19 +53,20 @@ test-rules:
 # -----------------------------------------------------------------------------
 
 # One conversion bench at one corner, the main job while designing
-convert: all
+convert: all layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner $(CORNER)
 
 # Any bench, as make sim BENCH=settling CORNER=ss_cold
-sim: all
+sim: all layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Shortest block benches at the crossing corners, outside CI
-crossings: all
+crossings: all layout
 	tclsh scripts/crossings.tcl
 
-signoff: all
+signoff: all layout
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(SIGNOFF) run $(ARRAY) -j $(JOBS)
 
 clean:
 	rm -rf build
