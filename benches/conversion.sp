@@ -17,7 +17,7 @@ save v(xmacro.sample) v(valid) v(vinp_source) v(vinn_source)
 * own default (7 at 1e-3), where XSPICE devices would force 1. Newton keeps
 * reltol 1e-4, which the charge on the floating top plates needs.
 set xtrtol=70
-tran 100p 1.16u
+tran 50p 1.16u
 let conversions = 8
 source $benches/read_codes.ngspice
 .endc

@@ -15,7 +15,7 @@ save vdda#branch vrefs#branch v(valid) v(vdda) v(vref_source)
 * own default (7 at 1e-3), where XSPICE devices would force 1. Newton keeps
 * reltol 1e-4, which the charge on the floating top plates needs.
 set xtrtol=70
-tran 100p 950n
+tran 50p 950n
 meas tran tfirst when v(valid)=0.5 rise=2
 meas tran tlast  when v(valid)=0.5 rise=6
 meas tran analog    avg vdda#branch  from=$&tfirst to=$&tlast

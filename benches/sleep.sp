@@ -21,7 +21,7 @@ save vdda#branch vrefs#branch
 * own default (7 at 1e-3), where XSPICE devices would force 1. Newton keeps
 * reltol 1e-4, which the charge on the floating top plates needs.
 set xtrtol=70
-tran 100p 1267n
+tran 50p 1267n
 
 * Mean branch currents of each case, for the post script
 echo "# case analog reference" > currents.txt

@@ -38,7 +38,7 @@ save v(valid) v(en_source) v(xmacro.sample) v(xmacro.cmp_clk) v(xmacro.dp)
 * own default (7 at 1e-3), where XSPICE devices would force 1. Newton keeps
 * reltol 1e-4, which the charge on the floating top plates needs.
 set xtrtol=70
-tran 100p 1525n
+tran 50p 1525n
 echo "# case enable first_code first settled first_decision first_residue settled_decision settled_residue" > wakeup.txt
 
 let after = 0

@@ -22,4 +22,9 @@ xdrivers    ctl_p11 ctl_p10 ctl_p9 ctl_p8 ctl_p7 ctl_p6 ctl_p5 ctl_p4 ctl_p3 ctl
 xcomparator topp topn cmp_clk dp dn rdy vbp vdda vssa sirca_comparator
 xbias       bias_en vbp vdda vssa sirca_bias
 xrefcap     vref vssa sirca_refcap
+
+* Top-plate route from the drawn array to the sampler and comparator, about
+* 100 um of TopMetal2 a side, estimated until the core is drawn
+xroutep     topp vssa cparasitic c=10f
+xrouten     topn vssa cparasitic c=10f
 .ends sirca_core

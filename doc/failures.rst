@@ -60,26 +60,29 @@ sources.
 2.4 Whole-macro decks too slow
    A conversion deck took 10 to 11 minutes of one thread at reltol 1e-4,
    against the 3 minutes a corner that the plan budgets. Device evaluation
-   took 85% of the time, in about 30 ps steps. ngspice drops the truncation
-   tolerance from 7 to 1 whenever a deck holds XSPICE devices, so the
-   time steps were set seven times tighter than its default. The decks now
+   took 85% of the time, in steps of about 30 ps. ngspice drops the
+   truncation tolerance from 7 to 1 whenever a deck holds XSPICE devices, so
+   the time steps were seven times tighter than its default. The decks now
    set xtrtol to 70, which at reltol 1e-4 gives the default time-step
-   control and keeps the tighter Newton tolerance, and limit the step to
-   100 ps instead of 50 ps. The twelve kit buffers on the code outputs, which
-   only the deck reads, are gone. The table compares the conversion deck
-   before and after, each run alone on one thread beside other work on the
-   machine (runs of 24 December 2026, schematic).
+   control and keeps the tighter Newton tolerance. The twelve kit buffers on
+   the code outputs, which only the deck reads, are gone. The table compares
+   the conversion and boundary decks before and after, each run on one
+   thread beside other work on the machine (runs of 24 December 2026,
+   schematic array).
 
-   =======  ==================  ==================  ================
-   Corner   reltol 1e-4 before  After               Codes
-   =======  ==================  ==================  ================
-   tt       646 s               235 s               the same eight
-   ss_cold  675 s               163 s               the same eight
-   ff_hot   605 s               154 s               the same eight
-   =======  ==================  ==================  ================
+   =======  ===========  ===========  ===========  ===========  ==========
+   Corner   Conversion   Conversion   Boundary     Boundary     Codes
+            before       after        before       after
+   =======  ===========  ===========  ===========  ===========  ==========
+   tt       646 s        278 s        632 s        284 s        the same
+   ss_cold  675 s        221 s        789 s        213 s        the same
+   ff_hot   605 s        199 s        702 s        199 s        the same
+   =======  ===========  ===========  ===========  ===========  ==========
 
-   The boundary deck gives the same eight codes as at reltol 1e-4 at each
-   corner as well. A step limit of 500 ps moved one code at tt.
+   A step limit of 100 ps instead of 50 ps saved another 15%, but moved one
+   boundary code at tt and at ss_cold and stopped the wakeup deck at ff_hot
+   with a time step too small, so the decks keep 50 ps. With reltol 1e-3 and
+   500 ps one conversion code moved at tt.
 
 3. Comparator
 -------------
