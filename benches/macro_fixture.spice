@@ -10,6 +10,10 @@
 * needs a shunt. 1 Tohm leaks 1 pA, far below an LSB over a conversion.
 .option rshunt=1e12
 
+* Dynamic gmin stepping fails on the floating plates for some inputs at
+* reltol 1e-4, so the operating point starts from mid-rail there.
+.nodeset v(xmacro.xcore.topp)=0.5 v(xmacro.xcore.topn)=0.5
+
 * -----------------------------------------------------------------------------
 * Defaults, which a deck overrides after the include
 * -----------------------------------------------------------------------------
