@@ -86,6 +86,10 @@ proc figures::track {folder} {
     return [list track_error_end_lsb [format %.4f $end] track_error_lsb [format %.4f $check]]
 }
 
+proc figures::offset {folder} {
+    return [list offset_mv [format %.4f [measure::offset_mv [rows $folder offset.txt 14]]]]
+}
+
 proc figures::noise {folder} {
     return [list noise_uv [format %.2f [measure::worst_noise [rows $folder noise.txt 2]]]]
 }
@@ -94,7 +98,7 @@ proc figures::noise {folder} {
 # Command
 # -----------------------------------------------------------------------------
 
-set kinds {transfer unsettled power wakeup sleep settle resolve droop track noise}
+set kinds {transfer unsettled power wakeup sleep settle resolve droop track noise offset}
 if {[llength $argv] != 2 || [lindex $argv 0] ni $kinds} {
     puts stderr "usage: tclsh figures.tcl kind folder, with kind one of: $kinds"
     exit 2

@@ -402,6 +402,53 @@ proc measure::resolve {rows} {
 }
 
 # -----------------------------------------------------------------------------
+# Comparator offset
+# -----------------------------------------------------------------------------
+
+# Rows are one search strobe each: strobe, input difference in volts at the
+# strobe, the decision just ahead of the register edge and rdy there. An
+# unresolved strobe counts as a low decision, as the logic takes it. The
+# offset lies between the highest input decided low and the lowest decided
+# high, which must not cross and must close to within the width given (in
+# volts). Returns the middle of that interval in mV.
+proc measure::offset_mv {rows {width 20e-6}} {
+    set low ""
+    set high ""
+    foreach row $rows {
+        if {[llength $row] != 4} {
+            error "offset row needs strobe, input, decision and ready: '$row'"
+        }
+        lassign $row strobe input decision ready
+        if {![string is integer -strict $strobe]} {
+            error "offset row has strobe '$strobe'"
+        }
+        number $input "input of strobe $strobe"
+        foreach word [list $decision $ready] {
+            if {$word ni {0 1}} {
+                error "offset row of strobe $strobe has '$word' where 0 or 1 belongs"
+            }
+        }
+        if {$decision && $ready} {
+            if {$high eq "" || $input < $high} {
+                set high $input
+            }
+        } elseif {$low eq "" || $input > $low} {
+            set low $input
+        }
+    }
+    if {$low eq "" || $high eq ""} {
+        error "every strobe decided the same way, so the offset lies outside the inputs searched"
+    }
+    if {$high <= $low} {
+        error "the decisions are not monotonic in the input: high at [format %.4g $high] V, low at [format %.4g $low] V"
+    }
+    if {$high - $low > $width} {
+        error "the search closed only to [format %.3g [expr {$high - $low}]] V"
+    }
+    return [expr {($low + $high) / 2.0 * 1e3}]
+}
+
+# -----------------------------------------------------------------------------
 # Comparator noise
 # -----------------------------------------------------------------------------
 

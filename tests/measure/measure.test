@@ -356,6 +356,70 @@ test resolve-garbled "a decision that is not 0 or 1 fails" -body {
 } -returnCodes error -match glob -result "*0 or 1*"
 
 # -----------------------------------------------------------------------------
+# Comparator offset
+# -----------------------------------------------------------------------------
+
+# The rows of an ideal search of +-25 mV in 14 halvings around an offset in
+# volts, with rdy low at the strobes listed
+proc search_rows {offset {unresolved {}}} {
+    set rows {}
+    set input 0.0
+    for {set strobe 1} {$strobe <= 14} {incr strobe} {
+        set decision [expr {$input > $offset}]
+        set ready [expr {$strobe ni $unresolved}]
+        lappend rows [list $strobe $input $decision $ready]
+        set step [expr {25e-3 / 2 ** $strobe}]
+        set input [expr {$decision ? $input - $step : $input + $step}]
+    }
+    return $rows
+}
+
+test offset-known "a search around 3.21 mV reads 3.21 mV" -body {
+    format %.2f [measure::offset_mv [search_rows 3.21e-3]]
+} -result 3.21
+
+test offset-sign "a search around -7.4 mV reads -7.4 mV" -body {
+    format %.2f [measure::offset_mv [search_rows -7.4e-3]]
+} -result -7.40
+
+test offset-order "the rows read the same in reverse order" -body {
+    format %.2f [measure::offset_mv [lreverse [search_rows 3.21e-3]]]
+} -result 3.21
+
+test offset-bounds "the closest inputs on each side set the interval" -body {
+    list [measure::offset_mv {{1 -2e-3 0 1} {2 3e-3 1 1} {3 1e-3 0 1} {4 2e-3 1 1}} 2e-3] \
+         [measure::offset_mv {{1 2e-3 1 1} {2 1e-3 0 1} {3 3e-3 1 1} {4 -2e-3 0 1}} 2e-3]
+} -result {1.5 1.5}
+
+test offset-unresolved "an unresolved strobe counts as low" -body {
+    measure::offset_mv {{1 0 1 0} {2 1e-3 1 1}} 2e-3
+} -result 0.5
+
+test offset-crossed "decisions that cross in the input fail" -body {
+    measure::offset_mv {{1 1e-3 0 1} {2 0.99e-3 1 1} {3 0.5e-3 0 1}}
+} -returnCodes error -match glob -result "*not monotonic*"
+
+test offset-open "a search left wide open fails" -body {
+    measure::offset_mv [lrange [search_rows 3.21e-3] 0 7]
+} -returnCodes error -match glob -result "*closed only*"
+
+test offset-outside "an offset beyond the range searched fails" -body {
+    measure::offset_mv [search_rows 30e-3]
+} -returnCodes error -match glob -result "*outside the inputs searched*"
+
+test offset-garbled "a failed measure fails" -body {
+    measure::offset_mv {{1 failed 1 1} {2 1e-3 0 1}}
+} -returnCodes error -match glob -result "*not a number*"
+
+test offset-decision "a decision that is not 0 or 1 fails" -body {
+    measure::offset_mv {{1 0 high 1} {2 1e-3 0 1}}
+} -returnCodes error -match glob -result "*0 or 1*"
+
+test offset-fields "a row short of its ready fails" -body {
+    measure::offset_mv {{1 0 1} {2 1e-3 0 1}}
+} -returnCodes error -match glob -result "*needs strobe*"
+
+# -----------------------------------------------------------------------------
 # Comparator noise
 # -----------------------------------------------------------------------------
 
@@ -417,6 +481,18 @@ proc bench_folder {name text} {
 test figures-noise "the post script prints the worse noise" -body {
     exec tclsh $figures noise [bench_folder noise.txt "# common bandwidth noise\n0.01 9e8 235.8\n0.1 9.5e8 239.0\n"]
 } -result "noise_uv = 239.00"
+
+test figures-offset "the post script prints the offset in mV" -body {
+    set text "# strobe input decision ready\n"
+    foreach row [search_rows -2.5e-3] {
+        append text $row \n
+    }
+    exec tclsh $figures offset [bench_folder offset.txt $text]
+} -match glob -result "offset_mv = -2.50*"
+
+test figures-offset-count "an offset file short of its strobes fails" -body {
+    exec tclsh $figures offset [bench_folder offset.txt "1 0 1 1\n2 -0.0125 0 1\n"]
+} -returnCodes error -match glob -result "*holds 2 rows, not 14*"
 
 test figures-count "a file short of its rows fails" -body {
     exec tclsh $figures noise [bench_folder noise.txt "0.01 9e8 235.8\n"]
