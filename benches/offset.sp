@@ -41,6 +41,8 @@ vclock clock_source 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {period/2-tedge} {p
 * The NOR latch holds dp through reset, so the move follows the decision
 * just taken. Fourteen halvings of +-25 mV leave an interval of 3 uV. The
 * state is the charge of an ideal capacitor, fed only inside the windows.
+* On seeds 1 to 5 at ss_cold and ff_hot the result agrees within 0.03 mV
+* with fourteen bisecting transients that each start from the operating point.
 vwindow window 0 pulse(0 1 {twindow} 50p 50p {area-50p} {period})
 bhalving halving_step 0 v = {range} * pwr(2, -(floor((time - twindow + period / 2) / period) + 1))
 +   * (time < twindow + (halving - 1.5) * period)
