@@ -40,9 +40,12 @@ xbalance   balance vssa cap_cmim w=10u l=10u
 xtail      tail tail_gate vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4
 
 * Wells on the tail node. L = 0.3 um has the lowest threshold at ss_cold per
-* unit of gate capacitance, which sets the speed at 0.5 V common mode.
-xinputp    integrate_p inp tail tail sg13_lv_pmos w=20u l=0.3u ng=5
-xinputn    integrate_n inn tail tail sg13_lv_pmos w=20u l=0.3u ng=5
+* unit of gate capacitance, which sets the speed at 0.5 V common mode. Six
+* 4 um fingers rather than five: the wider pair lowers its own mismatch and
+* the noise, and resolves 50 mV at ss_cold sooner, which pays for the longer
+* latch PMOS.
+xinputp    integrate_p inp tail tail sg13_lv_pmos w=24u l=0.3u ng=6
+xinputn    integrate_n inn tail tail sg13_lv_pmos w=24u l=0.3u ng=6
 
 * -----------------------------------------------------------------------------
 * Integrating capacitance
@@ -63,8 +66,12 @@ xintcn     vdda integrate_n vdda vdda sg13_lv_pmos w=2.5u l=2u
 * short: its own capacitance, not its strength, sets the regeneration time.
 * The PMOS sit in the pair's well, where the body effect holds them off while
 * the integrating nodes are low and vanishes once these reach the tail node.
-xlatchpp   latch_p latch_n integrate_n tail sg13_lv_pmos w=2u   l=0.13u
-xlatchpn   latch_n latch_p integrate_p tail sg13_lv_pmos w=2u   l=0.13u
+* At ff_hot the pair is in triode by the time the latch nodes part, so the
+* latch PMOS mismatch reaches the input with a gain of only about 1.7 and
+* set most of the offset at 2 um by 0.13 um. At 0.15 um their 2 nm length
+* mismatch costs a quarter less, and 2.5 um keeps the threshold term level.
+xlatchpp   latch_p latch_n integrate_n tail sg13_lv_pmos w=2.5u l=0.15u
+xlatchpn   latch_n latch_p integrate_p tail sg13_lv_pmos w=2.5u l=0.15u
 * The NMOS are 0.5 um wide for less load. Their mismatch refers to the input
 * at about 2 %, so their small area costs no offset.
 xlatchnp   latch_p latch_n vssa vssa sg13_lv_nmos w=0.5u l=0.4u
@@ -146,9 +153,9 @@ xrdyn      rdy ready_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 * Wire and well loads
 * -----------------------------------------------------------------------------
 
-* The tail node carries the n-well of the pair and latch PMOS, about 110 um2
-* and 45 um of edge.
-xwtail     tail        vssa cparasitic c=28f
+* The tail node carries the n-well of the pair and latch PMOS, about 125 um2
+* and 50 um of edge.
+xwtail     tail        vssa cparasitic c=32f
 xwintp     integrate_p vssa cparasitic c=3f
 xwintn     integrate_n vssa cparasitic c=3f
 xwlatp     latch_p     vssa cparasitic c=2f

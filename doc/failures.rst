@@ -114,7 +114,90 @@ sources.
    integration leaves more of the latch mismatch at the input. Speed for
    1 LSB at ss_cold trades against offset with these means, and the row
    stays open. The strobe still resolves well inside the 4.17 ns half
-   period.
+   period. The offset fix of 3.6 lengthened the latch PMOS and raised the
+   figure to 2.56 ns (signoff sim of 24 December 2026, schematic).
+
+3.6 Offset above 5 mV at ff_hot
+   The specification's offset sigma of 5 mV at 0.05 V common mode holds at
+   every corner, while the locked row judges tt alone. The offset bench gave
+   4.43 mV at tt and 4.31 mV at ss_cold with its bisecting deck, and
+   5.30 mV at ff_hot with the present deck (30 samples, schematic, sign-off
+   run and signoff sim of 24 December 2026). The present deck searches in
+   one transient and takes a quarter of the time. On seeds 1 to 5 at
+   ss_cold and ff_hot it agrees with the bisecting deck within 0.03 mV,
+   0.006 mV typically (signoff sim, schematic). The project's row
+   offset_corners now judges ss_cold and ff_hot.
+
+   At ff_hot the integrating nodes reach the tail node about 0.3 ns into the
+   strobe, and the pair works in triode for the 0.8 ns in which the latch
+   nodes climb to their plateau and part. The input then moves the latch
+   currents little, and the mismatch of the 2 um by 0.13 um latch PMOS,
+   which carry those currents, reaches the input with a gain of about 1.7.
+   Each device of one half was shifted by one sigma of threshold, length
+   (2 nm) and width (4 nm) on nominal ff_hot models, one offset bench run a
+   shift (schematic). The table lists the terms above 0.3 mV.
+
+   ===================  =========  =========  ========
+   Device               Parameter  Sigma      Offset
+   ===================  =========  =========  ========
+   Latch PMOS           threshold  4.3 mV     2.50 mV
+   Latch PMOS           length     2 nm       1.65 mV
+   Input PMOS           length     2 nm       0.95 mV
+   Input PMOS           threshold  0.9 mV     0.90 mV
+   Latch NMOS           threshold  8.7 mV     0.39 mV
+   Sense inverter PMOS  length     2 nm       0.36 mV
+   ===================  =========  =========  ========
+
+   The root sum of squares over both halves, with the smaller terms, is
+   4.72 mV. The length terms do not shrink with area, and a larger latch
+   PMOS turns on sooner, which lowers its gain from the input. The attempts
+   below were judged by the same sum at ff_hot, with the latch PMOS and
+   input terms run again and the smaller terms kept, and by the resolve
+   bench at ss_cold (schematic, 24 December 2026).
+
+   ===  ================================================  ========  ========  ========
+   No.  Change                                            Estimate  50 mV     1 LSB
+   ===  ================================================  ========  ========  ========
+   0    Cell as it stood                                  4.72 mV   2.89 ns   2.37 ns
+   1    Latch PMOS 4 um by 0.13 um                        4.59 mV   3.02 ns   2.63 ns
+   2    Latch PMOS 3 um by 0.15 um                        4.30 mV   2.97 ns   2.51 ns
+   3    Latch PMOS 2.5 um by 0.14 um                      4.42 mV   2.92 ns   2.44 ns
+   4    Input pair 32 um                                  4.71 mV   2.73 ns   2.65 ns
+   5    Input pair 40 um                                  4.73 mV   2.72 ns   2.83 ns
+   6    Integrating capacitors twice as wide              3.92 mV   3.93 ns   2.82 ns
+   7    Latch NMOS 1 um wide                              4.77 mV   2.92 ns   2.36 ns
+   8    Latch PMOS well on vdda                           5.82 mV   2.87 ns   2.39 ns
+   9    Input pair 32 um, latch PMOS 3 um by 0.15 um      4.34 mV   2.81 ns   2.81 ns
+   10   As 9, integrating capacitors 3 um wide            4.08 mV   2.98 ns   2.89 ns
+   11   Input pair 24 um, latch PMOS 2.5 um by 0.15 um    4.34 mV   2.87 ns   2.56 ns
+   ===  ================================================  ========  ========  ========
+
+   Attempt 9, with the tail well load raised to 38 fF, gave 3.49, 3.96 and
+   4.07 mV at tt, ss_cold and ff_hot (30 samples, schematic, signoff sim of
+   24 December 2026), but 2.84 ns for 1 LSB at ss_cold, 2.01 ns at tt, and
+   2.00 % in the settling bench at ss_cold against 1.20 %, since its pair
+   loads the plates more. Attempt 11 stands in the cell, with the tail well
+   load at 32 fF. The table gives its figures from signoff sim of
+   24 December 2026 on the schematic, beside those of the same benches with
+   the cell as it stood.
+
+   ==================  ========  ===========  ===========
+   Figure              Corner    Before       Attempt 11
+   ==================  ========  ===========  ===========
+   Offset sigma        tt        4.43 mV      3.29 mV
+   Offset sigma        ss_cold   4.31 mV      3.18 mV
+   Offset sigma        ff_hot    5.30 mV      4.00 mV
+   50 mV resolved      ss_cold   2.89 ns      2.87 ns
+   1 LSB resolved      ss_cold   2.37 ns      2.56 ns
+   1 LSB resolved      tt        1.69 ns      1.84 ns
+   Wrong decisions     all       0            0
+   Noise               ff_hot    321 uV       301 uV
+   Bias settling       ss_cold   29.6 ns      29.6 ns
+   Unsettled DAC step  ss_cold   1.20 %       1.46 %
+   ==================  ========  ===========  ===========
+
+   The longer latch PMOS cost 0.19 ns for 1 LSB at ss_cold, which the row
+   resolve_lsb (3.5) still misses.
 
 4. Logic
 --------
