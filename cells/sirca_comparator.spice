@@ -72,8 +72,8 @@ xintcn     vdda integrate_n vdda vdda sg13_lv_pmos w=2.5u l=2u
 * mismatch costs a quarter less, and 2.5 um keeps the threshold term level.
 xlatchpp   latch_p latch_n integrate_n tail sg13_lv_pmos w=2.5u l=0.15u
 xlatchpn   latch_n latch_p integrate_p tail sg13_lv_pmos w=2.5u l=0.15u
-* The NMOS are 0.5 um wide for less load. Their mismatch refers to the input
-* at about 2 %, so their small area costs no offset.
+* The NMOS are 0.5 um wide for less load. Their threshold mismatch refers to
+* the input at about 7 % at ff_hot, 0.65 mV a device, below the PMOS terms.
 xlatchnp   latch_p latch_n vssa vssa sg13_lv_nmos w=0.5u l=0.4u
 xlatchnn   latch_n latch_p vssa vssa sg13_lv_nmos w=0.5u l=0.4u
 
