@@ -87,6 +87,10 @@ proc figures::track {folder} {
     return [list track_error_end_lsb [format %.4f $end] track_error_lsb [format %.4f $check]]
 }
 
+proc figures::offset {folder} {
+    return [list offset_mv [format %.4f [measure::offset_mv [rows $folder offset.txt 14]]]]
+}
+
 proc figures::noise {folder} {
     return [list noise_uv [format %.2f [measure::worst_noise [rows $folder noise.txt 2]]]]
 }
@@ -105,7 +109,7 @@ proc figures::weights {folder} {
 # Command
 # -----------------------------------------------------------------------------
 
-set kinds {transfer unsettled power wakeup sleep settle resolve droop track noise weights}
+set kinds {transfer unsettled power wakeup sleep settle resolve droop track noise weights offset}
 if {[llength $argv] != 2 || [lindex $argv 0] ni $kinds} {
     puts stderr "usage: tclsh figures.tcl kind folder, with kind one of: $kinds"
     exit 2
