@@ -83,7 +83,10 @@ foreach {name process vdd temp passives description} $crossings {
     set out [file join $folder $name]
     puts "crossing $name"
     set command [list signoff sim $config {*}[dict keys $benches] --corner $name -j $jobs --out $out]
-    if {[catch {exec {*}$command 2>@1} log]} {
+    # signoff sim exits non-zero when a row is missed, which the table shows,
+    # so only a run that did not finish stops here.
+    catch {exec {*}$command 2>@1} log
+    if {![string match "*Not a sign-off.*" $log]} {
         puts $log
         puts stderr "crossings.tcl: signoff sim failed at $name"
         exit 1
