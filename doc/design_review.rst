@@ -123,3 +123,89 @@ coverage. Status gives the latest figure.
      - Logic test enable (clock stopped with en). Sleep bench and wakeup
        bench each have a case with the clock stopped together with en.
      - Logic test enable passes the stopped clock. Schematic, same run: sleep 0.179 uA at ff_hot over both cases, and the stopped case wakes within 1 LSB of its settled code at every corner (1 LSB at ff_hot).
+
+3. Corner and layout review
+---------------------------
+
+The first cut was read netlist by netlist, its waveforms were looked at, and
+its corners, mismatch and run time were checked against the specification.
+The drawn array and the project's own rule script added the last four cases.
+The table lists each case with its failing case, fix and coverage in the same
+form as section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - The offset row judges its 30 mismatch samples at tt, where the sigma
+       was 4.43 mV, while the same bench gave 5.30 mV at ff_hot, where the
+       input pair is in triode as the latch PMOS part and their mismatch
+       reaches the input with a gain of only 1.7.
+     - Serious
+     - Input pair 24 um, latch PMOS 2.5 um by 0.15 um (Design failures,
+       3.6). A successive-approximation offset bench in one transient, four
+       times cheaper, agrees with the bisecting bench within 0.03 mV on the
+       same seeds.
+     - Project row offset_corners, 30 samples at ss_cold and ff_hot, beside
+       the locked row offset at tt.
+     - @C1@
+   * - C2
+     - The whole-macro decks took 10 to 11 minutes a corner at reltol 1e-4
+       against the 3 minutes budgeted, and the fixture's reltol 1e-3, which
+       halved that, moved the end codes by one LSB at ss_cold and ff_hot.
+     - Moderate
+     - reltol 1e-4 with xtrtol 70, no kit buffers on the code outputs, and a
+       mid-rail guess for the floating plates at the operating point
+       (Design failures, 2.3 and 2.4).
+     - The conversion and boundary codes of each corner against a run at
+       reltol 1e-4 with the truncation tolerance that XSPICE sets.
+     - @C2@
+   * - C3
+     - Figures within 10% of their limits: hold_droop 0.236 LSB at ff_hot,
+       wake_error at exactly 1 LSB at ff_hot, resolve_time 2.89 ns at
+       ss_cold and tracking 0.099 LSB at ss, 85 C, 1.08 V.
+     - Moderate
+     - Each cause is written in the datasheet, section 7. The wakeup bench
+       now prints the first code's input error in LSB beside the code
+       difference.
+     - Rows hold_droop, wake_error, resolve_time and track_error, figure
+       wakeup.first_input_error_lsb, and the crossings table.
+     - @C3@
+   * - C4
+     - The first drawn array coupled neighbouring bottom-plate groups by up
+       to 52 fF, which raised the unsettled share to 3.57% at ss_cold.
+     - Moderate
+     - Metal4 tracks spread over the slots under each row and Metal3 buses
+       0.7 um apart (Design failures, 5.3).
+     - Row settling on the extracted array at every corner, and the crossing
+       ss_hot_low.
+     - @C4@
+   * - C5
+     - The weight of each group was never measured, so a slip that joins
+       groups, or wiring that couples one group to a top plate, shows up
+       only as a few LSB in the whole-macro rows.
+     - Moderate
+     - A DAC weight bench of the extracted array with its drivers and
+       reference network, with mismatch.
+     - Project rows weights and weights_mismatch in signoff/sirca_cdac.toml,
+       the whole-macro row linearity_mismatch, and the planted faults
+       cdac_bottom_short and driver_undersized.
+     - @C5@
+   * - C6
+     - The kit's DRC deck lets two wide lines that face each other shield
+       each other, so two Metal5 plates 0.22 um apart pass where the kit's
+       rule asks 0.24 um, and its LU.b passes an N+ strip of which one end
+       lies 30 um from a tie.
+     - Moderate
+     - The project's rule script measures the space beside every wide line
+       without shielding and the distance of every point of an N+ area.
+     - Project rows rules_substrate_tie and rules_wide_space, and the tests
+       of the rule script.
+     - @C6@
