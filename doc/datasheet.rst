@@ -73,7 +73,8 @@ clip           out        logic      The raw code was clamped to 0 or 1023
 4. Blocks
 ---------
 
-Each analog block is one SPICE subcircuit in the folder cells.
+Each analog block is one SPICE subcircuit in the folder cells. The table
+gives the sizes that set each block's figures.
 
 ================  ==============================================================
 Cell              Content
@@ -82,74 +83,214 @@ sirca_sampler     Two bootstrapped NMOS switches of 9 um with 2 pF boost MIM
                   capacitors, and an always-off dummy switch from each top plate
                   to the opposite input
 sirca_cdac        2 x 585 MIM units of 1.6 um square in groups 256 128 64 64 32
-                  16 8 8 4 2 1 1 and a dummy on vref
+                  16 8 8 4 2 1 1, drawn common-centroid with a ring of dummies
 sirca_drivers     24 inverters supplied from vref, NMOS 0.3 um to 4 um by group
-sirca_comparator  PMOS-input StrongARM with a switched tail and a NOR latch
+sirca_comparator  PMOS-input StrongARM with a switched 20 um tail, a 24 um by
+                  0.3 um input pair, latch PMOS of 2.5 um by 0.15 um and a NOR
+                  latch
 sirca_bias        Power-gated beta multiplier on rppd with a start-up circuit
 sirca_refcap      20 pF of MIM on vref
 ================  ==============================================================
 
-5. Characteristics
+5. Layout
+---------
+
+5.1 Drawn array
+   scripts/cdac_layout.tcl draws sirca_cdac in Magic from the kit's cap_cmim
+   generator, and make layout writes the GDS to build/layout. Each side is 39
+   rows of 15 units of 1.6 um at a 3.3 um pitch inside a ring of dummy units.
+   Each group's units lie symmetric about the array centre. The N side is the
+   P side mirrored. Bottom plates reach their groups on Metal4 tracks spread
+   under each row and Metal3 buses 0.7 um apart. The top plates run on
+   TopMetal1. The array's own sign-off (``signoff run
+   signoff/sirca_cdac.toml``, 24 December 2026) passes DRC and LVS and
+   gives an area of 18,865 um2.
+
+5.2 Extracted parasitics
+   The table compares each top plate's parasitic capacitance in the
+   extraction of the sign-off run of 24 December 2026 (capacitance only)
+   with the estimate that the schematic carried before the array was drawn.
+
+   =================================  ===========  ==========
+   Top plate to                       Estimate     Extracted
+   =================================  ===========  ==========
+   Ground (vssa)                      50 fF        32.0 fF
+   Bottom plates beyond the units     none         182 fF
+   vref                               none         0.3 fF
+   =================================  ===========  ==========
+
+   Capacitance to ground divides every DAC step alike, so it lowers the
+   DAC's full-scale step to 0.981 of vref at tt in the weight bench and
+   raises the code's gain by the same share. The tier tolerances are
+   fractions of the steps, so they scale with them and keep their size in
+   LSB. Coupling to the bottom plates switches with its group and adds to
+   that group's weight. The weight bench measures both, and the worst group
+   differs from its nominal weight by at most 0.0233 of its tier's tolerance
+   (row weights, extracted array). sirca_core adds 10 fF a side for the
+   route from the array to the sampler and comparator, an estimate until the
+   core is drawn.
+
+5.3 Rules measured by the project
+   scripts/layout_rules.py measures two of the kit's rules on the drawn
+   array with the klayout module, as the command bench rules. The smallest
+   space beside a wide line exceeds what the kit requires by 0.26 um. The
+   array has no N+ area outside an n-well, so the LU.b figure of 0 um
+   measures nothing on it, and the script's tests carry that rule.
+
+6. Characteristics
 ------------------
 
-The table gives the worst figure over the corners tt, ss_cold and ff_hot of
-the sign-off run of 24 December 2026 (``signoff run signoff/sirca.toml``). Every
-figure comes from schematic netlists with estimated wire loads. No layout is
-drawn yet, so no figure comes from an extracted layout, and the rows that the
-specification sets on the extracted DAC are met on the schematic only. The
-model rows wait for the real-number model.
+The table gives each row's figure at tt, ss_cold and ff_hot from the sign-off
+run of 24 December 2026 (``signoff run signoff/sirca.toml``). Whole-macro
+benches simulate the DAC array extracted from its layout with every other
+block as a schematic, and block benches simulate the schematic alone. The
+rows weights and weights_mismatch come from ``signoff run
+signoff/sirca_cdac.toml`` of the same day. Margin is the distance from the
+worst figure to the limit.
 
-=================================  =============================================  ========  =========  =======  ===============
-Row                                Figure                                         Limit     Worst      Corner   Status
-=================================  =============================================  ========  =========  =======  ===============
-transfer_tt                        Code error of eight DC inputs, typical         48 LSB    15 LSB     tt       met
-transfer                           Code error of eight DC inputs                  48 LSB    16 LSB     ff_hot   met
-linearity_tt                       Distance from fitted line, typical             2 LSB     0.428 LSB  tt       met
-linearity                          Distance from fitted line                      3 LSB     0.428 LSB  tt       met
-settling                           Unsettled DAC error at the strobe              5 %       1.20 %     ss_cold  met
-offset                             Comparator offset sigma at 0.05 V, 30 samples  5 mV      4.43 mV    tt       met
-power                              Analog supply and reference at 8 MS/s          250 uW    88.0 uW    tt       met
-wake_time                          Enable to first code                           250 ns    222.3 ns   ss_cold  met
-wake_error                         First code against settled code                1 LSB     1 LSB      ff_hot   met
-sleep                              Power-down current                             2 uA      0.179 uA   ff_hot   met
-startup                            Bias settling from sleep and from discharged   100 ns    29.6 ns    ss_cold  met
-sndr                               Model SNDR, -1 dBFS at 3.9 MHz                 56 dB     ..         ..       not built, open
-agreement                          Model against transistors                      1 LSB     ..         ..       not built, open
-logic_bench                        Self-checking bench around the model           0         ..         ..       not built, open
-logic_reset                        Unknown outputs after reset                    0         ..         ..       not built, open
-flow_setup, flow_hold, flow_route  Routed control logic                           0         ..         ..       not built, open
-resolve_time                       Comparator resolves 50 and 125 mV              3 ns      2.89 ns    ss_cold  met
-resolve_sign                       Wrong comparator decisions                     0         0          all      met
-resolve_lsb                        Comparator resolves 1 LSB near ground          2 ns      2.37 ns    ss_cold  missed, open
-track_error                        Sampler tracking error 5 ns after a full step  0.1 LSB   0.049 LSB  ss_cold  met
-hold_droop                         Held differential change over 70 ns            0.25 LSB  0.236 LSB  ff_hot   met
-boundary_linearity                 Inputs near the tier bounds, from fitted line  3 LSB     0.404 LSB  tt       met
-comparator_noise                   Comparator noise estimate from .noise          340 uV    321 uV     ff_hot   met
-=================================  =============================================  ========  =========  =======  ===============
+==================  =========  ==========  ==========  ==========  =========  ===============  =======
+Row                 Limit      tt          ss_cold     ff_hot      Margin     Source           Status
+==================  =========  ==========  ==========  ==========  =========  ===============  =======
+transfer            48 LSB     16 LSB      15 LSB      18 LSB      30 LSB     extracted array  met
+linearity           3 LSB      0.310 LSB   0.417 LSB   0.607 LSB   2.39 LSB   extracted array  met
+linearity_tt        2 LSB      0.310 LSB                           1.69 LSB   extracted array  met
+settling            5 %        2.44 %      3.02 %      2.08 %      1.98 %     extracted array  met
+offset              5 mV       3.29 mV                             1.71 mV    schematic        met
+offset_corners      5 mV                   3.18 mV     4.00 mV     1.00 mV    schematic        met
+linearity_mismatch  3 LSB      0.607 LSB                           2.39 LSB   extracted array  met
+power               250 uW     95.6 uW                             154 uW     extracted array  met
+wake_time           250 ns     222.1 ns    222.3 ns    222.1 ns    27.7 ns    extracted array  met
+wake_error          1 LSB      0 LSB       0 LSB       0 LSB       1 LSB      extracted array  met
+sleep               2 uA                               0.179 uA    1.82 uA    extracted array  met
+startup             100 ns     24.5 ns     29.6 ns     15.2 ns     70.4 ns    schematic        met
+resolve_time        3 ns       1.66 ns     2.87 ns     1.21 ns     0.13 ns    schematic        met
+resolve_sign        0          0           0           0           0          schematic        met
+resolve_lsb         2 ns       1.84 ns     2.56 ns     1.48 ns     -0.56 ns   schematic        missed
+track_error         0.1 LSB    0.0009 LSB  0.049 LSB   0.0009 LSB  0.051 LSB  schematic        met
+hold_droop          0.25 LSB                           0.236 LSB   0.014 LSB  schematic        met
+boundary_linearity  3 LSB      0.267 LSB   0.381 LSB   0.487 LSB   2.51 LSB   extracted array  met
+comparator_noise    340 uV     221 uV      163 uV      301 uV      39 uV      schematic        met
+weights             0.1        0.0213      0.0196      0.0233      0.0767      extracted array  met
+weights_mismatch    0.1        0.0584                              0.0416      extracted array  met
+==================  =========  ==========  ==========  ==========  =========  ===============  =======
 
-The rows from resolve_time on are the project's own, from its design review.
-The offset row runs its mismatch samples at tt alone, and section 6 gives the
-other corners. Only a sign-off whose last line is SIGNOFF PASS is signed off. This run ends in
-SIGNOFF OPEN, with every failure on the list in signoff/pending.
+An empty cell is a corner that the row does not run. offset runs 30 mismatch
+samples at tt, offset_corners 30 at each of ss_cold and ff_hot, and
+linearity_mismatch three at tt. sndr, agreement, logic_bench, logic_reset
+and the flow rows wait for the real-number model and the logic flow. The rows
+from resolve_time on are the project's own. Only a sign-off whose last line
+is SIGNOFF PASS is signed off. This run ends in SIGNOFF OPEN, with every
+failure on the list in signoff/pending.
 
-6. Open items
+7. Thin margins
+---------------
+
+7.1 Hold droop
+   hold_droop is 0.236 LSB against 0.25 LSB at ff_hot. With the outermost
+   input one plate holds 12 mV, and its switch leaks with a gate-source
+   voltage of -12 mV. The dummy switch on that plate sees -0.1 V, so it
+   leaks less and cancels only part of the main switch's leakage. The hold
+   bench keeps the plate at 12 mV for the whole 70 ns, while in a
+   conversion the plates fall toward ground only over the decisions, so the
+   bench is harsher than a conversion. A narrower switch would leak less
+   but track slower, and track_error sets the switch width (7.4).
+
+7.2 Wakeup error
+   wake_error compares the first code after enable with a settled code of
+   the same input, and the first code's error is printed beside it in LSB,
+   taken from the comparator input at the last decisions. The first
+   conversion's input error was 0.208, 0.195 and 0.447 LSB at tt, ss_cold
+   and ff_hot in the sign-off run of 24 December 2026 (extracted array). The
+   code differs only when the input lies near a code transition, and the
+   gain error of 5.2 moves the outermost input near one. Both codes agree at
+   every corner in this run.
+
+7.3 Resolve time
+   resolve_time is 2.87 ns against 3 ns at ss_cold and 2.89 ns at the
+   crossing ss_bcs. The latch PMOS of 2.5 um by 0.15 um, which brought the
+   offset under 5 mV at ff_hot, costs resolution speed at ss_cold (Design
+   failures, 3.6). The 3 ns still leaves 1.2 ns of the 4.17 ns half period
+   for the register's setup.
+
+7.4 Tracking
+   track_error reached 0.0986 LSB against 0.1 LSB at the crossing ss_hot_low.
+   At ss, 85 C and 1.08 V the bootstrapped switch has the least overdrive and
+   the highest mobility loss, so its on-resistance is highest there. The
+   switch width trades tracking against the droop of 7.1.
+
+8. Mismatch
+-----------
+
+The table gives the mismatch figures with fixed seeds from the sign-off runs
+of 24 December 2026.
+
+==================================  ========  ============  ==================
+Figure                              Corner    Value         Source
+==================================  ========  ============  ==================
+Offset sigma, 30 samples            tt        3.29 mV       schematic
+Offset sigma, 30 samples            ss_cold   3.18 mV       schematic
+Offset sigma, 30 samples            ff_hot    4.00 mV       schematic
+Worst weight error, 30 samples      all       0.0584     extracted array
+Fitted-line distance, 3 samples     tt        0.607 LSB     extracted array
+==================================  ========  ============  ==================
+
+The offset bench finds each sample's offset by one successive-approximation
+transient, four times faster than the bisecting bench it replaced, with which
+it agrees within 0.03 mV on the same seeds. The weight error is given as a
+share of its tier's tolerance.
+
+9. Corner crossings
+-------------------
+
+.. include:: crossings.rst
+
+10. Run times
 -------------
+
+10.1 Decks
+   The whole-macro decks took 10 to 11 minutes of one thread a corner with
+   the first cut. Removing the kit buffers on outputs that only the deck
+   reads, setting xtrtol to 70 and a mid-rail guess for the floating top
+   plates brought them to 3 to 5 minutes (Design failures, 2.4). The table
+   gives the time of one thread of each deck before and after the change,
+   on the schematic array of 24 December 2026, and in the last sign-off run
+   with the extracted array and eight threads busy.
+
+   ==========  ========  ========  ========  ===================
+   Deck        Corner    Before    After     Extracted, loaded
+   ==========  ========  ========  ========  ===================
+   conversion  tt        646 s     278 s     393 s
+   conversion  ss_cold   675 s     221 s     374 s
+   conversion  ff_hot    605 s     199 s     347 s
+   boundary    tt        632 s     284 s     314 s
+   boundary    ss_cold   789 s     213 s     335 s
+   boundary    ff_hot    702 s     199 s     316 s
+   ==========  ========  ========  ========  ===================
+
+   With the schematic array the eight codes of each corner equalled those
+   of a run at reltol 1e-4 with the truncation tolerance that XSPICE sets.
+   The conversion decks of the last sign-off run, run again that way with
+   the extracted array, give the same codes at tt and ss_cold. At ff_hot one
+   code of eight differs by 1 LSB, 712 against 713 at +330.8 mV, which
+   moves linearity there by less than its 2.39 LSB margin. The reference
+   runs took 644, 521 and 546 s.
+
+10.2 Continuous integration
+   @CI@
+
+11. Open items
+--------------
 
 The items below are open and stand in signoff/pending with their reasons.
 
-- 1 LSB near ground resolves in 2.37 ns at ss_cold against the 2 ns of the
-  timing budget, after three recorded attempts. It still resolves well
-  inside the 4.17 ns half period.
-- The offset row judges its 30 mismatch samples at tt, where the sigma is
-  4.43 mV. The same bench gives 4.31 mV at ss_cold and 5.29 mV at ff_hot
-  (``signoff sim`` on 24 December 2026, schematic), so ff_hot exceeds 5 mV.
+- 1 LSB near ground resolves in 2.56 ns at ss_cold against the 2 ns of the
+  timing budget, after the attempts recorded in Design failures, sections
+  3.5 and 3.6. The crossings give 2.58 ns at ss_hot_low and 2.69 ns at
+  ss_bcs. It still resolves inside the 4.17 ns half period.
 - The real-number model, its SNDR and agreement benches, the logic bench
   around the model with its reset test, and the flow of the control logic are
   not built yet.
-- The DAC array is not drawn yet, so the area is not given and no figure
-  comes from an extracted layout.
-- The corner crossings outside CI have not been run for every block yet. The
-  sampler's tracking and hold benches were run at ss 85 C 1.08 V, ff -40 C,
-  ff 85 C 1.08 V and with the opposite passive corners, and met their rows
-  there (0.099 LSB of tracking error at ss 85 C 1.08 V is the closest, from
-  the schematic in runs of 23 December 2026).
+- One code of eight at ff_hot differs by 1 LSB between the sign-off deck
+  and a run at XSPICE's own truncation tolerance (10.1).
+- The area of the blocks other than the array waits for their layout or for
+  estimates from their device areas.
