@@ -201,14 +201,21 @@ def figures(output):
     return found
 
 
-def check_case(folder, name, builder, distance, margin, plain):
-    result = run([builder().write(folder, name), TOP])
+def measure(path, top):
+    """Figures of the rule script on one layout, or the reason there are none."""
+    result = run([path, top])
     if result.returncode != 0:
-        return f"exit {result.returncode}: {result.stderr.strip()}"
+        return None, result, f"exit {result.returncode}: {result.stderr.strip()}"
     try:
-        found = figures(result.stdout)
+        return figures(result.stdout), result, ""
     except ValueError as error:
-        return f"unreadable output: {error}"
+        return None, result, f"unreadable output: {error}"
+
+
+def check_case(folder, name, builder, distance, margin, plain):
+    found, result, problem = measure(builder().write(folder, name), TOP)
+    if problem:
+        return problem
     problems = []
     for key, expected in (("tie_distance_um", distance), ("space_margin_um", margin)):
         if key not in found:
@@ -231,13 +238,9 @@ def check_magic_units(folder):
     path = os.path.join(folder, "three_units.gds")
     if drawn.returncode != 0 or not os.path.isfile(path):
         return f"magic wrote no layout (exit {drawn.returncode})"
-    result = run([path, "three_units"])
-    if result.returncode != 0:
-        return f"exit {result.returncode}: {result.stderr.strip()}"
-    try:
-        found = figures(result.stdout)
-    except ValueError as error:
-        return f"unreadable output: {error}"
+    found, result, problem = measure(path, "three_units")
+    if problem:
+        return problem
     if abs(found.get("space_margin_um", 99.0) - -0.020) > TOLERANCE:
         return f"space_margin_um {found.get('space_margin_um')} against -0.02"
     if found.get("tie_distance_um") != 0.0 or VACUOUS_TIE not in result.stdout:
