@@ -276,7 +276,25 @@ share of its tier's tolerance.
    runs took 644, 521 and 546 s.
 
 10.2 Continuous integration
-   @CI@
+.ci/run in a fresh clone on 24 December 2026, on eight cores, ended in
+   131 passed, 0 failed, with SIGNOFF OPEN for sirca and SIGNOFF PASS for
+   sirca_cdac. Its sign-off figures equal those of section 6. The table
+   gives its phase times.
+
+   ====================  ========
+   Phase                 Time
+   ====================  ========
+   install               3 s
+   build                 3 s
+   tests                 9 s
+   signoff sirca         1608 s
+   signoff sirca_cdac    178 s
+   Total                 1801 s
+   ====================  ========
+
+   The total is 30 minutes against the 30 minutes aimed at. The sign-off of
+   sirca takes about 160 thread-minutes, so a machine with two cores would
+   need about 90 minutes, inside the 120 minutes at which a run is cut off.
 
 11. Open items
 --------------

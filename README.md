@@ -85,6 +85,8 @@ runs its schematic. The datasheet gives each corner's figure.
 | weights_mismatch                  | The same with 30 mismatch samples                         | 0.1      | 0.0584    | 0.0416    | tt      | extracted array | met             |
 
 The rows from resolve_time on are the project's own, from its design review.
+`.ci/run` in a fresh clone took 30 minutes on eight cores on the same day and
+ended in 131 passed, 0 failed (datasheet, section 10.2).
 resolve_lsb stays open after three recorded attempts (Design failures,
 sections 3.5 and 3.6). The array has no N+ area outside an n-well, so
 rules_substrate_tie measures nothing on it and the rule script's tests carry
