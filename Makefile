@@ -40,6 +40,7 @@ test: test-logic test-measure test-rules
 
 test-measure:
 	tclsh tests/measure/measure.test
+	tclsh tests/measure/area.test
 
 # The layout rule script runs on the klayout module of Python
 PYTHON_EXE ?= python3
@@ -70,3 +71,21 @@ signoff: all layout
 
 clean:
 	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Datasheet figures
+# -----------------------------------------------------------------------------
+
+ANALOG_CELLS := sampler drivers comparator bias refcap cdac
+PLOT_RUN     ?= sign-off run of 24 December 2026
+
+.PHONY: area plots
+
+# Area estimate of each block from its devices, for the datasheet
+area:
+	tclsh scripts/area.tcl $(ANALOG_CELLS:%=cells/sirca_%.spice)
+
+# Plots from the last sign-off run in build/signoff/sirca and the drawn array
+plots: layout
+	python3 scripts/plots/transfer.py build/signoff/sirca "$(PLOT_RUN)" doc/plots/transfer.png
+	$(PYTHON_EXE) scripts/plots/array_picture.py build/layout/sirca_cdac.gds doc/plots/array.png
