@@ -56,6 +56,24 @@ clip           out        logic      The raw code was clamped to 0 or 1023
    data with valid one cycle later. Conversions run back to back while en is
    high.
 
+   The diagram shows one conversion. Each cycle is 8.33 ns, high for its
+   first half, and decision k is strobed while cmp_clk is high in cycle
+   c(k+1). ctl changes at the rising edge after each strobe.
+
+   ::
+
+      cycle     c0    c1    c2    c3    c4     ... c14   c0    c1    c2
+      clk       ---___---___---___---___---___ ... ---___---___---___---___
+      sample    ------------__________________ ... ______------------______
+      cmp_clk   _______________---___---___--- ... ___---__________________
+      decision                 1     2     3   ...    13
+      ctl       ==================X=====X===== ... X=====X=================
+      data      ============================== ... ============X===========
+      valid     ______________________________ ... ____________------______
+
+   ctl returns every group to vref at the next c0, where sample rises
+   again, and data changes with valid in the cycle after it.
+
 3.2 Decoding
    The 13 raw decisions carry the weights 512, 256, 128, 128, 64, 32, 16, 16,
    8, 4, 2, 2 and 1. The code is their sum less 73, clamped to 0 and 1023,
@@ -69,6 +87,19 @@ clip           out        logic      The raw code was clamped to 0 or 1023
    ten cycles, so that the bias has 100 ns to start before decision 1, and its
    code appears 26 to 27 cycles after en. A conversion cut short by en never
    asserts valid. A stopped clock does not keep the bias on.
+
+   The diagram shows a wakeup. bias_en follows en at once, and sample rises
+   once the release of en has passed the two synchroniser stages.
+
+   ::
+
+      clk       ---___---___---___---___ ... ---___---___ ... ---___---___
+      en        ___-------------------------------------------------------
+      bias_en   ___-------------------------------------------------------
+      sample    _______________------------ ... ---______ ... ____________
+                   |  2 to 3   |  ten cycles   | 13 decisions |
+      valid     ___________________________________________ ... ___---___
+                   |         26 to 27 cycles after en                 |
 
 4. Blocks
 ---------
