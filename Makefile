@@ -79,7 +79,7 @@ clean:
 ANALOG_CELLS := sampler drivers comparator bias refcap cdac
 PLOT_RUN     ?= sign-off run of 24 December 2026
 
-.PHONY: area plots
+.PHONY: area plots results
 
 # Area estimate of each block from its devices, for the datasheet
 area:
@@ -89,3 +89,8 @@ area:
 plots: layout
 	python3 scripts/plots/transfer.py build/signoff/sirca "$(PLOT_RUN)" doc/plots/transfer.png
 	$(PYTHON_EXE) scripts/plots/array_picture.py build/layout/sirca_cdac.gds doc/plots/array.png
+
+# Characteristics table of the datasheet from the last sign-off runs
+RESULTS_RUN ?= sign-off runs of 24 December 2026
+results:
+	tclsh scripts/results.tcl "$(RESULTS_RUN)"

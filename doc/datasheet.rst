@@ -171,41 +171,16 @@ sirca_refcap      20 pF of MIM on vref
 6. Characteristics
 ------------------
 
-The table gives each row's figure at tt, ss_cold and ff_hot from the sign-off
-run of 24 December 2026 (``signoff run signoff/sirca.toml``). Whole-macro
-benches simulate the DAC array extracted from its layout with every other
-block as a schematic, and block benches simulate the schematic alone. The
-rows weights and weights_mismatch come from ``signoff run
-signoff/sirca_cdac.toml`` of the same day. Margin is the distance from the
-worst figure to the limit.
+Whole-macro benches simulate the DAC array extracted from its layout with
+every other block as a schematic, and block benches simulate the schematic
+alone. The rows weights and weights_mismatch come from the array's own
+sign-off, ``signoff run signoff/sirca_cdac.toml``, and the others from
+``signoff run signoff/sirca.toml``. make results writes the table from the
+last runs.
 
-==================  =========  ==========  ==========  ==========  =========  ===============  =======
-Row                 Limit      tt          ss_cold     ff_hot      Margin     Source           Status
-==================  =========  ==========  ==========  ==========  =========  ===============  =======
-transfer            48 LSB     16 LSB      15 LSB      18 LSB      30 LSB     extracted array  met
-linearity           3 LSB      0.310 LSB   0.417 LSB   0.607 LSB   2.39 LSB   extracted array  met
-linearity_tt        2 LSB      0.310 LSB                           1.69 LSB   extracted array  met
-settling            5 %        2.44 %      3.02 %      2.08 %      1.98 %     extracted array  met
-offset              5 mV       3.29 mV                             1.71 mV    schematic        met
-offset_corners      5 mV                   3.18 mV     4.00 mV     1.00 mV    schematic        met
-linearity_mismatch  3 LSB      0.607 LSB                           2.39 LSB   extracted array  met
-power               250 uW     95.6 uW                             154 uW     extracted array  met
-wake_time           250 ns     222.1 ns    222.3 ns    222.1 ns    27.7 ns    extracted array  met
-wake_error          1 LSB      0 LSB       0 LSB       0 LSB       1 LSB      extracted array  met
-sleep               2 uA                               0.179 uA    1.82 uA    extracted array  met
-startup             100 ns     24.5 ns     29.6 ns     15.2 ns     70.4 ns    schematic        met
-resolve_time        3 ns       1.66 ns     2.87 ns     1.21 ns     0.13 ns    schematic        met
-resolve_sign        0          0           0           0           0          schematic        met
-resolve_lsb         2 ns       1.84 ns     2.56 ns     1.48 ns     -0.56 ns   schematic        missed
-track_error         0.1 LSB    0.0009 LSB  0.049 LSB   0.0009 LSB  0.051 LSB  schematic        met
-hold_droop          0.25 LSB                           0.236 LSB   0.014 LSB  schematic        met
-boundary_linearity  3 LSB      0.267 LSB   0.381 LSB   0.487 LSB   2.51 LSB   extracted array  met
-comparator_noise    340 uV     221 uV      163 uV      301 uV      39 uV      schematic        met
-weights             0.1        0.0213      0.0196      0.0233      0.0767      extracted array  met
-weights_mismatch    0.1        0.0584                              0.0416      extracted array  met
-==================  =========  ==========  ==========  ==========  =========  ===============  =======
+.. include:: characteristics.rst
 
-An empty cell is a corner that the row does not run. offset runs 30 mismatch
+offset runs 30 mismatch
 samples at tt, offset_corners 30 at each of ss_cold and ff_hot, and
 linearity_mismatch three at tt. sndr, agreement, logic_bench, logic_reset
 and the flow rows wait for the real-number model and the logic flow. The rows
