@@ -577,3 +577,95 @@ proc measure::weights {rows} {
     }
     return $result
 }
+
+# -----------------------------------------------------------------------------
+# Model records
+# -----------------------------------------------------------------------------
+
+# Rows are: input and code of a coherent record, a tone of the given whole
+# number of cycles. A sine of that frequency with an offset is fitted by least
+# squares, which over whole cycles reduces to the projections on cosine and
+# sine. Whatever the fit leaves is noise and distortion. Returns SNDR in dB.
+proc measure::sndr_db {rows cycles} {
+    set pairs [pairs $rows]
+    set count [llength $pairs]
+    if {$count < 16} {
+        error "a tone record needs 16 codes or more, not $count"
+    }
+    if {![string is integer -strict $cycles] || $cycles < 1 || 2 * $cycles >= $count} {
+        error "cycles must be a whole number from 1 to below half of $count: '$cycles'"
+    }
+    set pi [expr {acos(-1.0)}]
+
+    # Projections
+    set sum 0.0; set cosine 0.0; set sine 0.0
+    set n 0
+    foreach pair $pairs {
+        set code  [lindex $pair 1]
+        set phase [expr {2.0 * $pi * (($cycles * $n) % $count) / $count}]
+        set sum    [expr {$sum + $code}]
+        set cosine [expr {$cosine + $code * cos($phase)}]
+        set sine   [expr {$sine + $code * sin($phase)}]
+        incr n
+    }
+    set mean      [expr {$sum / $count}]
+    set in_phase  [expr {2.0 * $cosine / $count}]
+    set quadrature [expr {2.0 * $sine / $count}]
+
+    # Residue
+    set residue 0.0
+    set n 0
+    foreach pair $pairs {
+        set phase [expr {2.0 * $pi * (($cycles * $n) % $count) / $count}]
+        set fit   [expr {$mean + $in_phase * cos($phase) + $quadrature * sin($phase)}]
+        set residue [expr {$residue + ([lindex $pair 1] - $fit) ** 2}]
+        incr n
+    }
+    set signal [expr {($in_phase ** 2 + $quadrature ** 2) / 2.0}]
+    set noise  [expr {$residue / $count}]
+    if {$signal < 1.0} {
+        error "the record holds no tone at $cycles cycles"
+    }
+    if {$noise == 0.0} {
+        error "the record fits the tone exactly, which no converter does"
+    }
+    return [expr {10.0 * log10($signal / $noise)}]
+}
+
+# Rows are: input and code of a ramp that passes both end codes. A code's
+# DNL is its count of conversions against the mean count of the codes between
+# the ends, less one. Returns the worst magnitude, its code and its signed
+# DNL, as a dict with keys worst, code and dnl.
+proc measure::dnl {rows {codes 1024}} {
+    set pairs [pairs $rows]
+    for {set code 0} {$code < $codes} {incr code} {
+        set counts($code) 0
+    }
+    foreach pair $pairs {
+        set code [lindex $pair 1]
+        if {$code >= $codes} {
+            error "code $code is beyond the $codes codes"
+        }
+        incr counts($code)
+    }
+    set last [expr {$codes - 1}]
+    if {$counts(0) == 0 || $counts($last) == 0} {
+        error "the ramp does not reach both end codes, 0 and $last"
+    }
+    set inner 0
+    for {set code 1} {$code < $last} {incr code} {
+        incr inner $counts($code)
+    }
+    set mean [expr {double($inner) / ($codes - 2)}]
+    if {$mean < 4.0} {
+        error "the ramp gives [format %.2f $mean] conversions a code, fewer than 4"
+    }
+    set result [dict create worst -1.0 code -1 dnl 0.0]
+    for {set code 1} {$code < $last} {incr code} {
+        set dnl [expr {$counts($code) / $mean - 1.0}]
+        if {abs($dnl) > [dict get $result worst]} {
+            set result [dict create worst [expr {abs($dnl)}] code $code dnl $dnl]
+        }
+    }
+    return $result
+}
