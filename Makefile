@@ -13,6 +13,7 @@ JOBS    ?= $(shell nproc)
 all: cosim
 
 include rtl/logic.mk
+include model/model.mk
 
 # -----------------------------------------------------------------------------
 # Layout
@@ -36,7 +37,7 @@ build/layout/sirca_cdac.gds: scripts/cdac_layout.tcl
 # Tests
 # -----------------------------------------------------------------------------
 
-test: test-logic test-measure test-rules
+test: test-logic test-measure test-model test-rules
 
 test-measure:
 	tclsh tests/measure/measure.test

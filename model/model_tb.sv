@@ -20,6 +20,7 @@ module model_tb;
   localparam int      TONE_CODES    = 4096;
   localparam int      TONE_CYCLES   = 1997;      // prime, 3.90 MHz at 8.0 MS/s
   localparam real     AMPLITUDE     = 0.7799;    // V differential
+  localparam real     PHASE         = 0.1;       // rad
 
   // Ramp, RAMP_HITS conversions per LSB, RAMP_MARGIN LSB past each end
   localparam int      RAMP_HITS     = 16;
@@ -86,12 +87,13 @@ module model_tb;
   // ---------------------------------------------------------------------------
   // Input
   // ---------------------------------------------------------------------------
-  // Differential input of conversion n. Ramp points sit half a step off the
-  // code edges, so an ideal code gets exactly RAMP_HITS of them.
+  // Differential input of conversion n. The tone starts off zero phase, which
+  // would put samples on the code edge at 0 V. Ramp points sit half a step
+  // off the code edges, so an ideal code gets exactly RAMP_HITS of them.
   function automatic real source(input int n);
     int step;
     if (n < TONE_CODES)
-      return AMPLITUDE * $sin(2.0 * PI * TONE_CYCLES * n / TONE_CODES);
+      return AMPLITUDE * $sin(2.0 * PI * TONE_CYCLES * n / TONE_CODES + PHASE);
     step = n - TONE_CODES;
     return (-(512 + RAMP_MARGIN) + (step + 0.5) / RAMP_HITS) * LSB;
   endfunction

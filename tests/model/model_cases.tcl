@@ -83,8 +83,9 @@ proc cases::write_all {} {
         [lines [changed [list weight_p11 [weight_lsb 255.5]]]]
     write model_unsettled.params "Two fifths of each step unsettled at the strobe" \
         [lines [changed {unsettled 0.4}]]
+    # The offset puts the last decisions, at 0.85 mV common mode, at none.
     write model_drift.params "Offset drift of 0.3 V a volt of common mode" \
-        [lines [changed {offset_drift 0.3 offset 0.002}]]
+        [lines [changed {offset_drift 0.3 offset 0.149745}]]
     write model_noise.params "Comparator noise of 1 LSB rms" \
         [lines [changed [list noise [format %.12g $lsb]]]]
     write model_noise_budget.params "Comparator noise of 0.2 LSB rms, the budget" \

@@ -1,0 +1,128 @@
+# =============================================================================
+# model_run.tcl  Runs the core model on a tone and a ramp
+# =============================================================================
+
+# Usage: tclsh scripts/model_run.tcl PARAMS SEED FOLDER
+#
+# Compiles the model with the conversion logic when a source is newer than the
+# build, converts the tone and the ramp of model_tb into FOLDER, and prints
+# sndr_db, dnl_lsb, tier_errors and conversions. Anything that fails ends the
+# run with a message and a non-zero exit.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts measure.tcl]
+
+namespace eval model_run {
+    variable root     $::root
+    variable sources  {rtl/sirca_ctrl.sv rtl/sirca_decode.sv rtl/sirca_logic.sv
+                       model/sirca_core_model.sv model/model_tb.sv}
+    variable build    [file join $::root build model]
+    variable program  [file join $::root build model model_tb.vvp]
+}
+
+proc model_run::tool {name fallback} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $fallback
+}
+
+# -----------------------------------------------------------------------------
+# Build
+# -----------------------------------------------------------------------------
+
+# Another run may compile at the same moment, so each writes its own file and
+# renames it into place.
+proc model_run::compile {} {
+    variable root
+    variable sources
+    variable build
+    variable program
+    set paths {}
+    set newest 0
+    foreach source $sources {
+        set path [file join $root $source]
+        if {![file readable $path]} {
+            error "cannot read $path"
+        }
+        lappend paths $path
+        set newest [expr {max($newest, [file mtime $path])}]
+    }
+    if {[file exists $program] && [file mtime $program] >= $newest} {
+        return
+    }
+    file mkdir $build
+    set partial $program.[pid]
+    if {[catch {exec [tool IVERILOG iverilog] -g2012 -Wall -s model_tb -o $partial {*}$paths 2>@1} message]} {
+        file delete -force $partial
+        error "iverilog failed:\n$message"
+    }
+    file rename -force $partial $program
+}
+
+# -----------------------------------------------------------------------------
+# Run
+# -----------------------------------------------------------------------------
+
+# The value of one line NAME = VALUE that the bench prints, which must be there
+proc model_run::printed {log name} {
+    if {![regexp -line "^model_tb: $name = (\[0-9\]+)\$" $log -> value]} {
+        error "the model log has no line for $name"
+    }
+    return $value
+}
+
+proc model_run::run {params seed folder} {
+    variable program
+    if {![string is integer -strict $seed] || $seed < 0} {
+        error "seed is not a whole number: '$seed'"
+    }
+    compile
+    file mkdir $folder
+    set folder [file normalize $folder]
+    foreach name {tone.txt ramp.txt model.log} {
+        file delete -force [file join $folder $name]
+    }
+    set log [file join $folder model.log]
+    if {[catch {exec [tool VVP vvp] -n $program +params=[file normalize $params] +seed=$seed \
+                    +out=$folder >$log 2>@1} message]} {
+        error "the model run failed, see $log:\n[exec tail -n 5 $log]"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^sirca_core_model: noise (\S+) V rms} $text -> noise]} {
+        error "the model log has no noise line"
+    }
+
+    # Figures
+    set sndr [measure::sndr_db [measure::read_rows [file join $folder tone.txt]] [printed $text tone_cycles]]
+    set tone [llength [measure::read_rows [file join $folder tone.txt]]]
+    if {$tone != [printed $text tone_codes]} {
+        error "tone.txt holds $tone codes, not [printed $text tone_codes]"
+    }
+    set ramp_rows [measure::read_rows [file join $folder ramp.txt]]
+    if {[llength $ramp_rows] != [printed $text ramp_codes]} {
+        error "ramp.txt holds [llength $ramp_rows] codes, not [printed $text ramp_codes]"
+    }
+    set dnl [measure::dnl $ramp_rows]
+
+    puts [format "sndr_db = %.2f" $sndr]
+    puts [format "dnl_lsb = %.3f" [dict get $dnl worst]]
+    puts "tier_errors = [printed $text tier_errors]"
+    puts "conversions = [printed $text conversions]"
+    puts "note: noise = $noise V rms at every decision is an estimate from .noise"
+}
+
+# -----------------------------------------------------------------------------
+# Command
+# -----------------------------------------------------------------------------
+
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh scripts/model_run.tcl PARAMS SEED FOLDER"
+    exit 2
+}
+if {[catch {model_run::run {*}$argv} message]} {
+    puts stderr "model_run: $message"
+    exit 1
+}
