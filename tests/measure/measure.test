@@ -595,6 +595,147 @@ test figures-kind "an unknown kind fails" -body {
     exec tclsh $figures noises [bench_folder noise.txt ""]
 } -returnCodes error -match glob -result "*usage*"
 
+# -----------------------------------------------------------------------------
+# Model records
+# -----------------------------------------------------------------------------
+
+# A tone at a quarter of the rate has exact integer samples, so the Nyquist
+# tone added of amplitude 4 leaves a known residue: 400^2/2 against 4^2.
+proc quarter_rows {count amplitude spur} {
+    set rows {}
+    for {set n 0} {$n < $count} {incr n} {
+        set tone [lindex {0 1 0 -1} [expr {$n % 4}]]
+        lappend rows "0.0 [expr {512 + $amplitude * $tone + $spur * ($n % 2 ? -1 : 1)}]"
+    }
+    return $rows
+}
+
+# The ideal quantiser on a tone of the given amplitude in LSB
+proc quantised_rows {count cycles amplitude} {
+    set pi [expr {acos(-1.0)}]
+    set rows {}
+    for {set n 0} {$n < $count} {incr n} {
+        set volts [expr {$amplitude * $::lsb * sin(2.0 * $pi * $cycles * $n / $count + 0.1)}]
+        lappend rows "$volts [measure::ideal_code $volts]"
+    }
+    return $rows
+}
+
+test sndr-known "a Nyquist spur a hundredth of the tone reads 36.99 dB" -body {
+    format %.2f [measure::sndr_db [quarter_rows 64 400 4] 16]
+} -result 36.99
+
+test sndr-spur-double "twice the spur reads 6.02 dB less" -body {
+    format %.2f [measure::sndr_db [quarter_rows 64 400 8] 16]
+} -result 30.97
+
+test sndr-quantiser "the ideal quantiser at -1 dBFS reads 60.96 dB within 0.2 dB" -body {
+    set sndr [measure::sndr_db [quantised_rows 4096 1997 [expr {512 * pow(10, -1 / 20.0)}]] 1997]
+    expr {abs($sndr - 60.96) <= 0.2 ? "near" : $sndr}
+} -result near
+
+test sndr-quantiser-half "the ideal quantiser at -7 dBFS reads 6 dB less" -body {
+    set sndr [measure::sndr_db [quantised_rows 4096 1997 [expr {256 * pow(10, -1 / 20.0)}]] 1997]
+    expr {abs($sndr - 54.94) <= 0.3 ? "near" : $sndr}
+} -result near
+
+test sndr-cycles "the wrong cycle count finds no tone" -body {
+    measure::sndr_db [quantised_rows 4096 1997 400] 1996
+} -returnCodes error -match glob -result "*no tone at 1996 cycles*"
+
+test sndr-flat "a record of one code fails" -body {
+    measure::sndr_db [lrepeat 64 "0.0 512"] 5
+} -returnCodes error -match glob -result "*no tone*"
+
+test sndr-cycles-range "cycles at half the record fail" -body {
+    measure::sndr_db [quarter_rows 64 400 4] 32
+} -returnCodes error -match glob -result "*cycles must be*"
+
+test sndr-cycles-word "cycles that are not a number fail" -body {
+    measure::sndr_db [quarter_rows 64 400 4] sixteen
+} -returnCodes error -match glob -result "*cycles must be*"
+
+test sndr-short "a record of 8 codes fails" -body {
+    measure::sndr_db [quarter_rows 8 400 4] 2
+} -returnCodes error -match glob -result "*16 codes or more*"
+
+test sndr-garbled "a code that is not a code fails" -body {
+    measure::sndr_db [lreplace [quarter_rows 64 400 4] 3 3 "0.0 5x2"] 16
+} -returnCodes error -match glob -result "*not 0 to 1023*"
+
+test sndr-range "a code past 1023 fails" -body {
+    measure::sndr_db [lreplace [quarter_rows 64 400 4] 3 3 "0.0 1024"] 16
+} -returnCodes error -match glob -result "*not 0 to 1023*"
+
+test sndr-fields "a row without its input fails" -body {
+    measure::sndr_db [lreplace [quarter_rows 64 400 4] 3 3 "512"] 16
+} -returnCodes error -match glob -result "*needs input and code*"
+
+test sndr-empty "an empty record fails" -body {
+    measure::read_rows [makeFile "" empty_tone.txt]
+} -cleanup {
+    removeFile empty_tone.txt
+} -returnCodes error -match glob -result "*holds no rows*"
+
+# A ramp with hits conversions a code and some codes changed
+proc ramp_rows {hits changes} {
+    set counts [lrepeat 1024 $hits]
+    foreach {code count} $changes {
+        lset counts $code $count
+    }
+    set rows {}
+    for {set code 0} {$code < 1024} {incr code} {
+        for {set k 0} {$k < [lindex $counts $code]} {incr k} {
+            lappend rows "[expr {($code - 512 + 0.5) * $::lsb}] $code"
+        }
+    }
+    return $rows
+}
+
+test dnl-ideal "an even ramp reads no DNL" -body {
+    dict get [measure::dnl [ramp_rows 8 {}]] worst
+} -result 0.0
+
+test dnl-known "twelve hits among eights read +0.499 at their code" -body {
+    set result [measure::dnl [ramp_rows 8 {300 12}]]
+    list [format %.3f [dict get $result dnl]] [dict get $result code]
+} -result {0.499 300}
+
+test dnl-missing-code "a missing code reads -1" -body {
+    set result [measure::dnl [ramp_rows 8 {500 0}]]
+    list [format %.3f [dict get $result worst]] [format %.3f [dict get $result dnl]] [dict get $result code]
+} -result {1.000 -1.000 500}
+
+test dnl-worst-low "the larger magnitude wins when it is the lower code" -body {
+    set result [measure::dnl [ramp_rows 8 {300 2 700 12}]]
+    list [format %.3f [dict get $result dnl]] [dict get $result code]
+} -result {-0.750 300}
+
+test dnl-worst-high "the larger magnitude wins when it is the higher code" -body {
+    set result [measure::dnl [ramp_rows 8 {300 12 700 2}]]
+    list [format %.3f [dict get $result dnl]] [dict get $result code]
+} -result {-0.750 700}
+
+test dnl-ends "the end codes are not judged" -body {
+    dict get [measure::dnl [ramp_rows 8 {0 40 1023 1}]] worst
+} -result 0.0
+
+test dnl-short-ramp "a ramp that misses code 1023 fails" -body {
+    measure::dnl [ramp_rows 8 {1023 0}]
+} -returnCodes error -match glob -result "*both end codes*"
+
+test dnl-sparse "two hits a code fail" -body {
+    measure::dnl [ramp_rows 2 {}]
+} -returnCodes error -match glob -result "*fewer than 4*"
+
+test dnl-garbled "a garbled code fails" -body {
+    measure::dnl [lreplace [ramp_rows 8 {}] 9 9 "0.1 failed"]
+} -returnCodes error -match glob -result "*not 0 to 1023*"
+
+test dnl-garbled-input "a garbled input fails" -body {
+    measure::dnl [lreplace [ramp_rows 8 {}] 9 9 "nan 1"]
+} -returnCodes error -match glob -result "*not a number*"
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
