@@ -203,7 +203,7 @@ module sirca_core_model (
 
   // Volts that the switched groups of each side take off its top plate at
   // 1.0 V, tabulated for every control word once the parameters are read:
-  // summing the groups at every strobe triples the run time.
+  // summing the groups at every strobe more than doubles the run time.
   real table_p [4096];
   real table_n [4096];
   real lsb;                                        // V, mean unit step at the comparator
