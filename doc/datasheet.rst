@@ -123,6 +123,35 @@ sirca_bias        Power-gated beta multiplier on rppd with a start-up circuit
 sirca_refcap      20 pF of MIM on vref
 ================  ==============================================================
 
+4.1 Real-number model
+   model/sirca_core_model.sv models the analog core with the ports of
+   sirca_core, so that the real logic runs around it. It reads a parameter
+   file with the core's gain, the 12 group weights of each side, the
+   unsettled share of each step, the hold droop, the comparator's offset,
+   its drift with common mode, its noise and its resolve time. Noise is drawn
+   at every decision from a fixed seed. The model counts the decisions whose
+   error exceeds their tier's tolerance. scripts/model_run.tcl converts a
+   coherent -1 dBFS tone of 1997 cycles in 4096 codes and a ramp of 16
+   conversions a code, and prints SNDR and DNL.
+
+   The table gives the model's own tests (make test-model, 24 December
+   2026). Each figure comes from the model with a parameter file of
+   tests/cases.
+
+   ==================================  ==========  ==========  ===========
+   Parameters                          SNDR        DNL         Expected
+   ==================================  ==========  ==========  ===========
+   Ideal                               60.89 dB    0 LSB       60.96 dB
+   Group 11 half an LSB wide           60.32 dB    +0.499 LSB  +0.5 LSB
+   Group 11 half an LSB narrow         60.44 dB    -0.500 LSB  -0.5 LSB
+   Noise 0.2 LSB rms, the budget       59.25 dB    0.375 LSB   59.26 dB
+   Noise 1 LSB rms                     52.29 dB    0.625 LSB
+   ==================================  ==========  ==========  ===========
+
+   The ideal SNDR follows from a 10-bit quantiser at -1 dBFS, 61.96 dB less
+   1 dB. DNL from 16 conversions a code carries the sampling spread of the
+   noise.
+
 5. Layout
 ---------
 
@@ -161,7 +190,27 @@ sirca_refcap      20 pF of MIM on vref
    route from the array to the sampler and comparator, an estimate until the
    core is drawn.
 
-5.3 Rules measured by the project
+5.3 Area
+   The table gives the area of each block. The array's figure comes from its
+   sign-off. The other blocks are not drawn, so make area estimates them from
+   their devices, each MOS finger with 0.5 um of diffusion a side and twice
+   that for routing, each MIM with its 0.6 um enclosure and spacing. The same
+   estimate gives 9,173 um2 for the array against the 18,865 um2 drawn, so
+   the estimates are low by up to a factor of 2.
+
+   ================  ==========  =============================
+   Block             Area        Source
+   ================  ==========  =============================
+   sirca_cdac        18,865 um2  drawn, array sign-off
+   sirca_refcap      14,496 um2  estimate from devices
+   sirca_sampler     3,149 um2   estimate from devices
+   sirca_bias        582 um2     estimate from devices
+   sirca_comparator  561 um2     estimate from devices
+   sirca_drivers     231 um2     estimate from devices
+   sirca_logic                   waits for the routed flow
+   ================  ==========  =============================
+
+5.4 Rules measured by the project
    scripts/layout_rules.py measures two of the kit's rules on the drawn
    array with the klayout module, as the command bench rules. The smallest
    space beside a wide line exceeds what the kit requires by 0.26 um. The
@@ -311,10 +360,12 @@ The items below are open and stand in signoff/pending with their reasons.
   timing budget, after the attempts recorded in Design failures, sections
   3.5 and 3.6. The crossings give 2.58 ns at ss_hot_low and 2.69 ns at
   ss_bcs. It still resolves inside the 4.17 ns half period.
-- The real-number model, its SNDR and agreement benches, the logic bench
-  around the model with its reset test, and the flow of the control logic are
-  not built yet.
+- The real-number model is built and passes its own tests, but the
+  block runs that give it its parameters at each corner, and with them the
+  rows sndr and agreement, are not built yet. The logic bench around the
+  model with its reset test, the flow of the control logic and the logic's
+  area are not built yet either.
 - One code of eight at ff_hot differs by 1 LSB between the sign-off deck
   and a run at XSPICE's own truncation tolerance (10.1).
-- The area of the blocks other than the array waits for their layout or for
-  estimates from their device areas.
+- The blocks other than the array are not drawn, and their areas in 5.3
+  are estimates.

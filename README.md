@@ -52,37 +52,37 @@ whole-macro bench runs the DAC array extracted from its drawn layout
 (capacitance only) with the other blocks as schematics, and a block bench
 runs its schematic. The datasheet gives each corner's figure.
 
-| Row                               | Figure                                                    | Limit    | Worst     | Margin    | Corner  | Source          | Status          |
-|-----------------------------------|-----------------------------------------------------------|----------|-----------|-----------|---------|-----------------|-----------------|
-| transfer_tt                       | Code error of eight DC inputs, typical                    | 48 LSB   | 16 LSB    | 32 LSB    | tt      | extracted array | met             |
-| transfer                          | Code error of eight DC inputs                             | 48 LSB   | 18 LSB    | 30 LSB    | ff_hot  | extracted array | met             |
-| linearity_tt                      | Distance from fitted line, typical                        | 2 LSB    | 0.310 LSB | 1.69 LSB  | tt      | extracted array | met             |
-| linearity                         | Distance from fitted line                                 | 3 LSB    | 0.607 LSB | 2.39 LSB  | ff_hot  | extracted array | met             |
-| settling                          | Unsettled DAC error at the strobe                         | 5 %      | 3.02 %    | 1.98 %    | ss_cold | extracted array | met             |
-| offset                            | Comparator offset sigma at 0.05 V, 30 samples             | 5 mV     | 3.29 mV   | 1.71 mV   | tt      | schematic       | met             |
-| power                             | Analog supply and reference at 8 MS/s                     | 250 uW   | 95.6 uW   | 154 uW    | tt      | extracted array | met             |
-| wake_time                         | Enable to first code                                      | 250 ns   | 222.3 ns  | 27.7 ns   | ss_cold | extracted array | met             |
-| wake_error                        | First code against settled code                           | 1 LSB    | 0 LSB     | 1 LSB     | all     | extracted array | met             |
-| sleep                             | Power-down current                                        | 2 uA     | 0.179 uA  | 1.82 uA   | ff_hot  | extracted array | met             |
-| startup                           | Bias settling from sleep and from discharged              | 100 ns   | 29.6 ns   | 70.4 ns   | ss_cold | schematic       | met             |
-| sndr                              | Model SNDR, -1 dBFS at 3.9 MHz                            | 56 dB    |           |           |         | model           | not built, open |
-| agreement                         | Model against transistors                                 | 1 LSB    |           |           |         | model           | not built, open |
-| logic_bench                       | Self-checking bench around the model                      | 0        |           |           |         | model           | not built, open |
-| logic_reset                       | Unknown outputs after reset                               | 0        |           |           |         | logic           | not built, open |
-| flow_setup, flow_hold, flow_route | Routed control logic                                      | 0        |           |           |         | logic           | not built, open |
-| resolve_time                      | Comparator resolves 50 and 125 mV                         | 3 ns     | 2.87 ns   | 0.13 ns   | ss_cold | schematic       | met             |
-| resolve_sign                      | Wrong comparator decisions                                | 0        | 0         | 0         | all     | schematic       | met             |
-| resolve_lsb                       | Comparator resolves 1 LSB near ground                     | 2 ns     | 2.56 ns   | -0.56 ns  | ss_cold | schematic       | missed, open    |
-| track_error                       | Sampler tracking error 5 ns after a full step             | 0.1 LSB  | 0.049 LSB | 0.051 LSB | ss_cold | schematic       | met             |
-| hold_droop                        | Held differential change over 70 ns                       | 0.25 LSB | 0.236 LSB | 0.014 LSB | ff_hot  | schematic       | met             |
-| boundary_linearity                | Inputs near the tier bounds, from fitted line             | 3 LSB    | 0.487 LSB | 2.51 LSB  | ff_hot  | extracted array | met             |
-| offset_corners                    | Comparator offset sigma, 30 samples at ss_cold and ff_hot | 5 mV     | 4.00 mV   | 1.00 mV   | ff_hot  | schematic       | met             |
-| linearity_mismatch                | Distance from fitted line, 3 mismatch samples             | 3 LSB    | 0.607 LSB | 2.39 LSB  | tt      | extracted array | met             |
-| comparator_noise                  | Comparator noise estimate from .noise                     | 340 uV   | 301 uV    | 39 uV     | ff_hot  | schematic       | met             |
-| rules_substrate_tie               | Farthest N+ point from a substrate tie (LU.b)             | 20 um    | 0 um      | 20 um     | layout  | drawn array     | met, no N+      |
-| rules_wide_space                  | Space beside wide lines less the kit's space              | 0 um min | 0.26 um   | 0.26 um   | layout  | drawn array     | met             |
-| weights                           | Worst group weight error, share of tier tolerance         | 0.1      | 0.0233    | 0.0767    | ff_hot  | extracted array | met             |
-| weights_mismatch                  | The same with 30 mismatch samples                         | 0.1      | 0.0584    | 0.0416    | tt      | extracted array | met             |
+| Row                               | Figure                                                    | Limit    | Worst     | Margin    | Corner  | Source          | Status                |
+|-----------------------------------|-----------------------------------------------------------|----------|-----------|-----------|---------|-----------------|-----------------------|
+| transfer_tt                       | Code error of eight DC inputs, typical                    | 48 LSB   | 16 LSB    | 32 LSB    | tt      | extracted array | met                   |
+| transfer                          | Code error of eight DC inputs                             | 48 LSB   | 18 LSB    | 30 LSB    | ff_hot  | extracted array | met                   |
+| linearity_tt                      | Distance from fitted line, typical                        | 2 LSB    | 0.310 LSB | 1.69 LSB  | tt      | extracted array | met                   |
+| linearity                         | Distance from fitted line                                 | 3 LSB    | 0.607 LSB | 2.39 LSB  | ff_hot  | extracted array | met                   |
+| settling                          | Unsettled DAC error at the strobe                         | 5 %      | 3.02 %    | 1.98 %    | ss_cold | extracted array | met                   |
+| offset                            | Comparator offset sigma at 0.05 V, 30 samples             | 5 mV     | 3.29 mV   | 1.71 mV   | tt      | schematic       | met                   |
+| power                             | Analog supply and reference at 8 MS/s                     | 250 uW   | 95.6 uW   | 154 uW    | tt      | extracted array | met                   |
+| wake_time                         | Enable to first code                                      | 250 ns   | 222.3 ns  | 27.7 ns   | ss_cold | extracted array | met                   |
+| wake_error                        | First code against settled code                           | 1 LSB    | 0 LSB     | 1 LSB     | all     | extracted array | met                   |
+| sleep                             | Power-down current                                        | 2 uA     | 0.179 uA  | 1.82 uA   | ff_hot  | extracted array | met                   |
+| startup                           | Bias settling from sleep and from discharged              | 100 ns   | 29.6 ns   | 70.4 ns   | ss_cold | schematic       | met                   |
+| sndr                              | Model SNDR, -1 dBFS at 3.9 MHz                            | 56 dB    |           |           |         | model           | bench not built, open |
+| agreement                         | Model against transistors                                 | 1 LSB    |           |           |         | model           | bench not built, open |
+| logic_bench                       | Self-checking bench around the model                      | 0        |           |           |         | model           | bench not built, open |
+| logic_reset                       | Unknown outputs after reset                               | 0        |           |           |         | logic           | not built, open       |
+| flow_setup, flow_hold, flow_route | Routed control logic                                      | 0        |           |           |         | logic           | not built, open       |
+| resolve_time                      | Comparator resolves 50 and 125 mV                         | 3 ns     | 2.87 ns   | 0.13 ns   | ss_cold | schematic       | met                   |
+| resolve_sign                      | Wrong comparator decisions                                | 0        | 0         | 0         | all     | schematic       | met                   |
+| resolve_lsb                       | Comparator resolves 1 LSB near ground                     | 2 ns     | 2.56 ns   | -0.56 ns  | ss_cold | schematic       | missed, open          |
+| track_error                       | Sampler tracking error 5 ns after a full step             | 0.1 LSB  | 0.049 LSB | 0.051 LSB | ss_cold | schematic       | met                   |
+| hold_droop                        | Held differential change over 70 ns                       | 0.25 LSB | 0.236 LSB | 0.014 LSB | ff_hot  | schematic       | met                   |
+| boundary_linearity                | Inputs near the tier bounds, from fitted line             | 3 LSB    | 0.487 LSB | 2.51 LSB  | ff_hot  | extracted array | met                   |
+| offset_corners                    | Comparator offset sigma, 30 samples at ss_cold and ff_hot | 5 mV     | 4.00 mV   | 1.00 mV   | ff_hot  | schematic       | met                   |
+| linearity_mismatch                | Distance from fitted line, 3 mismatch samples             | 3 LSB    | 0.607 LSB | 2.39 LSB  | tt      | extracted array | met                   |
+| comparator_noise                  | Comparator noise estimate from .noise                     | 340 uV   | 301 uV    | 39 uV     | ff_hot  | schematic       | met                   |
+| rules_substrate_tie               | Farthest N+ point from a substrate tie (LU.b)             | 20 um    | 0 um      | 20 um     | layout  | drawn array     | met, no N+            |
+| rules_wide_space                  | Space beside wide lines less the kit's space              | 0 um min | 0.26 um   | 0.26 um   | layout  | drawn array     | met                   |
+| weights                           | Worst group weight error, share of tier tolerance         | 0.1      | 0.0233    | 0.0767    | ff_hot  | extracted array | met                   |
+| weights_mismatch                  | The same with 30 mismatch samples                         | 0.1      | 0.0584    | 0.0416    | tt      | extracted array | met                   |
 
 The rows from resolve_time on are the project's own, from its design review.
 `.ci/run` in a fresh clone took 30 minutes on eight cores on the same day and
@@ -129,6 +129,7 @@ The sources are laid out as follows.
 |---------|-------------------------------------------------------------------------------|
 | cells   | One SPICE subcircuit a block, and sirca_core, the analog top                  |
 | rtl     | Conversion control, decoder, logic top and the d_cosim wrapper                |
+| model   | Real-number model of the analog core and its tone and ramp bench              |
 | benches | ngspice decks, one a bench, and the whole-macro fixture they share            |
 | scripts | Tcl measurements, the array's Magic script, the crossings and the rule script |
 | tests   | Logic testbenches, tests of the measurements and rules, planted faults        |
