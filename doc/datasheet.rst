@@ -134,18 +134,19 @@ sirca_refcap      20 pF of MIM on vref
    coherent -1 dBFS tone of 1997 cycles in 4096 codes and a ramp of 16
    conversions a code, and prints SNDR and DNL.
 
-   The table gives the model's own tests (make test-model, 24 December
-   2026). Each figure comes from the model with a parameter file of
-   tests/cases.
+   The table gives the model's figures for parameter files of tests/cases,
+   from ``tclsh scripts/model_run.tcl FILE 1 FOLDER`` on 24 December 2026
+   (model, seed 1). DNL is the worst magnitude, and its sign comes from
+   make test-model, whose weight test checks it.
 
    ==================================  ==========  ==========  ===========
    Parameters                          SNDR        DNL         Expected
    ==================================  ==========  ==========  ===========
-   Ideal                               60.89 dB    0 LSB       60.96 dB
-   Group 11 half an LSB wide           60.32 dB    +0.499 LSB  +0.5 LSB
-   Group 11 half an LSB narrow         60.44 dB    -0.500 LSB  -0.5 LSB
-   Noise 0.2 LSB rms, the budget       59.25 dB    0.375 LSB   59.26 dB
-   Noise 1 LSB rms                     52.29 dB    0.625 LSB
+   Ideal                               60.91 dB    0 LSB       60.96 dB
+   Group 11 half an LSB wide           60.38 dB    +0.499 LSB  +0.5 LSB
+   Group 11 half an LSB narrow         60.40 dB    -0.500 LSB  -0.5 LSB
+   Noise 0.2 LSB rms, the budget       59.17 dB    0.375 LSB   59.26 dB
+   Noise 1 LSB rms                     52.14 dB    0.625 LSB
    ==================================  ==========  ==========  ===========
 
    The ideal SNDR follows from a 10-bit quantiser at -1 dBFS, 61.96 dB less
