@@ -84,6 +84,17 @@ sources.
    with a time step too small, so the decks keep 50 ps. With reltol 1e-3 and
    500 ps one conversion code moved at tt.
 
+2.5 One code moved at ff_hot with the extracted array
+   The conversion decks of the sign-off run of 24 December 2026, run again
+   at XSPICE's own truncation tolerance with the extracted array, gave the
+   same eight codes at tt and ss_cold. At ff_hot the code at +330.8 mV was
+   713 against 712 with xtrtol 70. The input lies near a code transition
+   there, so the two time-step controls end on either side of it. The decks
+   keep xtrtol 70, since the tighter control takes twice the time and moves
+   linearity by less than its margin. The finding stays open in the
+   datasheet, section 10.1, until a cheaper step control reproduces every
+   code.
+
 3. Comparator
 -------------
 
