@@ -88,10 +88,11 @@ sources.
    The conversion decks of the sign-off run of 24 December 2026, run again
    at XSPICE's own truncation tolerance with the extracted array, gave the
    same eight codes at tt and ss_cold. At ff_hot the code at +330.8 mV was
-   713 against 712 with xtrtol 70. The input lies near a code transition
-   there, so the two time-step controls end on either side of it. The decks
-   keep xtrtol 70, since the tighter control takes twice the time and moves
-   linearity by less than its margin. The finding stays open in the
+   713 against 712 with xtrtol 70. A move of one LSB between two time-step
+   controls means that the last residue there is small, so the two runs end
+   on either side of a transition. The decks keep xtrtol 70, since the
+   tighter control takes about 1.5 times as long (644, 521 and 546 s against
+   393, 374 and 347 s) and the move is smaller than the linearity margin. The finding stays open in the
    datasheet, section 10.1, until a cheaper step control reproduces every
    code.
 
