@@ -36,10 +36,16 @@ build/layout/sirca_cdac.gds: scripts/cdac_layout.tcl
 # Tests
 # -----------------------------------------------------------------------------
 
-test: test-logic test-measure test-rules
+test: test-logic test-measure test-rules test-figures
 
 test-measure:
 	tclsh tests/measure/measure.test
+
+# Readers of the flow's reports and of the logic bench's output
+.PHONY: test-figures
+test-figures:
+	tclsh tests/flow/flow.test
+	tclsh tests/logic/logic_bench.test
 
 # The layout rule script runs on the klayout module of Python
 PYTHON_EXE ?= python3

@@ -12,6 +12,8 @@ module reset_tb;
     check(sample === 1'b0 && cmp_clk === 1'b0 && bias_en === 1'b0 && valid === 1'b0
           && ctl_p === '0 && ctl_n === '0, {"sleep state ", where});
     check(data === '0 && clip === 1'b0, {"data cleared ", where});
+    if ((^{sample, cmp_clk, bias_en, ctl_p, ctl_n, data, valid, clip}) === 1'bx)
+      unknown_outputs++;
     check((^{sample, cmp_clk, bias_en, ctl_p, ctl_n, data, valid, clip}) !== 1'bx,
           {"outputs known ", where});
   endtask
@@ -47,6 +49,21 @@ module reset_tb;
       #(1.1 + 0.3 * c) rst_n = 1'b1;
       wait_valids(2);
     end
+
+    // reset from power-up with en unknown, then asleep
+    rst_n = 1'b0;
+    en    = 1'bx;
+    #0.01 check_asleep("with en unknown");
+    wait_cycles(3);
+    check_asleep("with en unknown, held");
+    en = 1'b0;
+    #1.9 rst_n = 1'b1;
+    wait_cycles(3);
+    check_asleep("released with en low");
+    en = 1'b1;
+    vin = -100.5;
+    wait_valids(2);
+    check(last_code == 411, $sformatf("code %0d after release with en low, expected 411", last_code));
 
     // reset with the clock stopped
     @(negedge clk);

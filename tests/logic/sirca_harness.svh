@@ -3,7 +3,9 @@
 // =============================================================================
 
 // Included in the body of each sirca_logic testbench. The monitor checks
-// every cycle against the conversion schedule on its own.
+// every cycle against the conversion schedule on its own. With
+// SIRCA_CORE_MODEL defined the bench drives dp, dn and rdy from the
+// real-number core model, and the comparator model below is left out.
 
 localparam realtime PERIOD         = 8.33;
 localparam realtime HALF           = PERIOD / 2;
@@ -16,9 +18,15 @@ localparam int      DECISION_COUNT = 13;
 logic        clk = 1'b0;
 logic        en;
 logic        rst_n;
+`ifdef SIRCA_CORE_MODEL
+logic        dp;
+logic        dn;
+logic        rdy;
+`else
 logic        dp  = 1'b0;
 logic        dn  = 1'b0;
 logic        rdy = 1'b0;
+`endif
 logic        sample;
 logic        cmp_clk;
 logic        bias_en;
@@ -95,6 +103,8 @@ endfunction
 // marked in hang never resolves and shows dp and dn both high with rdy low,
 // which a design that trusts dp alone would take as 1.
 real         vin          = 0.0;
+
+`ifndef SIRCA_CORE_MODEL
 real         held         = 0.0;
 realtime     resolve      = 1.0;
 logic [13:1] hang         = '0;
@@ -155,6 +165,7 @@ always @(negedge cmp_clk) begin
   dn  = 1'b0;
   rdy = 1'b0;
 end
+`endif
 
 // -----------------------------------------------------------------------------
 // Reference decoder
