@@ -33,7 +33,6 @@ export SETUP_SLACK_MARGIN = 0.1
 # -----------------------------------------------------------------------------
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
-export IO_CONSTRAINTS   = $(FLOW_DIR)/pins.tcl
 
 # The platform's tracks miss the cell grid
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl

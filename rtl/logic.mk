@@ -4,7 +4,7 @@
 
 LOGIC_RTL      := rtl/sirca_ctrl.sv rtl/sirca_decode.sv rtl/sirca_logic.sv
 LOGIC_BUILD    := build/logic
-LOGIC_TESTS    := decode schedule enable reset
+LOGIC_TESTS    := decode schedule enable reset core
 LOGIC_HARNESS  := tests/logic/sirca_harness.svh
 COSIM_BUILD    := build/cosim
 COSIM_MODEL    := $(COSIM_BUILD)/sirca_cosim.vvp

@@ -4,7 +4,7 @@
 
 # tclsh scripts/logic_bench.tcl [--core model|harness]
 #
-# Builds and runs tests/logic/logic_tb.sv around the core model (or the
+# Builds and runs tests/logic/core_tb.sv around the core model (or the
 # harness's comparator while no model is present) and tests/logic/reset_tb.sv
 # in Icarus, then prints failures = N and unknown_outputs = N. failures
 # counts the failed checks of both benches. A bench that does not run to its
@@ -45,19 +45,19 @@ proc logicbench::closing {text} {
     return [list $passed $failed]
 }
 
-# failures of the logic bench and of the reset test, and unknown outputs
-proc logicbench::figures {logic_text reset_text} {
-    set logic_failures [figure $logic_text failures]
-    lassign [closing $logic_text] - logic_failed
-    if {$logic_failed != $logic_failures} {
-        error "the logic bench printed failures = $logic_failures but closed on $logic_failed failed"
+# failures of the core bench and of the reset test, and unknown outputs
+proc logicbench::figures {core_text reset_text} {
+    set core_failures [figure $core_text failures]
+    lassign [closing $core_text] - core_failed
+    if {$core_failed != $core_failures} {
+        error "the core bench printed failures = $core_failures but closed on $core_failed failed"
     }
     set unknown [figure $reset_text unknown_outputs]
     lassign [closing $reset_text] - reset_failed
     if {$unknown > $reset_failed} {
         error "the reset test counted $unknown unknown outputs but only $reset_failed failed checks"
     }
-    return [dict create failures [expr {$logic_failures + $reset_failed}] unknown_outputs $unknown]
+    return [dict create failures [expr {$core_failures + $reset_failed}] unknown_outputs $unknown]
 }
 
 # -----------------------------------------------------------------------------
@@ -65,7 +65,7 @@ proc logicbench::figures {logic_text reset_text} {
 # -----------------------------------------------------------------------------
 
 proc logicbench::fail {message} {
-    puts stderr "logic: $message"
+    puts stderr "logic bench: $message"
     exit 1
 }
 
@@ -118,7 +118,7 @@ proc logicbench::main {arguments} {
     set rtl     {rtl/sirca_ctrl.sv rtl/sirca_decode.sv rtl/sirca_logic.sv}
     set model   model/sirca_core_model.sv
     set params  tests/cases/model_ideal.params
-    set sources [concat $rtl tests/logic/logic_tb.sv tests/logic/reset_tb.sv tests/logic/sirca_harness.svh]
+    set sources [concat $rtl tests/logic/core_tb.sv tests/logic/reset_tb.sv tests/logic/sirca_harness.svh]
     set core_options {}
     set plusargs {}
     if {$core eq "model"} {
@@ -133,7 +133,7 @@ proc logicbench::main {arguments} {
     }
 
     # Build
-    foreach {bench extra} [list logic $core_options reset {}] {
+    foreach {bench extra} [list core $core_options reset {}] {
         set log [file join $work ${bench}_build.log]
         if {[run $log iverilog -g2012 -Wall -I tests/logic -s ${bench}_tb \
                  -o [file join $work ${bench}_tb.vvp] {*}$rtl {*}$extra tests/logic/${bench}_tb.sv] != 0} {
@@ -143,7 +143,7 @@ proc logicbench::main {arguments} {
 
     # Simulate; a bench with failed checks exits through \$fatal
     set texts {}
-    foreach {bench extra} [list logic $plusargs reset {}] {
+    foreach {bench extra} [list core $plusargs reset {}] {
         set log [file join $work $bench.log]
         set status [run $log vvp -n [file join $work ${bench}_tb.vvp] {*}$extra]
         set text [read_text $log]
@@ -151,11 +151,11 @@ proc logicbench::main {arguments} {
             fail "the $bench bench exited $status with no failed check, see $log"
         }
         dict set texts $bench $text
-        puts "logic: $bench bench, [lindex [split [string trim $text] \n] end]"
+        puts "$bench bench: [lindex [split [string trim $text] \n] end]"
     }
 
-    puts "logic: core $core"
-    if {[catch {figures [dict get $texts logic] [dict get $texts reset]} figures]} {
+    puts "core bench: around the $core"
+    if {[catch {figures [dict get $texts core] [dict get $texts reset]} figures]} {
         fail $figures
     }
     puts "failures = [dict get $figures failures]"

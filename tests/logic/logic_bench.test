@@ -23,7 +23,7 @@ test figures-clean "clean benches give zeros" -body {
 
 test figures-disagree "failures unlike the closing line fail" -body {
     logicbench::figures "failures = 1\n100 passed, 2 failed\n" $reset
-} -returnCodes error -match glob -result "*failures = 1 but closed on 2 failed*"
+} -returnCodes error -match glob -result "*core bench printed failures = 1 but closed on 2 failed*"
 
 test figures-unknown-excess "more unknown outputs than failed checks fail" -body {
     logicbench::figures $logic "unknown_outputs = 4\n50 passed, 3 failed\n"

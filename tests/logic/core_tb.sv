@@ -1,5 +1,5 @@
 // =============================================================================
-// logic_tb.sv  Self-checking bench of sirca_logic around the core
+// core_tb.sv  Self-checking bench of sirca_logic around the core
 // =============================================================================
 
 `timescale 1ns / 1ps
@@ -9,7 +9,7 @@
 // harness's comparator answers from vin, in LSB. Both take the same input,
 // and every code is checked against the ideal code of that input on top of
 // the harness's own schedule checks. The bench prints failures = N.
-module logic_tb;
+module core_tb;
 
   `include "sirca_harness.svh"
 
@@ -129,7 +129,7 @@ module logic_tb;
   // ---------------------------------------------------------------------------
   initial begin
     #(TIME_LIMIT);
-    $fatal(1, "logic_tb: no end after %0.0f ns", TIME_LIMIT);
+    $fatal(1, "core_tb: no end after %0.0f ns", TIME_LIMIT);
   end
 
   // ---------------------------------------------------------------------------
