@@ -55,6 +55,9 @@ proc make_flow {target log} {
         WORK_HOME=$work NUM_CORES=$threads $target
 }
 
+# Yosys's abc can hang on a long TMPDIR where TERM is unset, as in CI
+set env(TMPDIR) /tmp
+
 # A fresh run each time, so no report is left from an older one
 file delete -force $work
 file mkdir $work
