@@ -12,7 +12,7 @@ MODEL_PROGRAM  := $(MODEL_BUILD)/model_tb.vvp
 # -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
-# scripts/model_run.tcl builds the same program when it is older than a source.
+# scripts/model_run.tcl compiles its own copy into each run folder.
 model: $(MODEL_PROGRAM)
 
 $(MODEL_PROGRAM): $(MODEL_SOURCES)

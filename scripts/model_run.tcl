@@ -4,8 +4,8 @@
 
 # Usage: tclsh scripts/model_run.tcl PARAMS SEED FOLDER
 #
-# Compiles the model with the conversion logic when a source is newer than the
-# build, converts the tone and the ramp of model_tb into FOLDER, and prints
+# Compiles the model with the conversion logic into FOLDER, converts the tone
+# and the ramp of model_tb there, and prints
 # sndr_db, dnl_lsb, tier_errors and conversions. Anything that fails ends the
 # run with a message and a non-zero exit.
 
@@ -16,8 +16,6 @@ namespace eval model_run {
     variable root     $::root
     variable sources  {rtl/sirca_ctrl.sv rtl/sirca_decode.sv rtl/sirca_logic.sv
                        model/sirca_core_model.sv model/model_tb.sv}
-    variable build    [file join $::root build model]
-    variable program  [file join $::root build model model_tb.vvp]
 }
 
 proc model_run::tool {name fallback} {
@@ -31,33 +29,21 @@ proc model_run::tool {name fallback} {
 # Build
 # -----------------------------------------------------------------------------
 
-# Another run may compile at the same moment, so each writes its own file and
-# renames it into place.
-proc model_run::compile {} {
+# Each run compiles its own program, so no run reads another's build
+proc model_run::compile {program} {
     variable root
     variable sources
-    variable build
-    variable program
     set paths {}
-    set newest 0
     foreach source $sources {
         set path [file join $root $source]
         if {![file readable $path]} {
             error "cannot read $path"
         }
         lappend paths $path
-        set newest [expr {max($newest, [file mtime $path])}]
     }
-    if {[file exists $program] && [file mtime $program] >= $newest} {
-        return
-    }
-    file mkdir $build
-    set partial $program.[pid]
-    if {[catch {exec [tool IVERILOG iverilog] -g2012 -Wall -s model_tb -o $partial {*}$paths 2>@1} message]} {
-        file delete -force $partial
+    if {[catch {exec [tool IVERILOG iverilog] -g2012 -Wall -s model_tb -o $program {*}$paths 2>@1} message]} {
         error "iverilog failed:\n$message"
     }
-    file rename -force $partial $program
 }
 
 # -----------------------------------------------------------------------------
@@ -73,16 +59,16 @@ proc model_run::printed {log name} {
 }
 
 proc model_run::run {params seed folder} {
-    variable program
     if {![string is integer -strict $seed] || $seed < 0} {
         error "seed is not a whole number: '$seed'"
     }
-    compile
     file mkdir $folder
     set folder [file normalize $folder]
-    foreach name {tone.txt ramp.txt model.log} {
+    foreach name {tone.txt ramp.txt model.log model_tb.vvp} {
         file delete -force [file join $folder $name]
     }
+    set program [file join $folder model_tb.vvp]
+    compile $program
     set log [file join $folder model.log]
     if {[catch {exec [tool VVP vvp] -n $program +params=[file normalize $params] +seed=$seed \
                     +out=$folder >$log 2>@1} message]} {
