@@ -577,3 +577,250 @@ proc measure::weights {rows} {
     }
     return $result
 }
+
+# -----------------------------------------------------------------------------
+# Model parameters from block runs
+# -----------------------------------------------------------------------------
+
+# Rows of the core run are one strobe each: conversion, kind (first, fast or
+# settled), step, side switched (p, n, or - for the first decision), strobe,
+# reset and first ready times in seconds, and both plates read just after the
+# strobe. Inputs gives the differential input of each conversion in volts.
+# Every group must switch once on each side over the conversions, each step
+# with a fast and a settled strobe. Returns a dict of gain, weights_p and
+# weights_n (volts, group 11 first), settling rows in the form that
+# unsettled_pct reads, resolve (the median strobe-to-ready time of the strobes
+# that resolved, in seconds) and unresolved (their count).
+proc measure::core_figures {rows inputs} {
+    set groups 12
+    set times {}
+    set unresolved 0
+    foreach row $rows {
+        if {[llength $row] != 9} {
+            error "core row needs nine fields: '$row'"
+        }
+        lassign $row conversion kind step side strobe reset ready top_p top_n
+        if {![dict exists $inputs $conversion]} {
+            error "core row of conversion '$conversion', which has no input"
+        }
+        if {$kind ni {first fast settled}} {
+            error "core row has kind '$kind'"
+        }
+        if {![string is integer -strict $step] || $step < 0 || $step > $groups
+                || ($kind eq "first") != ($step == 0)} {
+            error "core row of kind $kind has step '$step'"
+        }
+        if {$side ni {p n -} || ($side eq "-") != ($step == 0)} {
+            error "core row of step $step has side '$side'"
+        }
+        foreach word [list $strobe $reset $ready $top_p $top_n] {
+            number $word "core row $conversion $kind $step"
+        }
+        if {[info exists plates($conversion,$kind,$step)]} {
+            error "core rows repeat $kind step $step of conversion $conversion"
+        }
+        set plates($conversion,$kind,$step) [expr {$top_p - $top_n}]
+        if {$step > 0} {
+            if {[info exists switched($conversion,$step)] && $switched($conversion,$step) ne $side} {
+                error "step $step of conversion $conversion switches both sides"
+            }
+            set switched($conversion,$step) $side
+        }
+        if {$reset <= $strobe} {
+            error "core row resets before its strobe: '$row'"
+        }
+        if {$ready > $strobe && $ready < $reset} {
+            lappend times [expr {$ready - $strobe}]
+        } else {
+            incr unresolved
+        }
+    }
+
+    # Gain from the first decisions of two unequal inputs
+    set conversions [lsort -integer [dict keys $inputs]]
+    if {[llength $conversions] < 2} {
+        error "the gain needs two conversions, not [llength $conversions]"
+    }
+    foreach conversion $conversions {
+        if {![info exists plates($conversion,first,0)]} {
+            error "conversion $conversion has no first decision"
+        }
+    }
+    set low [lindex $conversions 0]
+    set high [lindex $conversions end]
+    set span [expr {[dict get $inputs $high] - [dict get $inputs $low]}]
+    if {$span == 0.0} {
+        error "the inputs are all equal"
+    }
+    set gain [expr {($plates($high,first,0) - $plates($low,first,0)) / $span}]
+
+    # Settled steps: a P group lowers the differential, an N group raises it
+    set figures [dict create gain $gain]
+    set settling {}
+    foreach conversion $conversions {
+        lappend settling "$conversion slow 0 $plates($conversion,first,0)"
+        set before $plates($conversion,first,0)
+        for {set step 1} {$step <= $groups} {incr step} {
+            foreach kind {fast settled} {
+                if {![info exists plates($conversion,$kind,$step)]} {
+                    error "conversion $conversion lacks its $kind strobe of step $step"
+                }
+            }
+            set after $plates($conversion,settled,$step)
+            set group [expr {$groups - $step}]
+            set side $switched($conversion,$step)
+            if {[info exists weight($side,$group)]} {
+                error "group $side$group switches in two conversions"
+            }
+            set weight($side,$group) [expr {$side eq "p" ? $before - $after : $after - $before}]
+            lappend settling "$conversion slow $step $after"
+            lappend settling "$conversion fast $step $plates($conversion,fast,$step)"
+            set before $after
+        }
+    }
+    foreach side {p n} {
+        set weights {}
+        for {set group [expr {$groups - 1}]} {$group >= 0} {incr group -1} {
+            if {![info exists weight($side,$group)]} {
+                error "group $side$group never switches"
+            }
+            if {$weight($side,$group) <= 0.0} {
+                error "group $side$group moves its plate the wrong way by [format %.4g $weight($side,$group)] V"
+            }
+            lappend weights $weight($side,$group)
+        }
+        dict set figures weights_$side $weights
+    }
+    dict set figures settling $settling
+
+    # Median ready time, which needs most strobes resolved
+    set count [llength $times]
+    if {$count == 0 || $unresolved > $count} {
+        error "only $count of [expr {$count + $unresolved}] strobes resolved"
+    }
+    set times [lsort -real $times]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        set resolve [lindex $times $middle]
+    } else {
+        set resolve [expr {([lindex $times $middle] + [lindex $times [expr {$middle - 1}]]) / 2.0}]
+    }
+    dict set figures resolve $resolve
+    dict set figures unresolved $unresolved
+    return $figures
+}
+
+# The hold rows of droop, cases plus and minus. Returns the change of the
+# held differential in volts at the plus input, from the part of the two
+# changes that follows the input's sign.
+proc measure::droop_volts {rows} {
+    variable lsb
+    set droops [droop $rows]
+    foreach case {plus minus} {
+        if {![dict exists $droops $case]} {
+            error "no hold row of case $case"
+        }
+    }
+    if {[dict size $droops] != 3} {
+        error "hold rows need the cases plus and minus alone"
+    }
+    return [expr {([dict get $droops plus] - [dict get $droops minus]) / 2.0 * $lsb}]
+}
+
+# Points are common mode and the input difference at which the decision
+# turns, in volts. Returns the offset that the model adds to the P side at
+# 0.5 V common mode, which is minus that difference, and its change per volt
+# of common mode, from the line through the points.
+proc measure::offset_line {points {common 0.5}} {
+    if {[llength $points] != 2} {
+        error "the offset line needs two common modes, not [llength $points]"
+    }
+    lassign $points first second
+    lassign $first common_1 turn_1
+    lassign $second common_2 turn_2
+    foreach word [list $common_1 $turn_1 $common_2 $turn_2] {
+        number $word "offset point"
+    }
+    if {$common_1 == $common_2} {
+        error "the offset points share their common mode"
+    }
+    set drift [expr {-($turn_2 - $turn_1) / ($common_2 - $common_1)}]
+    set offset [expr {-$turn_1 + $drift * ($common - $common_1)}]
+    return [list $offset $drift]
+}
+
+# Names of the model's parameter file, in its order
+namespace eval measure {
+    variable parameter_names {gain}
+    foreach side {p n} {
+        for {set group 11} {$group >= 0} {incr group -1} {
+            lappend parameter_names weight_$side$group
+        }
+    }
+    lappend parameter_names unsettled droop offset offset_drift noise resolve
+}
+
+# The parameter file from a dict of every name, one name and value a line
+# after the comment lines given
+proc measure::parameter_text {values {comments {}}} {
+    variable parameter_names
+    foreach name [dict keys $values] {
+        if {$name ni $parameter_names} {
+            error "the model has no parameter $name"
+        }
+    }
+    set lines {}
+    foreach comment $comments {
+        lappend lines "# $comment"
+    }
+    foreach name $parameter_names {
+        if {![dict exists $values $name]} {
+            error "no value for parameter $name"
+        }
+        lappend lines [format "%-13s %.9g" $name [number [dict get $values $name] $name]]
+    }
+    return [join $lines \n]\n
+}
+
+# -----------------------------------------------------------------------------
+# Agreement
+# -----------------------------------------------------------------------------
+
+# Two transfer records, input and code a row, of the same inputs in any
+# order. Inputs match within a microvolt. Returns the largest code distance.
+proc measure::code_difference {transistor model} {
+    set first [pairs $transistor]
+    set second [pairs $model]
+    if {[llength $first] != [llength $second]} {
+        error "the records hold [llength $first] and [llength $second] codes"
+    }
+    set worst 0
+    foreach pair $first {
+        lassign $pair volts code
+        set found [lmap other $second {
+            if {abs([lindex $other 0] - $volts) >= 1e-6} continue
+            lindex $other 1
+        }]
+        if {[llength $found] != 1} {
+            error "input [format %.6f $volts] V appears [llength $found] times in the model record"
+        }
+        set distance [expr {abs($code - [lindex $found 0])}]
+        if {$distance > $worst} {
+            set worst $distance
+        }
+    }
+    return $worst
+}
+
+# The figures a script printed as "name = number", each name once
+proc measure::printed {text names} {
+    set figures [dict create]
+    foreach name $names {
+        set values [regexp -all -inline -line "^$name = (\\S+)\$" $text]
+        if {[llength $values] != 2} {
+            error "the output has [expr {[llength $values] / 2}] lines of $name, not one"
+        }
+        dict set figures $name [number [lindex $values 1] $name]
+    }
+    return $figures
+}

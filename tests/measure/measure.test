@@ -553,6 +553,225 @@ test weights-repeat "a repeated slot fails" -body {
 } -returnCodes error -match glob -result "*repeat slot 4*"
 
 # -----------------------------------------------------------------------------
+# Model parameters
+# -----------------------------------------------------------------------------
+
+set unit_volts [expr {0.98 / 584.0}]
+set sides_plus {1 1 0 1 0 0 0 0 1 0 1 0}
+
+# Strobe rows of two replayed conversions of +0.3 and -0.3 V with the given
+# gain, weights in units of 0.98 V / 584, lag of every fast strobe as a share
+# of its step, and strobe-to-ready times in ns of the first conversion (the
+# second takes 1 ns throughout).
+proc core_rows {gain weights_p weights_n {lag 0.0} {readies {}}} {
+    global unit_volts sides_plus
+    set rows {}
+    foreach conversion {0 1} volts {0.3 -0.3} {
+        set differential [expr {$gain * $volts}]
+        set time [expr {1e-6 * $conversion}]
+        set ready [expr {[llength $readies] && $conversion == 0 ? [lindex $readies 0] : 1.0}]
+        lappend rows [list $conversion first 0 - $time [expr {$time + 4e-9}] [expr {$time + $ready * 1e-9}] \
+            [expr {0.5 + $differential / 2}] [expr {0.5 - $differential / 2}]]
+        for {set step 1} {$step <= 12} {incr step} {
+            set taken [lindex $sides_plus [expr {$step - 1}]]
+            if {$conversion == 1} {
+                set taken [expr {!$taken}]
+            }
+            set side [expr {$taken ? "p" : "n"}]
+            set weight [lindex [expr {$taken ? $weights_p : $weights_n}] [expr {$step - 1}]]
+            set move [expr {($taken ? -1 : 1) * $weight * $unit_volts}]
+            set fast [expr {$differential + (1.0 - $lag) * $move}]
+            set differential [expr {$differential + $move}]
+            foreach kind {fast settled} value [list $fast $differential] {
+                set time [expr {$time + 8e-9}]
+                set ready 1.0
+                if {$conversion == 0 && [llength $readies] > 2 * $step - ($kind eq "fast")} {
+                    set ready [lindex $readies [expr {2 * $step - ($kind eq "fast")}]]
+                }
+                lappend rows [list $conversion $kind $step $side $time [expr {$time + 4e-9}] \
+                    [expr {$time + $ready * 1e-9}] [expr {0.4 + $value / 2}] [expr {0.4 - $value / 2}]]
+            }
+        }
+    }
+    return $rows
+}
+
+set inputs {0 0.3 1 -0.3}
+
+proc units {volts} {
+    global unit_volts
+    lmap value $volts {format %.4f [expr {$value / $unit_volts}]}
+}
+
+test core-gain "a gain of 0.97 reads 0.97" -body {
+    format %.5f [dict get [measure::core_figures [core_rows 0.97 $nominal $nominal] $inputs] gain]
+} -result 0.97000
+
+test core-weights "nominal weights read back on both sides" -body {
+    set figures [measure::core_figures [core_rows 0.97 $nominal $nominal] $inputs]
+    list [units [dict get $figures weights_p]] [units [dict get $figures weights_n]]
+} -result [list [lmap w $nominal {format %.4f $w}] [lmap w $nominal {format %.4f $w}]]
+
+test core-weights-sides "a P and an N weight off by unequal amounts read on their own sides" -body {
+    set wide_p [lreplace $nominal 0 0 258]
+    set narrow_n [lreplace $nominal 3 3 63]
+    set figures [measure::core_figures [core_rows 1.0 $wide_p $narrow_n] $inputs]
+    list [lindex [units [dict get $figures weights_p]] 0] [lindex [units [dict get $figures weights_n]] 3] \
+         [lindex [units [dict get $figures weights_n]] 0] [lindex [units [dict get $figures weights_p]] 3]
+} -result {258.0000 63.0000 256.0000 64.0000}
+
+test core-settling "fast strobes 3% short of each step read 3%" -body {
+    set figures [measure::core_figures [core_rows 1.0 $nominal $nominal 0.03] $inputs]
+    format %.3f [measure::unsettled_pct [dict get $figures settling]]
+} -result 3.000
+
+test core-resolve "the median ready time of resolved strobes" -body {
+    set figures [measure::core_figures [core_rows 1.0 $nominal $nominal 0.0 {3.0 2.0 1.2 1.4}] $inputs]
+    list [format %.3e [dict get $figures resolve]] [dict get $figures unresolved]
+} -result {1.000e-09 0}
+
+test core-unresolved "a ready time past the reset counts as unresolved" -body {
+    set figures [measure::core_figures [core_rows 1.0 $nominal $nominal 0.0 {5.0 2.0 7.0}] $inputs]
+    dict get $figures unresolved
+} -result 2
+
+test core-wrong-way "a weight that moves the plate the wrong way fails" -body {
+    measure::core_figures [core_rows 1.0 [lreplace $nominal 2 2 -64] $nominal] $inputs
+} -returnCodes error -match glob -result "*group p9 moves its plate the wrong way*"
+
+test core-missing "a missing settled strobe fails" -body {
+    set rows [core_rows 1.0 $nominal $nominal]
+    measure::core_figures [lsearch -all -inline -not -glob $rows "1 settled 5 *"] $inputs
+} -returnCodes error -match glob -result "*conversion 1 lacks its settled strobe of step 5*"
+
+test core-one-conversion "one conversion gives no gain" -body {
+    set rows [core_rows 1.0 $nominal $nominal]
+    measure::core_figures [lsearch -all -inline -glob $rows "0 *"] {0 0.3}
+} -returnCodes error -match glob -result "*needs two conversions*"
+
+test core-garbled "a failed plate reading fails" -body {
+    set rows [core_rows 1.0 $nominal $nominal]
+    measure::core_figures [lreplace $rows 3 3 "0 settled 1 p 1e-8 1.4e-8 1e-8 nan 0.4"] $inputs
+} -returnCodes error -match glob -result "*not a number*"
+
+test core-fields "a row short of a plate fails" -body {
+    measure::core_figures [list "0 first 0 - 0 4e-9 1e-9 0.6"] $inputs
+} -returnCodes error -match glob -result "*nine fields*"
+
+test core-repeat "a repeated strobe fails" -body {
+    set rows [core_rows 1.0 $nominal $nominal]
+    measure::core_figures [linsert $rows 2 [lindex $rows 2]] $inputs
+} -returnCodes error -match glob -result "*repeat*"
+
+# Hold rows from the change of each case's differential in LSB
+proc droop_rows {plus minus} {
+    global lsb
+    return [list "plus 0.886 0.114 [expr {0.886 + $plus * $lsb}] 0.114" \
+                 "minus 0.114 0.886 [expr {0.114 + $minus * $lsb}] 0.886"]
+}
+
+test droop-volts-known "-0.2 LSB at plus and +0.2 LSB at minus read -0.2 LSB in volts" -body {
+    format %.4f [expr {[measure::droop_volts [droop_rows -0.2 0.2]] / $lsb}]
+} -result -0.2000
+
+test droop-volts-odd "only the part that follows the input's sign counts" -body {
+    format %.4f [expr {[measure::droop_volts [droop_rows -0.3 0.1]] / $lsb}]
+} -result -0.2000
+
+test droop-volts-sign "a growing differential reads positive" -body {
+    format %.4f [expr {[measure::droop_volts [droop_rows 0.1 -0.1]] / $lsb}]
+} -result 0.1000
+
+test droop-volts-missing "a missing minus case fails" -body {
+    measure::droop_volts [lrange [droop_rows -0.2 0.2] 0 0]
+} -returnCodes error -match glob -result "*no hold row of case minus*"
+
+test offset-line-known "turning at +2 mV and +1.1 mV gives -2 mV and -2 mV/V" -body {
+    lmap value [measure::offset_line {{0.5 0.002} {0.05 0.0011}}] {format %.6f $value}
+} -result {-0.002000 -0.002000}
+
+test offset-line-order "the points read the same in either order" -body {
+    lmap value [measure::offset_line {{0.05 0.0011} {0.5 0.002}}] {format %.6f $value}
+} -result {-0.002000 -0.002000}
+
+test offset-line-away "the offset is taken at 0.5 V from points elsewhere" -body {
+    lmap value [measure::offset_line {{0.3 0.001} {0.1 0.003}}] {format %.6f $value}
+} -result {0.001000 0.010000}
+
+test offset-line-same "points at one common mode fail" -body {
+    measure::offset_line {{0.5 0.002} {0.5 0.001}}
+} -returnCodes error -match glob -result "*share their common mode*"
+
+test offset-line-garbled "a failed search fails" -body {
+    measure::offset_line {{0.5 failed} {0.05 0.001}}
+} -returnCodes error -match glob -result "*not a number*"
+
+# A full parameter dict of the ideal model
+proc ideal_parameters {} {
+    global nominal
+    set values [dict create gain 1]
+    foreach side {p n} {
+        foreach size $nominal group {11 10 9 8 7 6 5 4 3 2 1 0} {
+            dict set values weight_$side$group [expr {$size / 585.0}]
+        }
+    }
+    return [dict merge $values {unsettled 0 droop 0 offset 0 offset_drift 0 noise 0 resolve 1e-9}]
+}
+
+test parameters-text "every name once, in the model's order, after the comments" -body {
+    set lines [split [string trim [measure::parameter_text [ideal_parameters] {"a comment"}]] \n]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [lindex $lines end]
+} -result {32 {# a comment} {gain          1} {weight_p11    0.437606838} {resolve       1e-09}}
+
+test parameters-missing "a missing parameter fails" -body {
+    measure::parameter_text [dict remove [ideal_parameters] noise]
+} -returnCodes error -match glob -result "*no value for parameter noise*"
+
+test parameters-unknown "an unknown parameter fails" -body {
+    measure::parameter_text [dict merge [ideal_parameters] {jitter 1e-12}]
+} -returnCodes error -match glob -result "*no parameter jitter*"
+
+test parameters-garbled "a value that is no number fails" -body {
+    measure::parameter_text [dict merge [ideal_parameters] {droop nan}]
+} -returnCodes error -match glob -result "*not a number*"
+
+test difference-known "codes 2 apart on one input read 2" -body {
+    measure::code_difference {{-0.1 447} {0.1 576} {0.3 705}} {{-0.1 447} {0.1 578} {0.3 704}}
+} -result 2
+
+test difference-order "the model's rows may come in any order, either sign of difference" -body {
+    measure::code_difference {{-0.1 447} {0.1 576} {0.3 705}} {{0.3 708} {-0.1 446} {0.1 576}}
+} -result 3
+
+test difference-missing "an input the model did not convert fails" -body {
+    measure::code_difference {{-0.1 447} {0.1 576}} {{-0.1 447} {0.2 576}}
+} -returnCodes error -match glob -result "*appears 0 times*"
+
+test difference-count "records of unequal length fail" -body {
+    measure::code_difference {{-0.1 447} {0.1 576}} {{-0.1 447}}
+} -returnCodes error -match glob -result "*hold 2 and 1 codes*"
+
+test difference-garbled "a code that is no integer fails" -body {
+    measure::code_difference {{-0.1 447}} {{-0.1 x}}
+} -returnCodes error -match glob -result "*not 0 to 1023*"
+
+test printed-known "figures are read by name" -body {
+    measure::printed "note: x\nsndr_db = 60.20\ndnl_lsb = 0.428\n" {sndr_db dnl_lsb}
+} -result {sndr_db 60.20 dnl_lsb 0.428}
+
+test printed-missing "a figure not printed fails" -body {
+    measure::printed "sndr_db = 60.20\n" {sndr_db tier_errors}
+} -returnCodes error -match glob -result "*0 lines of tier_errors*"
+
+test printed-repeat "a figure printed twice fails" -body {
+    measure::printed "sndr_db = 60.20\nsndr_db = 58.00\n" {sndr_db}
+} -returnCodes error -match glob -result "*2 lines of sndr_db*"
+
+test printed-garbled "a figure that is no number fails" -body {
+    measure::printed "sndr_db = nan\n" {sndr_db}
+} -returnCodes error -match glob -result "*not a number*"
+
+# -----------------------------------------------------------------------------
 # Post script
 # -----------------------------------------------------------------------------
 
