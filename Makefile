@@ -13,6 +13,7 @@ JOBS    ?= $(shell nproc)
 all: cosim
 
 include rtl/logic.mk
+include model/model.mk
 
 # -----------------------------------------------------------------------------
 # Layout
@@ -36,10 +37,17 @@ build/layout/sirca_cdac.gds: scripts/cdac_layout.tcl
 # Tests
 # -----------------------------------------------------------------------------
 
-test: test-logic test-measure test-rules
+test: test-logic test-measure test-model test-rules test-figures
 
 test-measure:
 	tclsh tests/measure/measure.test
+	tclsh tests/measure/area.test
+
+# Readers of the flow's reports and of the logic bench's output
+.PHONY: test-figures
+test-figures:
+	tclsh tests/flow/flow.test
+	tclsh tests/logic/logic_bench.test
 
 # The layout rule script runs on the klayout module of Python
 PYTHON_EXE ?= python3
@@ -70,3 +78,26 @@ signoff: all layout
 
 clean:
 	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Datasheet figures
+# -----------------------------------------------------------------------------
+
+ANALOG_CELLS := sampler drivers comparator bias refcap cdac
+PLOT_RUN     ?= sign-off run of 24 December 2026
+
+.PHONY: area plots results
+
+# Area estimate of each block from its devices, for the datasheet
+area:
+	tclsh scripts/area.tcl $(ANALOG_CELLS:%=cells/sirca_%.spice)
+
+# Plots from the last sign-off run in build/signoff/sirca and the drawn array
+plots: layout
+	python3 scripts/plots/transfer.py build/signoff/sirca "$(PLOT_RUN)" doc/plots/transfer.png
+	$(PYTHON_EXE) scripts/plots/array_picture.py build/layout/sirca_cdac.gds doc/plots/array.png
+
+# Characteristics table of the datasheet from the last sign-off runs
+RESULTS_RUN ?= sign-off runs of 24 December 2026
+results:
+	tclsh scripts/results.tcl "$(RESULTS_RUN)"

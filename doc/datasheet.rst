@@ -56,6 +56,24 @@ clip           out        logic      The raw code was clamped to 0 or 1023
    data with valid one cycle later. Conversions run back to back while en is
    high.
 
+   The diagram shows one conversion. Each cycle is 8.33 ns, high for its
+   first half, and decision k is strobed while cmp_clk is high in cycle
+   c(k+1). ctl changes at the rising edge after each strobe.
+
+   ::
+
+      cycle     c0    c1    c2    c3    c4     ... c14   c0    c1    c2
+      clk       ---___---___---___---___---___ ... ---___---___---___---___
+      sample    ------------__________________ ... ______------------______
+      cmp_clk   _______________---___---___--- ... ___---__________________
+      decision                 1     2     3   ...    13
+      ctl       ==================X=====X===== ... X=====X=================
+      data      ============================== ... ============X===========
+      valid     ______________________________ ... ____________------______
+
+   ctl returns every group to vref at the next c0, where sample rises
+   again, and data changes with valid in the cycle after it.
+
 3.2 Decoding
    The 13 raw decisions carry the weights 512, 256, 128, 128, 64, 32, 16, 16,
    8, 4, 2, 2 and 1. The code is their sum less 73, clamped to 0 and 1023,
@@ -69,6 +87,19 @@ clip           out        logic      The raw code was clamped to 0 or 1023
    ten cycles, so that the bias has 100 ns to start before decision 1, and its
    code appears 26 to 27 cycles after en. A conversion cut short by en never
    asserts valid. A stopped clock does not keep the bias on.
+
+   The diagram shows a wakeup. bias_en follows en at once, and sample rises
+   once the release of en has passed the two synchroniser stages.
+
+   ::
+
+      clk       ---___---___---___---___ ... ---___---___ ... ---___---___
+      en        ___-------------------------------------------------------
+      bias_en   ___-------------------------------------------------------
+      sample    _______________------------ ... ---______ ... ____________
+                   |  2 to 3   |  ten cycles   | 13 decisions |
+      valid     ___________________________________________ ... ___---___
+                   |         26 to 27 cycles after en                 |
 
 4. Blocks
 ---------
@@ -91,6 +122,36 @@ sirca_comparator  PMOS-input StrongARM with a switched 20 um tail, a 24 um by
 sirca_bias        Power-gated beta multiplier on rppd with a start-up circuit
 sirca_refcap      20 pF of MIM on vref
 ================  ==============================================================
+
+4.1 Real-number model
+   model/sirca_core_model.sv models the analog core with the ports of
+   sirca_core, so that the real logic runs around it. It reads a parameter
+   file with the core's gain, the 12 group weights of each side, the
+   unsettled share of each step, the hold droop, the comparator's offset,
+   its drift with common mode, its noise and its resolve time. Noise is drawn
+   at every decision from a fixed seed. The model counts the decisions whose
+   error exceeds their tier's tolerance. scripts/model_run.tcl converts a
+   coherent -1 dBFS tone of 1997 cycles in 4096 codes and a ramp of 16
+   conversions a code, and prints SNDR and DNL.
+
+   The table gives the model's figures for parameter files of tests/cases,
+   from ``tclsh scripts/model_run.tcl FILE 1 FOLDER`` on 24 December 2026
+   (model, seed 1). DNL is the worst magnitude, and its sign comes from
+   make test-model, whose weight test checks it.
+
+   ==================================  ==========  ==========  ===========
+   Parameters                          SNDR        DNL         Expected
+   ==================================  ==========  ==========  ===========
+   Ideal                               60.91 dB    0 LSB       60.96 dB
+   Group 11 half an LSB wide           60.38 dB    +0.499 LSB  +0.5 LSB
+   Group 11 half an LSB narrow         60.40 dB    -0.500 LSB  -0.5 LSB
+   Noise 0.2 LSB rms, the budget       59.17 dB    0.375 LSB   59.26 dB
+   Noise 1 LSB rms                     52.14 dB    0.625 LSB
+   ==================================  ==========  ==========  ===========
+
+   The ideal SNDR follows from a 10-bit quantiser at -1 dBFS, 61.96 dB less
+   1 dB. DNL from 16 conversions a code carries the sampling spread of the
+   noise.
 
 5. Layout
 ---------
@@ -130,7 +191,27 @@ sirca_refcap      20 pF of MIM on vref
    route from the array to the sampler and comparator, an estimate until the
    core is drawn.
 
-5.3 Rules measured by the project
+5.3 Area
+   The table gives the area of each block. The array's figure comes from its
+   sign-off. The other blocks are not drawn, so make area estimates them from
+   their devices, each MOS finger with 0.5 um of diffusion a side and twice
+   that for routing, each MIM with its 0.6 um enclosure and spacing. The same
+   estimate gives 9,173 um2 for the array against the 18,865 um2 drawn, so
+   the estimates are low by up to a factor of 2.
+
+   ================  ==========  =============================
+   Block             Area        Source
+   ================  ==========  =============================
+   sirca_cdac        18,865 um2  drawn, array sign-off
+   sirca_refcap      14,496 um2  estimate from devices
+   sirca_sampler     3,149 um2   estimate from devices
+   sirca_bias        582 um2     estimate from devices
+   sirca_comparator  561 um2     estimate from devices
+   sirca_drivers     231 um2     estimate from devices
+   sirca_logic                   waits for the routed flow
+   ================  ==========  =============================
+
+5.4 Rules measured by the project
    scripts/layout_rules.py measures two of the kit's rules on the drawn
    array with the klayout module, as the command bench rules. The smallest
    space beside a wide line exceeds what the kit requires by 0.26 um. The
@@ -140,41 +221,16 @@ sirca_refcap      20 pF of MIM on vref
 6. Characteristics
 ------------------
 
-The table gives each row's figure at tt, ss_cold and ff_hot from the sign-off
-run of 24 December 2026 (``signoff run signoff/sirca.toml``). Whole-macro
-benches simulate the DAC array extracted from its layout with every other
-block as a schematic, and block benches simulate the schematic alone. The
-rows weights and weights_mismatch come from ``signoff run
-signoff/sirca_cdac.toml`` of the same day. Margin is the distance from the
-worst figure to the limit.
+Whole-macro benches simulate the DAC array extracted from its layout with
+every other block as a schematic, and block benches simulate the schematic
+alone. The rows weights and weights_mismatch come from the array's own
+sign-off, ``signoff run signoff/sirca_cdac.toml``, and the others from
+``signoff run signoff/sirca.toml``. make results writes the table from the
+last runs.
 
-==================  =========  ==========  ==========  ==========  =========  ===============  =======
-Row                 Limit      tt          ss_cold     ff_hot      Margin     Source           Status
-==================  =========  ==========  ==========  ==========  =========  ===============  =======
-transfer            48 LSB     16 LSB      15 LSB      18 LSB      30 LSB     extracted array  met
-linearity           3 LSB      0.310 LSB   0.417 LSB   0.607 LSB   2.39 LSB   extracted array  met
-linearity_tt        2 LSB      0.310 LSB                           1.69 LSB   extracted array  met
-settling            5 %        2.44 %      3.02 %      2.08 %      1.98 %     extracted array  met
-offset              5 mV       3.29 mV                             1.71 mV    schematic        met
-offset_corners      5 mV                   3.18 mV     4.00 mV     1.00 mV    schematic        met
-linearity_mismatch  3 LSB      0.607 LSB                           2.39 LSB   extracted array  met
-power               250 uW     95.6 uW                             154 uW     extracted array  met
-wake_time           250 ns     222.1 ns    222.3 ns    222.1 ns    27.7 ns    extracted array  met
-wake_error          1 LSB      0 LSB       0 LSB       0 LSB       1 LSB      extracted array  met
-sleep               2 uA                               0.179 uA    1.82 uA    extracted array  met
-startup             100 ns     24.5 ns     29.6 ns     15.2 ns     70.4 ns    schematic        met
-resolve_time        3 ns       1.66 ns     2.87 ns     1.21 ns     0.13 ns    schematic        met
-resolve_sign        0          0           0           0           0          schematic        met
-resolve_lsb         2 ns       1.84 ns     2.56 ns     1.48 ns     -0.56 ns   schematic        missed
-track_error         0.1 LSB    0.0009 LSB  0.049 LSB   0.0009 LSB  0.051 LSB  schematic        met
-hold_droop          0.25 LSB                           0.236 LSB   0.014 LSB  schematic        met
-boundary_linearity  3 LSB      0.267 LSB   0.381 LSB   0.487 LSB   2.51 LSB   extracted array  met
-comparator_noise    340 uV     221 uV      163 uV      301 uV      39 uV      schematic        met
-weights             0.1        0.0213      0.0196      0.0233      0.0767      extracted array  met
-weights_mismatch    0.1        0.0584                              0.0416      extracted array  met
-==================  =========  ==========  ==========  ==========  =========  ===============  =======
+.. include:: characteristics.rst
 
-An empty cell is a corner that the row does not run. offset runs 30 mismatch
+offset runs 30 mismatch
 samples at tt, offset_corners 30 at each of ss_cold and ff_hot, and
 linearity_mismatch three at tt. sndr, agreement, logic_bench, logic_reset
 and the flow rows wait for the real-number model and the logic flow. The rows
@@ -305,10 +361,12 @@ The items below are open and stand in signoff/pending with their reasons.
   timing budget, after the attempts recorded in Design failures, sections
   3.5 and 3.6. The crossings give 2.58 ns at ss_hot_low and 2.69 ns at
   ss_bcs. It still resolves inside the 4.17 ns half period.
-- The real-number model, its SNDR and agreement benches, the logic bench
-  around the model with its reset test, and the flow of the control logic are
-  not built yet.
+- The real-number model is built and passes its own tests, but the
+  block runs that give it its parameters at each corner, and with them the
+  rows sndr and agreement, are not built yet. The logic bench around the
+  model with its reset test, the flow of the control logic and the logic's
+  area are not built yet either.
 - One code of eight at ff_hot differs by 1 LSB between the sign-off deck
   and a run at XSPICE's own truncation tolerance (10.1).
-- The area of the blocks other than the array waits for their layout or for
-  estimates from their device areas.
+- The blocks other than the array are not drawn, and their areas in 5.3
+  are estimates.
