@@ -42,6 +42,7 @@ test: test-logic test-measure test-model test-rules test-figures
 test-measure:
 	tclsh tests/measure/measure.test
 	tclsh tests/measure/area.test
+	tclsh tests/measure/blocks.test
 
 # Readers of the flow's reports and of the logic bench's output
 .PHONY: test-figures
