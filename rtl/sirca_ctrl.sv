@@ -28,7 +28,6 @@ module sirca_ctrl (
   localparam logic [4:0] FIRST_STEP   = 5'd0;
   localparam logic [4:0] CYCLE_ZERO   = 5'd8;
   localparam logic [4:0] FIRST_STROBE = 5'd10;
-  localparam logic [4:0] LAST_GROUP   = 5'd21;
   localparam logic [4:0] LAST_STEP    = 5'd22;
 
   logic        awake;
@@ -39,7 +38,8 @@ module sirca_ctrl (
   logic [4:0]  step;
   logic [4:0]  next_step;
   logic        decision;
-  logic [11:0] group;
+  logic        last;
+  logic [11:0] armed;
 
   // ---------------------------------------------------------------------------
   // Enable synchroniser
@@ -54,31 +54,21 @@ module sirca_ctrl (
   assign enabled = sync[1];
 
   // ---------------------------------------------------------------------------
-  // Decision of the step now ending
-  // ---------------------------------------------------------------------------
-  // An unresolved latch (rdy low) is taken as 0.
-  assign decision = rdy & dp;
-
-  always_comb begin
-    group = 12'b0;
-    if (window && step <= LAST_GROUP)
-      group = 12'h800 >> (step - FIRST_STROBE);
-  end
-
-  assign next_step = (step == LAST_STEP) ? CYCLE_ZERO : step + 5'd1;
-
-  // ---------------------------------------------------------------------------
   // Sequencer
   // ---------------------------------------------------------------------------
+  // armed holds the one-hot group of the step now ending (step 10 arms bit 11,
+  // step 21 bit 0), and last marks step 22. Both are registered here, so the
+  // DAC controls below need no decode of step after the strobe.
+  assign next_step = (step == LAST_STEP) ? CYCLE_ZERO : step + 5'd1;
+
   always_ff @(posedge clk or negedge awake)
     if (!awake) begin
       busy     <= 1'b0;
       step     <= FIRST_STEP;
       sample   <= 1'b0;
       window   <= 1'b0;
-      ctl_p    <= 12'b0;
-      ctl_n    <= 12'b0;
-      raw      <= 13'b0;
+      armed    <= 12'b0;
+      last     <= 1'b0;
       complete <= 1'b0;
     end else if (!busy) begin
       if (enabled) begin
@@ -90,20 +80,37 @@ module sirca_ctrl (
       step     <= next_step;
       sample   <= next_step < FIRST_STROBE;
       window   <= next_step >= FIRST_STROBE;
+      armed    <= {next_step == FIRST_STROBE, armed[11:1]};
+      last     <= next_step == LAST_STEP;
       complete <= step == LAST_STEP;
+    end
+
+  // ---------------------------------------------------------------------------
+  // Decision of the step now ending
+  // ---------------------------------------------------------------------------
+  // An unresolved latch (rdy low) is taken as 0. The decision enters each
+  // register at its last gate, since the comparator answers 3 ns after the
+  // strobe. armed, last and window are low while idle, so these registers
+  // hold outside a conversion.
+  assign decision = rdy & dp;
+
+  always_ff @(posedge clk or negedge awake)
+    if (!awake) begin
+      ctl_p <= 12'b0;
+      ctl_n <= 12'b0;
+      raw   <= 13'b0;
+    end else begin
+      // c0 returns every bottom plate to vref
+      if (last) begin
+        ctl_p <= 12'b0;
+        ctl_n <= 12'b0;
+      end else begin
+        ctl_p <= ctl_p | (armed & {12{decision}});
+        ctl_n <= ctl_n | (armed & {12{~decision}});
+      end
 
       if (window)
         raw <= {raw[11:0], decision};
-
-      // c0 returns every bottom plate to vref
-      if (step == LAST_STEP) begin
-        ctl_p <= 12'b0;
-        ctl_n <= 12'b0;
-      end else if (decision) begin
-        ctl_p <= ctl_p | group;
-      end else begin
-        ctl_n <= ctl_n | group;
-      end
     end
 
   // ---------------------------------------------------------------------------
