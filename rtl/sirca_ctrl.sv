@@ -88,10 +88,11 @@ module sirca_ctrl (
   // ---------------------------------------------------------------------------
   // Decision of the step now ending
   // ---------------------------------------------------------------------------
-  // An unresolved latch (rdy low) is taken as 0. The decision enters each
-  // register at its last gate, since the comparator answers 3 ns after the
-  // strobe. armed, last and window are low while idle, so these registers
-  // hold outside a conversion.
+  // An unresolved latch (rdy low) is taken as 0. The comparator answers 3 ns
+  // after the strobe, so every other term comes straight from a register and
+  // the decision reaches each register through one and-or stage. armed is
+  // empty at the last step, so the clear needs no priority over it, and
+  // armed, last and window are low while idle.
   assign decision = rdy & dp;
 
   always_ff @(posedge clk or negedge awake)
@@ -101,13 +102,8 @@ module sirca_ctrl (
       raw   <= 13'b0;
     end else begin
       // c0 returns every bottom plate to vref
-      if (last) begin
-        ctl_p <= 12'b0;
-        ctl_n <= 12'b0;
-      end else begin
-        ctl_p <= ctl_p | (armed & {12{decision}});
-        ctl_n <= ctl_n | (armed & {12{~decision}});
-      end
+      ctl_p <= (ctl_p & ~{12{last}}) | (armed & {12{decision}});
+      ctl_n <= (ctl_n & ~{12{last}}) | (armed & {12{~decision}});
 
       if (window)
         raw <= {raw[11:0], decision};
