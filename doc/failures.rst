@@ -261,6 +261,57 @@ sources.
    decision left dp low anyway. The bench model now shows dp and dn both high
    with rdy low for an unresolved decision.
 
+4.3 Comparator answer late at the DAC control registers
+   The routed control logic missed setup by 0.027 ns at the slow corner
+   (`tclsh scripts/flow.tcl`, 24 December 2026), with 0.097 ns of hold slack
+   and no violations. The comparator answer, due 3 ns after the cmp_clk
+   strobe, passed an input buffer, a nand3, a nor2, a fanout buffer, an
+   a21oi and a nor2 on its way to a ctl_p register, 0.88 ns in all. In the
+   RTL the decision met the group, shifted from the step count, and the
+   clear at the last step in one cone, which synthesis builds without regard
+   to the answer's late arrival.
+
+   A one-hot register armed now holds the group of the step ending, and a
+   register last marks the last step. Every term of the DAC controls' next
+   state but the decision comes straight from a register. The clear masks the
+   held bits, since armed is empty at the last step. Ports, reset and the
+   schedule are unchanged, and the logic tests and both logic rows at tt
+   pass. No flow setting was changed.
+
+   The table lists each attempt with the flow's figures, setup at the slow
+   corner, hold at the fast corner and the flow's own run time
+   (`tclsh scripts/flow.tcl`, 24 December 2026).
+
+   ===  ============================================  =========  ========  =====  ========  =====
+   No.  Change                                        Setup      Hold      Cells  Area      Time
+   ===  ============================================  =========  ========  =====  ========  =====
+   0    Group shifted from the step count             -0.027 ns  0.097 ns  408    6755 um2  195 s
+   1    Registered armed and last, clear by priority  0.134 ns   0.094 ns  394    7007 um2  183 s
+   2    As 1, clear as a mask on the held bits        0.168 ns   0.080 ns  394    6924 um2  142 s
+   ===  ============================================  =========  ========  =====  ========  =====
+
+   Attempt 1 took the decode off the path and left an and2 for rdy and dp, a
+   fanout buffer, an a21oi and a nor2, 0.72 ns. Attempt 2 leaves the and2, a
+   buffer, an a22oi and an inverter, 0.69 ns, and its comparator paths keep
+   0.19 ns at raw[0] and 0.20 ns at ctl_p at the slow corner. Its worst setup
+   path is now a ctl_n output against the 1.5 ns output budget, at 0.17 ns.
+   Its worst hold path runs from rdy to a ctl_n register at the fast corner,
+   below the flow's 0.1 ns hold margin, which the flow's repair reported it
+   could not reach.
+
+   The strobe itself leaves the clk port through two clock tree buffers,
+   which the clock tree builder gives the cmp_clk gate as a sink of its own,
+   then the gate and an output buffer. That is 0.49 ns at the slow corner
+   and 0.20 ns at the fast one, against 0.60 to 0.67 ns and 0.25 to 0.29 ns
+   at the register clock pins. A timing probe on attempt 2 with both buffers
+   taken out (placement parasitics) raised the comparator setup slack from
+   0.18 ns to 0.40 ns at the slow corner. Its hold slack fell from 0.08 ns to
+   -0.02 ns at the fast corner and from 0.19 ns to -0.04 ns at the slow one,
+   since the strobe's latency moves the end of the answer (50 ps after the
+   strobe falls) as much as its start. The buffers stay, because the worst
+   setup path no longer starts at the comparator and a hold fix on the same
+   pins would take back most of the gain.
+
 5. DAC array
 ------------
 
