@@ -341,3 +341,20 @@ sources.
    Tracks now spread over the seven slots under a row and buses stand 0.7 um
    apart, which halves that coupling and gives 1.83% at ff_hot and 2.74% at
    ss_cold (extracted array, same command) for 7.5% more area.
+
+6. Model
+--------
+
+6.1 Group 11 read heavy at ff_hot
+   The first model bench read the plates 150 ps after each strobe. At ff_hot
+   it gave group 11 a weight of 257.9 units against 256 and an SNDR of
+   48.1 dB with 1.29 LSB of DNL, while the whole transistor macro converted
+   the eight inputs in steps of 133 to 135 codes (`signoff sim
+   signoff/sirca.toml model --corner ff_hot`, 24 December 2026, model from
+   blocks with the extracted array). After the strobe the input pair turns
+   on, and with the first decision's residue of 0.55 V one device carries
+   all the tail current, so its gate takes a kick that the other does not.
+   That kick entered the first reading, which sets both the gain and group
+   11. The plates are now read 150 ps before the strobe, as the comparator
+   holds them. The same run then gives 59.15 dB and 0.433 LSB at ff_hot, and
+   60.06 dB and 0.297 LSB at tt.

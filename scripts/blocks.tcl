@@ -18,9 +18,10 @@ namespace eval blocks {
     variable tcq    0.35e-9
     variable edge   100e-12
 
-    # Plates are read this long after the comparator clock crosses vdd/2,
-    # once the tail has turned on and the gates carry their evaluation load.
-    variable read_delay 150e-12
+    # Plates are read 150 ps before the comparator clock crosses vdd/2, as
+    # the comparator holds them. Read after it, the evaluation kick of a
+    # large residue made group 11 1.9 LSB heavy at ff_hot.
+    variable read_delay -150e-12
 
     # Replayed inputs, volts differential about 0.5 V
     variable common 0.5
@@ -269,7 +270,8 @@ proc blocks::strobe_edges {cycle vdd} {
 
 # The core deck: template, sources, and one row a strobe in strobes.txt with
 # conversion, kind, step, side, the strobe, reset and first ready times, and
-# both plates read after the strobe. A ready time of 1 s means rdy never rose.
+# both plates read just before the strobe. A ready time of 1 s means rdy
+# never rose.
 proc blocks::core_deck {vdd} {
     variable root
     variable read_delay

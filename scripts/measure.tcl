@@ -584,7 +584,7 @@ proc measure::weights {rows} {
 
 # Rows of the core run are one strobe each: conversion, kind (first, fast or
 # settled), step, side switched (p, n, or - for the first decision), strobe,
-# reset and first ready times in seconds, and both plates read just after the
+# reset and first ready times in seconds, and both plates read just before the
 # strobe. Inputs gives the differential input of each conversion in volts.
 # Every group must switch once on each side over the conversions, each step
 # with a fast and a settled strobe. Returns a dict of gain, weights_p and
