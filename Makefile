@@ -97,6 +97,8 @@ area:
 plots: layout
 	python3 scripts/plots/transfer.py build/signoff/sirca "$(PLOT_RUN)" doc/plots/transfer.png
 	$(PYTHON_EXE) scripts/plots/array_picture.py build/layout/sirca_cdac.gds doc/plots/array.png
+	python3 scripts/plots/model_records.py build/signoff/sirca/spec/model/tt/model \
+	    "model bench at tt in the $(PLOT_RUN)" doc/plots/spectrum.png doc/plots/linearity.png
 
 # Characteristics table of the datasheet from the last sign-off runs
 RESULTS_RUN ?= sign-off runs of 24 December 2026

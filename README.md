@@ -113,13 +113,15 @@ what CI does.
 ## 4 Tools
 
 The project needs ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog,
-Yosys with read_slang, Magic, tclsh with tcllib, GNU make and `signoff`, the sign-off
-command installed on the machine. `signoff run signoff/sirca.toml` judges the
+Yosys with read_slang, Magic, tclsh with tcllib, GNU make, the OpenROAD flow
+scripts in FLOW_HOME with OpenROAD, and `signoff`, the sign-off command
+installed on the machine. `signoff run signoff/sirca.toml` judges the
 macro against the specification. Only a run whose last line reads SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failure is on the list of open
 items in signoff/pending. The layout rule script, which measures LU.b and the
 wide-line spacing on the drawn array, is Python on the klayout module, run by
-the interpreter in PYTHON_EXE (python3 by default).
+the interpreter in PYTHON_EXE (python3 by default). `make plots` draws the
+datasheet's plots with matplotlib and the klayout module.
 
 ## 5 Files
 
@@ -130,6 +132,7 @@ The sources are laid out as follows.
 | cells   | One SPICE subcircuit a block, and sirca_core, the analog top                  |
 | rtl     | Conversion control, decoder, logic top and the d_cosim wrapper                |
 | model   | Real-number model of the analog core and its tone and ramp bench              |
+| flow    | Settings and constraints of the control logic in the stock OpenROAD flow      |
 | benches | ngspice decks, one a bench, and the whole-macro fixture they share            |
 | scripts | Tcl measurements, the array's Magic script, the crossings and the rule script |
 | tests   | Logic testbenches, tests of the measurements and rules, planted faults        |
