@@ -358,3 +358,36 @@ sources.
    11. The plates are now read 150 ps before the strobe, as the comparator
    holds them. The same run then gives 59.15 dB and 0.433 LSB at ff_hot, and
    60.06 dB and 0.297 LSB at tt.
+
+6.2 Model codes one or two LSB from the transistors
+   With the plates read before each strobe the agreement bench gives 1 LSB
+   at tt and ss_cold and 2 LSB at ff_hot, where +330.8 mV converts to 712 on
+   transistors and to 714 in the model (`signoff sim signoff/sirca.toml
+   agreement`, 24 December 2026, extracted array and model). The table
+   lists the attempts with the largest code difference at each corner.
+
+   ===  ==============================================  ======  =======  ======
+   No.  Model parameters                                tt      ss_cold  ff_hot
+   ===  ==============================================  ======  =======  ======
+   1    Plates read 150 ps after each strobe            1 LSB   1 LSB    3 LSB
+   2    Plates read 150 ps before each strobe           1 LSB   1 LSB    2 LSB
+   3    As 2, second offset point at 0.015 V            1 LSB   1 LSB    2 LSB
+   ===  ==============================================  ======  =======  ======
+
+   Attempt 3 took the offset's second common mode down to the 0.013 to
+   0.034 V at which the last decisions of a conversion fall. The offset
+   search gave under 12 uV there too, so the model did not change.
+
+   The plates of the transistor conversions at tt and ff_hot, read 150 ps
+   before every strobe (the conversion deck with the plates saved, run by
+   hand), give the same gain as the block runs within 0.01%, and the block
+   figures predict the residue along the transistor's own decisions within
+   0.25 LSB from the fourth decision on. The codes part where the transistor
+   comparator decides against its input. At tt it did so four times in
+   eight conversions, always for the opposite of its previous decision and
+   for inputs up to 1.28 mV, at 0.013 to 0.019 V common mode. At ff_hot one
+   of three such decisions repeated the previous one at +0.82 mV. The model's
+   comparator has no memory of its last decision. A memory term of 1.0 to
+   1.3 mV in a hand emulation of the model gives 1 LSB at tt and ss_cold and
+   still 2 LSB at ff_hot, so the row stays open with the comparator's
+   decision memory near ground as its cause (Design failures, 3.1).
