@@ -383,7 +383,7 @@ sources.
    hand), give the same gain as the block runs within 0.01%, and the block
    figures predict the residue along the transistor's own decisions within
    0.25 LSB from the fourth decision on. The codes part where the transistor
-   comparator decides against its input. At tt it did so four times in
+   comparator decides against its input. At tt it did so six times in
    eight conversions, always for the opposite of its previous decision and
    for inputs up to 1.28 mV, at 0.013 to 0.019 V common mode. At ff_hot one
    of three such decisions repeated the previous one at +0.82 mV. The model's
