@@ -153,6 +153,124 @@ sirca_refcap      20 pF of MIM on vref
    1 dB. DNL from 16 conversions a code carries the sampling spread of the
    noise.
 
+4.2 Model parameters from block runs
+   The model bench, ``tclsh scripts/model_bench.tcl`` as the command of
+   the bench model, runs the blocks at the corner of the sign-off and then
+   the model on their figures. scripts/blocks.tcl writes each block deck on
+   the kit models and cells of the run, the extracted array included, and
+   writes the parameter file into the run's own folder. The table lists the
+   block runs and what each gives the model.
+
+   ==============  ===============================================  ==========================
+   Run             Circuit and stimulus                             Parameters
+   ==============  ===============================================  ==========================
+   core            sirca_core whole, with its comparator clocked,   gain, 24 group weights,
+                   replaying conversions of +551.3 and -551.3 mV    unsettled share, resolve
+                   on the ideal decisions. Each step is strobed     time
+                   half a cycle after it, as the logic does, and
+                   once more a cycle later, and the plates are
+                   read 150 ps before each strobe.
+   hold            The hold bench, the outermost input held 70 ns   droop
+   noise           The noise bench, .noise of the comparator        noise
+                   scaled to its evaluation window
+   offset          The offset search at 0.5 V and at 0.05 V         offset and its drift
+                   common mode                                      with common mode
+   ==============  ===============================================  ==========================
+
+   Every group switches on the P side in one replayed conversion and on
+   the N side in the other, since the two inputs are opposite. The gain
+   comes from the first decision of both, each weight from the settled
+   plates before and after its step, and the unsettled share from the early
+   strobe against the late one, the worst of the first nine steps. The agreement
+   bench, ``tclsh scripts/agreement_bench.tcl``, makes the same block runs,
+   converts the eight DC inputs of the conversion bench on the whole
+   transistor macro and converts the same inputs with the logic around the
+   model. Neither bench reads another's results or keeps a file between
+   runs.
+
+4.3 Model figures
+   The table gives the block figures and the model's figures at each corner
+   from the sign-off run of 24 December 2026 (model on block runs with the
+   extracted array, seed 1). Noise is an estimate from .noise at every
+   decision.
+
+   ==========================  ==========  ==========  ==========
+   Figure                      tt          ss_cold     ff_hot
+   ==========================  ==========  ==========  ==========
+   Gain                        0.99904     0.99904     0.99899
+   Unit step                   1645.8 uV   1651.0 uV   1639.5 uV
+   Unsettled share             0.756 %     1.400 %     0.749 %
+   Hold droop                  0.003 LSB   0 LSB       0.236 LSB
+   Offset                      -0.006 mV   -0.006 mV   -0.006 mV
+   Offset drift                0 mV/V      0 mV/V      0 mV/V
+   Noise                       221.4 uV    162.9 uV    301.1 uV
+   Resolve time                1.447 ns    1.925 ns    1.180 ns
+   SNDR, -1 dBFS at 3.90 MHz   60.06 dB    60.50 dB    59.15 dB
+   Worst DNL                   0.297 LSB   0.289 LSB   0.433 LSB
+   Decisions beyond tier       0           0           0
+   Agreement, largest          1 LSB       1 LSB       2 LSB
+   ==========================  ==========  ==========  ==========
+
+   The unit step is the mean weight of one unit over both sides, 3.7% below
+   the 1.709 mV of vref / 585, as the array's capacitance to ground divides
+   every step (5.2). The offset search resolves 12 uV, and without mismatch
+   the offset lies inside it at both common modes. The resolve time is the
+   median over the replayed strobes. Every row of the model meets its limit
+   at every corner, and so do the stretch rows sndr_stretch (59 dB) and
+   dnl_stretch (0.6 LSB). Agreement misses at ff_hot by 1 LSB, where the
+   transistor comparator decides against inputs of up to 1.2 mV near ground,
+   which the model's comparator does not do (Design failures, 6.2).
+
+   The plots show the model's spectrum and its DNL and INL at tt from the
+   same run, drawn by scripts/plots/model_records.py from the records that
+   the model bench wrote.
+
+   .. image:: plots/spectrum.png
+
+   .. image:: plots/linearity.png
+
+4.4 Control logic
+   sirca_ctrl sequences the conversion and drives the DAC, and sirca_decode
+   adds the 13 decisions with their weights. Besides the logic tests of
+   make test, two command benches judge the logic. The bench logic runs
+   tests/logic/core_tb.sv in Icarus, the real logic around the core model
+   with ideal parameters, and checks every code against the model's input
+   across the range and past both ends, clip and the clamp to 0 and 1023,
+   the timing of valid, the ten tracking cycles of the first conversion, en
+   falling in every cycle of a conversion and returning, and a stopped
+   clock. The same bench runs tests/logic/reset_tb.sv, which fails on any
+   unknown output after reset. The bench flow runs scripts/flow.tcl, which
+   takes the logic through the kit's stock OpenROAD flow with a 120 MHz
+   clock on two threads, times the routed layout at the slow corner (1.08 V,
+   125 C) and the fast corner (1.32 V, -40 C) with a 5% derate, and counts
+   the routing, antenna and layout rule violations.
+
+   The table gives their figures from the sign-off run of 24 December 2026
+   (RTL, and the routed logic for the flow's rows). The logic bench made
+   60,125 checks and the reset test 7,753.
+
+   ================================  ==========  ==========
+   Figure                            Value       Limit
+   ================================  ==========  ==========
+   Failed checks, logic bench        0           0
+   Unknown outputs after reset       0           0
+   Setup slack, slow corner          0.168 ns    0 ns min
+   Setup slack, fast corner          0.651 ns    0 ns min
+   Hold slack, slow corner           0.199 ns    0 ns min
+   Hold slack, fast corner           0.080 ns    0 ns min
+   Violations after routing          0           0
+   Standard cells                    394
+   Standard cell area                6,924 um2
+   Flow run time, two threads        194 s
+   ================================  ==========  ==========
+
+   The comparator's answer, due 3 ns after the strobe, reaches the DAC
+   control registers through an and2, a buffer, an a22oi and an inverter,
+   since every other term of their next state comes from a register (Design
+   failures, 4.3). The
+   flow reports the kit's density rules for a whole chip after fill, 15 of
+   them, and leaves them to the chip's fill.
+
 5. Layout
 ---------
 
@@ -166,6 +284,11 @@ sirca_refcap      20 pF of MIM on vref
    TopMetal1. The array's own sign-off (``signoff run
    signoff/sirca_cdac.toml``, 24 December 2026) passes DRC and LVS and
    gives an area of 18,865 um2.
+
+   The picture shows the drawn array, made by scripts/plots/array_picture.py
+   from the GDS that make layout writes.
+
+   .. image:: plots/array.png
 
 5.2 Extracted parasitics
    The table compares each top plate's parasitic capacitance in the
@@ -193,7 +316,9 @@ sirca_refcap      20 pF of MIM on vref
 
 5.3 Area
    The table gives the area of each block. The array's figure comes from its
-   sign-off. The other blocks are not drawn, so make area estimates them from
+   sign-off, and the logic's from the standard cells of the stock flow in the
+   sign-off run of 24 December 2026. The analog blocks other than the array
+   are not drawn, so make area estimates them from
    their devices, each MOS finger with 0.5 um of diffusion a side and twice
    that for routing, each MIM with its 0.6 um enclosure and spacing. The same
    estimate gives 9,173 um2 for the array against the 18,865 um2 drawn, so
@@ -208,8 +333,13 @@ sirca_refcap      20 pF of MIM on vref
    sirca_bias        582 um2     estimate from devices
    sirca_comparator  561 um2     estimate from devices
    sirca_drivers     231 um2     estimate from devices
-   sirca_logic                   waits for the routed flow
+   sirca_logic       6,924 um2   routed, stock flow (4.4)
+   Total             44,808 um2
    ================  ==========  =============================
+
+   The total is the sum of the table. It leaves out the space between the
+   blocks and the route of the top plates, which wait for the macro's own
+   layout.
 
 5.4 Rules measured by the project
    scripts/layout_rules.py measures two of the kit's rules on the drawn
@@ -230,13 +360,18 @@ last runs.
 
 .. include:: characteristics.rst
 
-offset runs 30 mismatch
-samples at tt, offset_corners 30 at each of ss_cold and ff_hot, and
-linearity_mismatch three at tt. sndr, agreement, logic_bench, logic_reset
-and the flow rows wait for the real-number model and the logic flow. The rows
-from resolve_time on are the project's own. Only a sign-off whose last line
-is SIGNOFF PASS is signed off. This run ends in SIGNOFF OPEN, with every
-failure on the list in signoff/pending.
+The row offset runs 30 mismatch samples at tt, offset_corners 30 at each of
+ss_cold and ff_hot, and linearity_mismatch three at tt. The model's rows come
+from the model on block runs with the extracted array (4.3), the logic's rows
+from RTL and the flow's from the routed logic (4.4). The rows from
+resolve_time on are the project's own. Only a sign-off whose last line is
+SIGNOFF PASS is signed off. This run ends in SIGNOFF OPEN, with every failure
+on the list in signoff/pending.
+
+The plot shows the codes of the eight DC inputs at each corner from the same
+run, drawn by scripts/plots/transfer.py from the conversion bench's records.
+
+.. image:: plots/transfer.png
 
 7. Thin margins
 ---------------
@@ -331,6 +466,11 @@ share of its tier's tolerance.
    moves linearity there by less than its 2.39 LSB margin. The reference
    runs took 644, 521 and 546 s.
 
+   In the sign-off run of 24 December 2026 the block runs of the model
+   bench took 181 to 189 s of one thread a corner, and the model's tone and
+   ramp about 20 s more. The agreement bench took 552 to 581 s a corner, of
+   which its whole-macro conversion deck took 380 to 393 s.
+
 10.2 Continuous integration
 .ci/run in a fresh clone on 24 December 2026, on eight cores, ended in
    131 passed, 0 failed, with SIGNOFF OPEN for sirca and SIGNOFF PASS for
@@ -355,17 +495,19 @@ share of its tier's tolerance.
 11. Open items
 --------------
 
-The items below are open and stand in signoff/pending with their reasons.
+The items below are open. The first two stand in signoff/pending with their
+reasons, and the other two are findings that no row judges.
 
 - 1 LSB near ground resolves in 2.56 ns at ss_cold against the 2 ns of the
   timing budget, after the attempts recorded in Design failures, sections
   3.5 and 3.6. The crossings give 2.58 ns at ss_hot_low and 2.69 ns at
   ss_bcs. It still resolves inside the 4.17 ns half period.
-- The real-number model is built and passes its own tests, but the
-  block runs that give it its parameters at each corner, and with them the
-  rows sndr and agreement, are not built yet. The logic bench around the
-  model with its reset test, the flow of the control logic and the logic's
-  area are not built yet either.
+- The model's codes differ from the transistors' by 2 LSB at ff_hot
+  against the 1 LSB of the row agreement, and by 1 LSB at tt and ss_cold,
+  after the attempts recorded in Design failures, section 6.2. The
+  transistor comparator decides against inputs of up to 1.2 mV near ground,
+  and most often for the opposite of its previous decision, which the
+  model's comparator does not do.
 - One code of eight at ff_hot differs by 1 LSB between the sign-off deck
   and a run at XSPICE's own truncation tolerance (10.1).
 - The blocks other than the array are not drawn, and their areas in 5.3

@@ -71,11 +71,14 @@ coverage. Status gives the latest figure.
      - An always-off dummy switch from each top plate to the opposite input.
        The model takes its weights and gain from a run of sampler, DAC and
        comparator together, and a hold-droop term.
-     - Row hold_droop at ff_hot (hold bench at plus and minus 771.8 mV). The
-       model part waits for the model.
+     - Row hold_droop at ff_hot (hold bench at plus and minus 771.8 mV).
+       Rows sndr and agreement at every corner, from the model bench's run of
+       sirca_core whole with the extracted array and its comparator clocked,
+       and its hold run.
      - Schematic, same run: hold_droop 0.236 LSB at ff_hot. The bench keeps the
-       lower plate at its input, which is harsher than a conversion. The model
-       part is open.
+       lower plate at its input, which is harsher than a conversion. Model,
+       same run: sndr 59.15 dB at worst, agreement 1 LSB at tt and ss_cold and
+       2 LSB at ff_hot, open (Design failures, 6.2).
    * - R4
      - bias_en followed en directly, so en falling in c11 killed the tail
        while the sequencer ran on and could assert valid. A short glitch
@@ -94,11 +97,11 @@ coverage. Status gives the latest figure.
      - Settling budgeted at 2.5% of the step and comparator noise at
        0.34 mV rms at every corner.
      - Row settling at every corner. Row comparator_noise at every corner
-       (an estimate from .noise). The model's count of decisions beyond
-       their tier waits for the model.
+       (an estimate from .noise). The model bench's count of decisions beyond
+       their tier, with noise at every decision.
      - Schematic, same run: settling 1.20 % at worst, comparator_noise 321 uV
-       at ff_hot as an estimate from .noise. The model's count is not built yet
-       and is open.
+       at ff_hot as an estimate from .noise. Model, same run: no decision
+       beyond its tier at any corner.
    * - R6
      - Planted faults rerun their rows at every corner after the main
        checks, and a fault aimed at a whole-macro bench pushes CI past
@@ -142,7 +145,8 @@ coverage. Status gives the latest figure.
 
 The first cut was read netlist by netlist, its waveforms were looked at, and
 its corners, mismatch and run time were checked against the specification.
-The drawn array and the project's own rule script added the last four cases.
+The drawn array and the project's own rule script added cases C3 to C6, and
+the model and the logic flow added C7 and C8.
 The table lists each case with its failing case, fix and coverage in the same
 form as section 2.
 
@@ -233,3 +237,33 @@ form as section 2.
        of the rule script.
      - Met. 0.26 um of wide-line margin, no N+ area in the array (sign-off run
        of 24 December 2026, drawn array), rule tests 25 of 25 passed.
+   * - C7
+     - The model's first block run read the plates after each strobe, when
+       the input pair's evaluation kick of a large residue is on them, and
+       gave group 11 a weight 1.9 LSB heavy and an SNDR of 48.1 dB at ff_hot.
+       The eight DC inputs on transistors showed no such step.
+     - Serious
+     - Plates read 150 ps before each strobe (Design failures, 6.1). The
+       agreement bench converts the eight inputs on transistors and in the
+       model with parameters of its own block runs.
+     - Rows sndr at every corner, agreement at every corner, the stretch
+       rows sndr_stretch and dnl_stretch, and the planted fault
+       drivers_crossed, which crosses the controls of groups 8 and 7.
+     - sndr met, 59.15 dB at worst. agreement 1 LSB at tt and ss_cold and
+       2 LSB at ff_hot, open, where the transistor comparator decides
+       against inputs of up to 1.2 mV near ground (Design failures, 6.2).
+       Model on block runs with the extracted array, sign-off run of 24
+       December 2026.
+   * - C8
+     - The routed control logic missed setup by 0.027 ns at the slow
+       corner, where the comparator's answer, due 3 ns after the strobe,
+       passed six gates to the DAC control registers.
+     - Moderate
+     - A registered one-hot group and last step, so that only the decision
+       arrives late at the registers (Design failures, 4.3).
+     - Rows flow_setup, flow_hold and flow_route, the logic bench and the
+       logic tests, and the planted fault decode_clip_full_scale on the
+       logic bench.
+     - Met. 0.168 ns of setup slack at the slow corner, 0.080 ns of hold
+       slack at the fast corner, no violations (routed logic, sign-off run
+       of 24 December 2026).

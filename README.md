@@ -65,11 +65,13 @@ runs its schematic. The datasheet gives each corner's figure.
 | wake_error                        | First code against settled code                           | 1 LSB    | 0 LSB     | 1 LSB     | all     | extracted array | met                   |
 | sleep                             | Power-down current                                        | 2 uA     | 0.179 uA  | 1.82 uA   | ff_hot  | extracted array | met                   |
 | startup                           | Bias settling from sleep and from discharged              | 100 ns   | 29.6 ns   | 70.4 ns   | ss_cold | schematic       | met                   |
-| sndr                              | Model SNDR, -1 dBFS at 3.9 MHz                            | 56 dB    |           |           |         | model           | bench not built, open |
-| agreement                         | Model against transistors                                 | 1 LSB    |           |           |         | model           | bench not built, open |
-| logic_bench                       | Self-checking bench around the model                      | 0        |           |           |         | model           | bench not built, open |
-| logic_reset                       | Unknown outputs after reset                               | 0        |           |           |         | logic           | not built, open       |
-| flow_setup, flow_hold, flow_route | Routed control logic                                      | 0        |           |           |         | logic           | not built, open       |
+| sndr                              | Model SNDR, -1 dBFS at 3.9 MHz                            | 56 dB    | 59.15 dB  | 3.15 dB   | ff_hot  | model           | met                   |
+| agreement                         | Model against transistors, eight DC inputs                | 1 LSB    | 2 LSB     | -1 LSB    | ff_hot  | model           | missed, open          |
+| logic_bench                       | Failed checks around the model                            | 0        | 0         | 0         | RTL     | model           | met                   |
+| logic_reset                       | Unknown outputs after reset                               | 0        | 0         | 0         | RTL     | logic           | met                   |
+| flow_setup                        | Setup slack of the routed logic                           | 0 ns min | 0.168 ns  | 0.168 ns  | slow    | routed logic    | met                   |
+| flow_hold                         | Hold slack of the routed logic                            | 0 ns min | 0.080 ns  | 0.080 ns  | fast    | routed logic    | met                   |
+| flow_route                        | Routing, antenna and rule violations                      | 0        | 0         | 0         | final   | routed logic    | met                   |
 | resolve_time                      | Comparator resolves 50 and 125 mV                         | 3 ns     | 2.87 ns   | 0.13 ns   | ss_cold | schematic       | met                   |
 | resolve_sign                      | Wrong comparator decisions                                | 0        | 0         | 0         | all     | schematic       | met                   |
 | resolve_lsb                       | Comparator resolves 1 LSB near ground                     | 2 ns     | 2.56 ns   | -0.56 ns  | ss_cold | schematic       | missed, open          |
