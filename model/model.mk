@@ -5,6 +5,7 @@
 MODEL_TESTS    := params ideal weights tiers
 MODEL_BUILD    := build/model
 MODEL_SOURCES  := $(LOGIC_RTL) model/sirca_core_model.sv model/model_tb.sv
+MODEL_HARNESS  := model/model_harness.svh
 MODEL_PROGRAM  := $(MODEL_BUILD)/model_tb.vvp
 
 .PHONY: model test-model
@@ -15,9 +16,9 @@ MODEL_PROGRAM  := $(MODEL_BUILD)/model_tb.vvp
 # scripts/model_run.tcl compiles its own copy into each run folder.
 model: $(MODEL_PROGRAM)
 
-$(MODEL_PROGRAM): $(MODEL_SOURCES)
+$(MODEL_PROGRAM): $(MODEL_SOURCES) $(MODEL_HARNESS)
 	@mkdir -p $(@D)
-	$(IVERILOG) $(IVERILOG_FLAGS) -s model_tb -o $@ $^
+	$(IVERILOG) $(IVERILOG_FLAGS) -I model -s model_tb -o $@ $(MODEL_SOURCES)
 
 # -----------------------------------------------------------------------------
 # Test run

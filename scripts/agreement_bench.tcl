@@ -60,7 +60,7 @@ proc agreement::model_codes {params rows} {
         lappend paths $path
     }
     set program [file join $folder model_codes.vvp]
-    if {[catch {exec [tool IVERILOG iverilog] -g2012 -Wall -s model_codes_tb -o $program {*}$paths 2>@1} message]} {
+    if {[catch {exec [tool IVERILOG iverilog] -g2012 -Wall -I [file join $blocks::root model] -s model_codes_tb -o $program {*}$paths 2>@1} message]} {
         error "iverilog failed:\n$message"
     }
     set inputs [file join $folder inputs.txt]

@@ -41,7 +41,7 @@ proc model_run::compile {program} {
         }
         lappend paths $path
     }
-    if {[catch {exec [tool IVERILOG iverilog] -g2012 -Wall -s model_tb -o $program {*}$paths 2>@1} message]} {
+    if {[catch {exec [tool IVERILOG iverilog] -g2012 -Wall -I [file join $root model] -s model_tb -o $program {*}$paths 2>@1} message]} {
         error "iverilog failed:\n$message"
     }
 }
