@@ -177,11 +177,11 @@ sirca_refcap      20 pF of MIM on vref
                    common mode                                      with common mode
    ==============  ===============================================  ==========================
 
-   Every group switches on the P side in one replayed conversion and on
-   the N side in the other, since the two inputs are opposite. The gain
-   comes from the first decision of both, each weight from the settled
-   plates before and after its step, and the unsettled share from the early
-   strobe against the late one, the worst of the first nine steps. The agreement
+   Every group switches on the P side in one replayed conversion and on the
+   N side in the other, since the two inputs are opposite. The gain comes
+   from the first decision of both, each weight from the settled plates
+   before and after its step, and the unsettled share from the early strobe
+   against the late one, the worst of the first nine steps. The agreement
    bench, ``tclsh scripts/agreement_bench.tcl``, makes the same block runs,
    converts the eight DC inputs of the conversion bench on the whole
    transistor macro and converts the same inputs with the logic around the
@@ -267,9 +267,8 @@ sirca_refcap      20 pF of MIM on vref
    The comparator's answer, due 3 ns after the strobe, reaches the DAC
    control registers through an and2, a buffer, an a22oi and an inverter,
    since every other term of their next state comes from a register (Design
-   failures, 4.3). The
-   flow reports the kit's density rules for a whole chip after fill, 15 of
-   them, and leaves them to the chip's fill.
+   failures, 4.3). The flow reports the kit's density rules for a whole chip
+   after fill, 15 of them, and leaves them to the chip's fill.
 
 5. Layout
 ---------
