@@ -420,7 +420,7 @@ Figure                              Corner    Value         Source
 Offset sigma, 30 samples            tt        3.29 mV       schematic
 Offset sigma, 30 samples            ss_cold   3.18 mV       schematic
 Offset sigma, 30 samples            ff_hot    4.00 mV       schematic
-Worst weight error, 30 samples      all       0.0584     extracted array
+Worst weight error, 30 samples      all       0.0584        extracted array
 Fitted-line distance, 3 samples     tt        0.607 LSB     extracted array
 ==================================  ========  ============  ==================
 
@@ -471,7 +471,7 @@ share of its tier's tolerance.
    which its whole-macro conversion deck took 380 to 393 s.
 
 10.2 Continuous integration
-.ci/run in a fresh clone on 24 December 2026, on eight cores, ended in
+   .ci/run in a fresh clone on 24 December 2026, on eight cores, ended in
    131 passed, 0 failed, with SIGNOFF OPEN for sirca and SIGNOFF PASS for
    sirca_cdac. Its sign-off figures equal those of section 6. The table
    gives its phase times.
