@@ -374,20 +374,26 @@ sources.
    3    As 2, second offset point at 0.015 V            1 LSB   1 LSB    2 LSB
    ===  ==============================================  ======  =======  ======
 
-   Attempt 3 took the offset's second common mode down to the 0.013 to
-   0.034 V at which the last decisions of a conversion fall. The offset
+   Attempt 3 took the offset's second common mode down to 0.015 V, among
+   the 0.013 to 0.034 V at which the last decisions of a conversion fall. The offset
    search gave under 12 uV there too, so the model did not change.
 
    The plates of the transistor conversions at tt and ff_hot, read 150 ps
    before every strobe (the conversion deck with the plates saved, run by
-   hand), give the same gain as the block runs within 0.01%, and the block
+   hand), give the same gain as the block runs within 0.01%. The block
    figures predict the residue along the transistor's own decisions within
-   0.25 LSB from the fourth decision on. The codes part where the transistor
-   comparator decides against its input. At tt it did so six times in
-   eight conversions, always for the opposite of its previous decision and
-   for inputs up to 1.28 mV, at 0.013 to 0.019 V common mode. At ff_hot one
-   of three such decisions repeated the previous one at +0.82 mV. The model's
-   comparator has no memory of its last decision. A memory term of 1.0 to
+   0.9 LSB from the fourth decision on, and the error depends on the input,
+   up to 0.86 LSB at -771.8 mV at ff_hot. The weights hold for the path of
+   +-551.3 mV on which they were taken, and a replay of +-771.8 mV at tt
+   gave group 11 0.6 LSB lighter with the other groups within 0.05 LSB. The
+   codes part most where the transistor comparator decides against its
+   input. At tt it did so six times in eight conversions, always for the
+   opposite of its previous decision and for inputs up to 1.28 mV, at 0.013
+   to 0.019 V common mode. At ff_hot one of three such decisions repeated
+   the previous one at +0.82 mV. The model's comparator has no memory of its
+   last decision. A memory term of 1.0 to
    1.3 mV in a hand emulation of the model gives 1 LSB at tt and ss_cold and
-   still 2 LSB at ff_hot, so the row stays open with the comparator's
-   decision memory near ground as its cause (Design failures, 3.1).
+   still 2 LSB at ff_hot. The row stays open, with the comparator's decision
+   memory near ground (Design failures, 3.1) and the weights' dependence on
+   the path as its causes, which a model with weights that follow the plate
+   voltages would take up.
