@@ -93,10 +93,11 @@ resolve_lsb stays open after three recorded attempts (Design failures,
 sections 3.5 and 3.6), and agreement after three more (section 6.2). The
 model rows come from the model on block runs with the extracted array, the
 logic rows from RTL around the model, and the flow rows from the control
-logic routed in the kit's stock OpenROAD flow. The array has no N+ area outside an n-well, so
-rules_substrate_tie measures nothing on it and the rule script's tests carry
-the rule. Only a sign-off whose last line is SIGNOFF PASS is signed off. This
-run ends in SIGNOFF OPEN, with every failure on the list in signoff/pending.
+logic routed in the kit's stock OpenROAD flow. The array has no N+ area
+outside an n-well, so rules_substrate_tie measures nothing on it and the
+rule script's tests carry the rule. Only a sign-off whose last line is
+SIGNOFF PASS is signed off. This run ends in SIGNOFF OPEN, with every failure
+on the list in signoff/pending.
 
 ## 3 Use
 
