@@ -31,6 +31,7 @@ module model_codes_tb;
   task automatic read_inputs();
     string path;
     string line;
+    string rest;
     real   volts;
     int    handle;
     if (!$value$plusargs("inputs=%s", path))
@@ -40,7 +41,8 @@ module model_codes_tb;
       $fatal(1, "model_codes_tb: cannot read %s", path);
     while ($fgets(line, handle)) begin
       if (line.len() == 0 || line[0] == "#" || line == "\n") continue;
-      if ($sscanf(line, "%f", volts) != 1)
+      // A second item, such as a unit after the number, makes the line no input
+      if ($sscanf(line, "%f%s", volts, rest) != 1)
         $fatal(1, "model_codes_tb: %s has a line that is no input: %s", path, line);
       if (count == MOST_INPUTS)
         $fatal(1, "model_codes_tb: %s holds more than %0d inputs", path, MOST_INPUTS);

@@ -397,3 +397,9 @@ sources.
    memory near ground (Design failures, 3.1) and the weights' dependence on
    the path as its causes, which a model with weights that follow the plate
    voltages would take up.
+
+6.3 Inputs with a unit read as numbers
+   The model side of the agreement bench read each input with a bare %f, so
+   a line such as 0.330769V converted as 0.330769 and the unit passed
+   unseen. Its test with a garbled inputs file caught it. A line must now
+   hold one number alone, and the test passes.
