@@ -218,7 +218,7 @@ sirca_refcap      20 pF of MIM on vref
    median over the replayed strobes. Every row of the model meets its limit
    at every corner, and so do the stretch rows sndr_stretch (59 dB) and
    dnl_stretch (0.6 LSB). Agreement misses at ff_hot by 1 LSB, where the
-   transistor comparator decides against inputs of up to 1.2 mV near ground,
+   transistor comparator decides against inputs of up to 1.3 mV near ground,
    which the model's comparator does not do (Design failures, 6.2).
 
    The plots show the model's spectrum and its DNL and INL at tt from the
@@ -504,7 +504,7 @@ reasons, and the other two are findings that no row judges.
 - The model's codes differ from the transistors' by 2 LSB at ff_hot
   against the 1 LSB of the row agreement, and by 1 LSB at tt and ss_cold,
   after the attempts recorded in Design failures, section 6.2. The
-  transistor comparator decides against inputs of up to 1.2 mV near ground,
+  transistor comparator decides against inputs of up to 1.3 mV near ground,
   and most often for the opposite of its previous decision, which the
   model's comparator does not do.
 - One code of eight at ff_hot differs by 1 LSB between the sign-off deck

@@ -222,9 +222,9 @@ form as section 2.
      - Project rows weights and weights_mismatch in signoff/sirca_cdac.toml,
        the whole-macro row linearity_mismatch, and the planted faults
        cdac_bottom_short and driver_undersized.
-     - Met. weights 0.0233 and weights_mismatch 0.0584 of the tier tolerance (array
-       sign-off run of 24 December 2026, extracted array), linearity_mismatch
-       0.607 LSB, both faults caught.
+     - Met. weights 0.0233 and weights_mismatch 0.0584 of the tier
+       tolerance (array sign-off run of 24 December 2026, extracted array),
+       linearity_mismatch 0.607 LSB, both faults caught.
    * - C6
      - The kit's DRC deck lets two wide lines that face each other shield
        each other, so two Metal5 plates 0.22 um apart pass where the kit's
@@ -251,7 +251,7 @@ form as section 2.
        drivers_crossed, which crosses the controls of groups 8 and 7.
      - sndr met, 59.15 dB at worst. agreement 1 LSB at tt and ss_cold and
        2 LSB at ff_hot, open, where the transistor comparator decides
-       against inputs of up to 1.2 mV near ground (Design failures, 6.2).
+       against inputs of up to 1.3 mV near ground (Design failures, 6.2).
        Model on block runs with the extracted array, sign-off run of 24
        December 2026.
    * - C8

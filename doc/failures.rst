@@ -92,9 +92,9 @@ sources.
    controls means that the last residue there is small, so the two runs end
    on either side of a transition. The decks keep xtrtol 70, since the
    tighter control takes about 1.5 times as long (644, 521 and 546 s against
-   393, 374 and 347 s) and the move is smaller than the linearity margin. The finding stays open in the
-   datasheet, section 10.1, until a cheaper step control reproduces every
-   code.
+   393, 374 and 347 s) and the move is smaller than the linearity margin.
+   The finding stays open in the datasheet, section 10.1, until a cheaper
+   step control reproduces every code.
 
 3. Comparator
 -------------
@@ -375,8 +375,9 @@ sources.
    ===  ==============================================  ======  =======  ======
 
    Attempt 3 took the offset's second common mode down to 0.015 V, among
-   the 0.013 to 0.034 V at which the last decisions of a conversion fall. The offset
-   search gave under 12 uV there too, so the model did not change.
+   the 0.013 to 0.034 V at which the last decisions of a conversion fall.
+   The offset search gave under 12 uV there too, so the model did not
+   change.
 
    The plates of the transistor conversions at tt and ff_hot, read 150 ps
    before every strobe (the conversion deck with the plates saved, run by
@@ -391,12 +392,12 @@ sources.
    opposite of its previous decision and for inputs up to 1.28 mV, at 0.013
    to 0.019 V common mode. At ff_hot one of three such decisions repeated
    the previous one at +0.82 mV. The model's comparator has no memory of its
-   last decision. A memory term of 1.0 to
-   1.3 mV in a hand emulation of the model gives 1 LSB at tt and ss_cold and
-   still 2 LSB at ff_hot. The row stays open, with the comparator's decision
-   memory near ground (Design failures, 3.1) and the weights' dependence on
-   the path as its causes, which a model with weights that follow the plate
-   voltages would take up.
+   last decision. A memory term of 1.0 to 1.3 mV in a hand emulation of
+   the model gives 1 LSB at tt and ss_cold and still 2 LSB at ff_hot. The
+   row stays open, with the comparator's decision memory near ground
+   (Design failures, 3.1) and the weights' dependence on the path as its
+   causes, which a model with weights that follow the plate voltages would
+   take up.
 
 6.3 Inputs with a unit read as numbers
    The model side of the agreement bench read each input with a bare %f, so
