@@ -471,25 +471,37 @@ share of its tier's tolerance.
    which its whole-macro conversion deck took 380 to 393 s.
 
 10.2 Continuous integration
-   .ci/run in a fresh clone on 24 December 2026, on eight cores, ended in
-   131 passed, 0 failed, with SIGNOFF OPEN for sirca and SIGNOFF PASS for
-   sirca_cdac. Its sign-off figures equal those of section 6. The table
-   gives its phase times.
+   .ci/run in a fresh clone of 11315f4 on 24 December 2026, on eight cores
+   with an empty HOME, ended in 241 passed, 0 failed, with SIGNOFF OPEN for
+   sirca (27 of 29 rows, 3 of 3 faults) and SIGNOFF PASS for sirca_cdac.
+   Its sign-off figures equal those of section 6, and the commits after it
+   change only documents. The table gives its phase times.
 
    ====================  ========
    Phase                 Time
    ====================  ========
-   install               3 s
-   build                 3 s
-   tests                 9 s
-   signoff sirca         1608 s
-   signoff sirca_cdac    178 s
-   Total                 1801 s
+   install               2 s
+   build                 2 s
+   tests                 95 s
+   signoff sirca         1493 s
+   signoff sirca_cdac    94 s
+   Total                 1686 s
    ====================  ========
 
-   The total is 30 minutes against the 30 minutes aimed at. The sign-off of
-   sirca takes about 160 thread-minutes, so a machine with two cores would
-   need about 90 minutes, inside the 120 minutes at which a run is cut off.
+   The total is 28 minutes against the 30 minutes aimed at. Within the
+   sign-off of sirca the rows took 992 s and the planted faults 501 s, of
+   which the whole-macro deck of driver_undersized took 499 s. The run
+   folders of the rows span about 140 thread-minutes, the agreement bench
+   34, the offset search 31 and the conversion decks 22 of them. A machine
+   with two cores would so need about 85 minutes, inside the 120 minutes
+   at which a run is cut off.
+
+   The sign-off notes that the operating point of the first mismatch sample
+   of the conversion deck converged only through ngspice's transient
+   operating point, after gmin and source stepping failed. The deck starts
+   in sleep with floating top plates, and the first conversion after en
+   tracks its input for ten cycles, so the top plates take their charge
+   from the input before the first decision.
 
 11. Open items
 --------------
