@@ -80,32 +80,6 @@ module core_tb;
   // ---------------------------------------------------------------------------
   // Stimulus helpers
   // ---------------------------------------------------------------------------
-  // Phases after a rising edge, never 0, so that no input moves on an edge
-  function automatic realtime phase_of(input int i);
-    case (i % 6)
-      0:       return 0.2;
-      1:       return 1.7;
-      2:       return 3.3;
-      3:       return 4.9;
-      4:       return 6.4;
-      default: return 7.9;
-    endcase
-  endfunction
-
-  task automatic wake(input realtime phase);
-    @(posedge clk);
-    #(phase);
-    en = 1'b1;
-  endtask
-
-  // Cycle c of the first conversion after enable (ten tracking cycles) when
-  // first is set, of the conversion after it otherwise
-  task automatic reach_cycle(input bit first, input int c);
-    @(posedge sample);
-    if (!first) @(posedge sample);
-    repeat (c) @(posedge clk);
-  endtask
-
   // The next code, which must come from the input now applied
   task automatic expect_code(input real lsb, input string where);
     int previous;

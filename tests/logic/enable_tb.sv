@@ -11,33 +11,6 @@ module enable_tb;
   // ---------------------------------------------------------------------------
   // Stimulus helpers
   // ---------------------------------------------------------------------------
-  // Phases are offsets after a rising edge, never 0, so that no input moves
-  // on a clock edge.
-  function automatic realtime phase_of(input int i);
-    case (i % 6)
-      0:       return 0.2;
-      1:       return 1.7;
-      2:       return 3.3;
-      3:       return 4.9;
-      4:       return 6.4;
-      default: return 7.9;
-    endcase
-  endfunction
-
-  task automatic wake(input realtime phase);
-    @(posedge clk);
-    #(phase);
-    en = 1'b1;
-  endtask
-
-  // Waits for cycle c of a conversion: the first one after enable when
-  // first is set (c0 to c22, ten tracking cycles), the next one otherwise.
-  task automatic reach_cycle(input bit first, input int c);
-    @(posedge sample);
-    if (!first) @(posedge sample);
-    repeat (c) @(posedge clk);
-  endtask
-
   // Checks that the next code comes from a fresh conversion. The short wait
   // lets the monitor record the wake first.
   task automatic expect_fresh_code(input string what);
