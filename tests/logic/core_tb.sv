@@ -50,18 +50,6 @@ module core_tb;
   // ---------------------------------------------------------------------------
   // Ideal transfer
   // ---------------------------------------------------------------------------
-  function automatic int ideal_code(input real lsb);
-    int code;
-    code = 512 + int'($floor(lsb));
-    if (code < 0)    code = 0;
-    if (code > 1023) code = 1023;
-    return code;
-  endfunction
-
-  function automatic bit ideal_clip(input real lsb);
-    return 512 + $floor(lsb) < 0 || 512 + $floor(lsb) > 1023;
-  endfunction
-
   task automatic check_code(input real lsb, input int code, input bit clipped, input string where);
     check(code == ideal_code(lsb) && clipped == ideal_clip(lsb),
           $sformatf("%s: input %0.2f LSB gives %0d clip %0d, expected %0d clip %0d", where,

@@ -35,18 +35,6 @@ module schedule_tb;
     endcase
   endfunction
 
-  function automatic int ideal_code(input real v);
-    int code;
-    code = 512 + int'($floor(v));
-    if (code < 0)    code = 0;
-    if (code > 1023) code = 1023;
-    return code;
-  endfunction
-
-  function automatic bit ideal_clip(input real v);
-    return 512 + $floor(v) < 0 || 512 + $floor(v) > 1023;
-  endfunction
-
   int      code;
   bit      clipped;
   int      start_valids;

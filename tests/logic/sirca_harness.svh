@@ -194,6 +194,19 @@ function automatic int reference_sum(input logic [12:0] decisions);
   return sum;
 endfunction
 
+// Ideal code and clip of an input in LSB
+function automatic int ideal_code(input real lsb);
+  int code;
+  code = 512 + int'($floor(lsb));
+  if (code < 0)    code = 0;
+  if (code > 1023) code = 1023;
+  return code;
+endfunction
+
+function automatic bit ideal_clip(input real lsb);
+  return 512 + $floor(lsb) < 0 || 512 + $floor(lsb) > 1023;
+endfunction
+
 // -----------------------------------------------------------------------------
 // Monitor state
 // -----------------------------------------------------------------------------
