@@ -10,18 +10,9 @@
 # that fails exits non-zero.
 
 source [file join [file dirname [info script]] blocks.tcl]
+source [file join [file dirname [info script]] model_build.tcl]
 
-namespace eval agreement {
-    variable sources {rtl/sirca_ctrl.sv rtl/sirca_decode.sv rtl/sirca_logic.sv
-                      model/sirca_core_model.sv benches/model_codes_tb.sv}
-}
-
-proc agreement::tool {name fallback} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        return $::env($name)
-    }
-    return $fallback
-}
+namespace eval agreement {}
 
 # -----------------------------------------------------------------------------
 # Transistors
@@ -47,22 +38,11 @@ proc agreement::transistor_codes {} {
 
 # The model converts the inputs that the transistor run sampled.
 proc agreement::model_codes {params rows} {
-    variable sources
     set folder [file join $::env(SIGNOFF_DIR) model_codes]
     file delete -force $folder
     file mkdir $folder
-    set paths {}
-    foreach source $sources {
-        set path [file join $blocks::root $source]
-        if {![file readable $path]} {
-            error "cannot read $path"
-        }
-        lappend paths $path
-    }
     set program [file join $folder model_codes.vvp]
-    if {[catch {exec [tool IVERILOG iverilog] -g2012 -Wall -I [file join $blocks::root model] -s model_codes_tb -o $program {*}$paths 2>@1} message]} {
-        error "iverilog failed:\n$message"
-    }
+    model_build::compile $program model_codes_tb benches/model_codes_tb.sv
     set inputs [file join $folder inputs.txt]
     set text "# Written by agreement_bench.tcl: inputs the transistor run sampled, volts\n"
     foreach row [measure::pairs $rows] {
@@ -71,7 +51,7 @@ proc agreement::model_codes {params rows} {
     blocks::write_file $inputs $text
     set codes [file join $folder codes.txt]
     set log [file join $folder model_codes.log]
-    if {[catch {exec [tool VVP vvp] -n $program +params=$params +seed=[blocks::seed] \
+    if {[catch {exec [model_build::tool VVP vvp] -n $program +params=$params +seed=[blocks::seed] \
                     +inputs=$inputs +codes=$codes >$log 2>@1}]} {
         error "the model run failed, see $log:\n[blocks::tail [blocks::read_file $log]]"
     }

@@ -11,40 +11,9 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
+source [file join $root scripts model_build.tcl]
 
-namespace eval model_run {
-    variable root     $::root
-    variable sources  {rtl/sirca_ctrl.sv rtl/sirca_decode.sv rtl/sirca_logic.sv
-                       model/sirca_core_model.sv model/model_tb.sv}
-}
-
-proc model_run::tool {name fallback} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} {
-        return $::env($name)
-    }
-    return $fallback
-}
-
-# -----------------------------------------------------------------------------
-# Build
-# -----------------------------------------------------------------------------
-
-# Each run compiles its own program, so no run reads another's build
-proc model_run::compile {program} {
-    variable root
-    variable sources
-    set paths {}
-    foreach source $sources {
-        set path [file join $root $source]
-        if {![file readable $path]} {
-            error "cannot read $path"
-        }
-        lappend paths $path
-    }
-    if {[catch {exec [tool IVERILOG iverilog] -g2012 -Wall -I [file join $root model] -s model_tb -o $program {*}$paths 2>@1} message]} {
-        error "iverilog failed:\n$message"
-    }
-}
+namespace eval model_run {}
 
 # -----------------------------------------------------------------------------
 # Run
@@ -68,9 +37,9 @@ proc model_run::run {params seed folder} {
         file delete -force [file join $folder $name]
     }
     set program [file join $folder model_tb.vvp]
-    compile $program
+    model_build::compile $program model_tb model/model_tb.sv
     set log [file join $folder model.log]
-    if {[catch {exec [tool VVP vvp] -n $program +params=[file normalize $params] +seed=$seed \
+    if {[catch {exec [model_build::tool VVP vvp] -n $program +params=[file normalize $params] +seed=$seed \
                     +out=$folder >$log 2>@1} message]} {
         error "the model run failed, see $log:\n[exec tail -n 5 $log]"
     }

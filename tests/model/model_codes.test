@@ -3,15 +3,14 @@
 # =============================================================================
 
 source [file join [file dirname [info script]] model_check.tcl]
+source [file join $::root scripts model_build.tcl]
 
 set folder  [check::folder codes]
 set program [file join $folder model_codes.vvp]
 file delete -force $folder
 file mkdir $folder
-set sources [lmap name {rtl/sirca_ctrl.sv rtl/sirca_decode.sv rtl/sirca_logic.sv
-                        model/sirca_core_model.sv benches/model_codes_tb.sv} {file join $::root $name}]
-check::that [expr {![catch {exec iverilog -g2012 -Wall -I [file join $::root model] \
-    -s model_codes_tb -o $program {*}$sources 2>@1} message]}] "the bench compiles $message"
+check::that [expr {![catch {model_build::compile $program model_codes_tb benches/model_codes_tb.sv} message]}] \
+    "the bench compiles $message"
 
 # Runs the bench on an inputs file and returns its exit status and output
 proc convert {inputs codes} {
