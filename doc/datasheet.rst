@@ -471,30 +471,32 @@ share of its tier's tolerance.
    which its whole-macro conversion deck took 380 to 393 s.
 
 10.2 Continuous integration
-   .ci/run in a fresh clone of 11315f4 on 24 December 2026, on eight cores
-   with an empty HOME, ended in 241 passed, 0 failed, with SIGNOFF OPEN for
-   sirca (27 of 29 rows, 3 of 3 faults) and SIGNOFF PASS for sirca_cdac.
-   Its sign-off figures equal those of section 6, and the commits after it
-   change only documents. The table gives its phase times.
+   .ci/run ran twice in a fresh clone on 24 December 2026 with an empty
+   HOME, at 11315f4 on eight cores and at 4c2f396 held to two cores with
+   taskset. The commits between them move shared code of the logic and
+   model benches and change documents. Both runs ended in 241 passed,
+   0 failed, with SIGNOFF OPEN for sirca (27 of 29 rows, 3 of 3 faults) and
+   SIGNOFF PASS for sirca_cdac, and both give the sign-off figures of
+   section 6. The table gives their phase times.
 
-   ====================  ========
-   Phase                 Time
-   ====================  ========
-   install               2 s
-   build                 2 s
-   tests                 95 s
-   signoff sirca         1493 s
-   signoff sirca_cdac    94 s
-   Total                 1686 s
-   ====================  ========
+   ====================  ============  ==========
+   Phase                 Eight cores   Two cores
+   ====================  ============  ==========
+   install               2 s           3 s
+   build                 2 s           2 s
+   tests                 95 s          116 s
+   signoff sirca         1493 s        4177 s
+   signoff sirca_cdac    94 s          268 s
+   Total                 1686 s        4566 s
+   ====================  ============  ==========
 
-   The total is 28 minutes against the 30 minutes aimed at. Within the
-   sign-off of sirca the rows took 992 s and the planted faults 501 s, of
-   which the whole-macro deck of driver_undersized took 499 s. The run
-   folders of the rows span about 140 thread-minutes, the agreement bench
-   34, the offset search 31 and the conversion decks 22 of them. A machine
-   with two cores would so need about 85 minutes, inside the 120 minutes
-   at which a run is cut off.
+   On eight cores the total is 28 minutes against the 30 minutes aimed at,
+   and on two cores 76 minutes, inside the 120 minutes at which a run is
+   cut off. Within the sign-off of sirca the rows took 992 s and 3567 s,
+   and the planted faults 501 s and 610 s, of which the whole-macro deck of
+   driver_undersized took about 500 s. The run folders of the rows in the
+   eight-core run span about 140 thread-minutes, the agreement bench 34,
+   the offset search 31 and the conversion decks 22 of them.
 
    The sign-off notes that the operating point of the first mismatch sample
    of the conversion deck converged only through ngspice's transient

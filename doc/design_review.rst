@@ -110,8 +110,10 @@ coverage. Status gives the latest figure.
      - Circuit faults aim at short benches (startup, settling, model). CI
        times each phase.
      - The phase times that .ci/run prints.
-     - The spec check of the same run took 817 s on eight workers. .ci/run
-       prints each phase time.
+     - Met. In the CI runs of 24 December 2026 the planted faults took
+       501 s on eight cores and 610 s on two, most of it the settling runs
+       of driver_undersized, which slow down with the fault to 427 s at tt
+       and ss_cold. CI took 28 and 76 minutes (datasheet, section 10.2).
    * - S1
      - The eight DC inputs leave residues of 61 to 67 LSB or of 191 LSB and
        more at decisions 1 to 3, so a comparator that resolves 193.5 LSB but

@@ -87,8 +87,9 @@ runs its schematic. The datasheet gives each corner's figure.
 | weights_mismatch                  | The same with 30 mismatch samples                         | 0.1      | 0.0584    | 0.0416    | tt      | extracted array | met                   |
 
 The rows from resolve_time on are the project's own, from its design review.
-`.ci/run` in a fresh clone took 28 minutes on eight cores on the same day and
-ended in 241 passed, 0 failed (datasheet, section 10.2).
+`.ci/run` in a fresh clone took 28 minutes on eight cores and 76 minutes on
+two on the same day, and ended in 241 passed, 0 failed (datasheet, section
+10.2).
 resolve_lsb stays open after three recorded attempts (Design failures,
 sections 3.5 and 3.6), and agreement after three more (section 6.2). The
 model rows come from the model on block runs with the extracted array, the
