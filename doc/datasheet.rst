@@ -493,10 +493,11 @@ share of its tier's tolerance.
    On eight cores the total is 28 minutes against the 30 minutes aimed at,
    and on two cores 76 minutes, inside the 120 minutes at which a run is
    cut off. Within the sign-off of sirca the rows took 992 s and 3567 s,
-   and the planted faults 501 s and 610 s, of which the whole-macro deck of
-   driver_undersized took about 500 s. The run folders of the rows in the
-   eight-core run span about 140 thread-minutes, the agreement bench 34,
-   the offset search 31 and the conversion decks 22 of them.
+   and the planted faults 501 s and 610 s. Most of the faults' time goes to
+   the settling runs of driver_undersized, which with the fault took 427 s
+   at tt and at ss_cold in the two-core run. The run folders of the rows in
+   the eight-core run span about 140 thread-minutes, the agreement bench
+   34, the offset search 31 and the conversion decks 22 of them.
 
    The sign-off notes that the operating point of the first mismatch sample
    of the conversion deck converged only through ngspice's transient

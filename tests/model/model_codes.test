@@ -15,7 +15,7 @@ check::that [expr {![catch {model_build::compile $program model_codes_tb benches
 # Runs the bench on an inputs file and returns its exit status and output
 proc convert {inputs codes} {
     global program
-    set failed [catch {exec vvp -n $program +params=[check::case ideal] +seed=1 \
+    set failed [catch {exec [model_build::tool VVP vvp] -n $program +params=[check::case ideal] +seed=1 \
         +inputs=$inputs +codes=$codes 2>@1} text]
     return [list $failed $text]
 }
