@@ -22,16 +22,20 @@ include model/model.mk
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/sirca_cdac.gds
+DRAWN_CELLS := sirca_cdac
 
-# Magic reads the script in build/layout, where it writes the GDS and .mag
-build/layout/sirca_cdac.gds: scripts/cdac_layout.tcl
-	mkdir -p build/layout
-	rm -f build/layout/*.mag $@
-	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
-	    ../../scripts/cdac_layout.tcl </dev/null >magic.log 2>&1 \
+layout: $(DRAWN_CELLS:%=build/layout/%.gds)
+
+# Magic runs each script in a folder of its own under build/layout, where
+# it writes the .mag files, and the GDS is copied up beside the others.
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout/$*
+	rm -f build/layout/$*/*.mag build/layout/$*/$*.gds $@
+	cd build/layout/$* && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../../layout/$*.tcl </dev/null >magic.log 2>&1 \
 	    || { cat magic.log; exit 1; }
-	@test -s $@ || { cat build/layout/magic.log; echo "no $@ written"; exit 1; }
+	@test -s build/layout/$*/$*.gds || { cat build/layout/$*/magic.log; echo "no $@ written"; exit 1; }
+	cp build/layout/$*/$*.gds $@
 
 # -----------------------------------------------------------------------------
 # Tests

@@ -274,7 +274,7 @@ sirca_refcap      20 pF of MIM on vref
 ---------
 
 5.1 Drawn array
-   scripts/cdac_layout.tcl draws sirca_cdac in Magic from the kit's cap_cmim
+   layout/sirca_cdac.tcl draws sirca_cdac in Magic from the kit's cap_cmim
    generator, and make layout writes the GDS to build/layout. Each side is 39
    rows of 15 units of 1.6 um at a 3.3 um pitch inside a ring of dummy units.
    Each group's units lie symmetric about the array centre. The N side is the

@@ -1,11 +1,11 @@
 # =============================================================================
-# cdac_layout.tcl  Common-centroid MIM array of sirca_cdac
+# sirca_cdac.tcl  Common-centroid MIM array of the DAC
 # =============================================================================
 
-# Run by Magic in batch from build/layout, which receives sirca_cdac.gds and
-# the .mag files. Each side is 39 rows of 15 units inside a ring of dummy
-# units. Unit (row, column) of the P side has its centre at (column, row)
-# times the pitch. The N side is the P side mirrored about a vertical axis
+# Run by Magic in batch from build/layout/sirca_cdac, which receives
+# sirca_cdac.gds and the .mag files. Each side is 39 rows of 15 units inside
+# a ring of dummy units. Unit (row, column) of the P side has its centre at
+# (column, row) times the pitch. The N side is the P side mirrored about a vertical axis
 # beside the P ring, and its bottom-plate buses sit on the far right.
 
 drc off
