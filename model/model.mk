@@ -2,7 +2,7 @@
 # model.mk  Core model: tone and ramp runs and their tests
 # =============================================================================
 
-MODEL_TESTS    := params ideal weights tiers codes
+MODEL_TESTS    := params ideal weights tiers codes kick
 MODEL_BUILD    := build/model
 MODEL_SOURCES  := $(LOGIC_RTL) model/sirca_core_model.sv model/model_tb.sv
 MODEL_HARNESS  := model/model_harness.svh

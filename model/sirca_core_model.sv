@@ -34,7 +34,7 @@ module sirca_core_model (
   // ---------------------------------------------------------------------------
   // Parameters
   // ---------------------------------------------------------------------------
-  localparam int NAMES = 31;
+  localparam int NAMES = 34;
 
   real gain;
   real weight_p [GROUPS];
@@ -45,6 +45,9 @@ module sirca_core_model (
   real offset_drift;
   real noise;
   real resolve;                                    // ns
+  real kick_gain;                                  // share of the plate difference
+  real kick_imbalance;                             // V a unit more down on P than on N
+  real kick_first;                                 // V with the first decision's sign
 
   integer seed;
 
@@ -59,7 +62,10 @@ module sirca_core_model (
       27:      return "offset";
       28:      return "offset_drift";
       29:      return "noise";
-      default: return "resolve";
+      30:      return "resolve";
+      31:      return "kick_gain";
+      32:      return "kick_imbalance";
+      default: return "kick_first";
     endcase
   endfunction
 
@@ -158,6 +164,9 @@ module sirca_core_model (
     offset_drift = values[28];
     noise        = values[29];
     resolve      = values[30] * 1e9;
+    kick_gain      = values[31];
+    kick_imbalance = values[32];
+    kick_first     = values[33];
 
     // Ranges
     if (gain <= 0.0) $fatal(1, "sirca_core_model: gain %g is not positive", gain);
@@ -251,7 +260,11 @@ module sirca_core_model (
     for (int k = 1; k <= DECISIONS; k++)
       tolerance[k] = k <= 3 ? 73.0 : k <= 7 ? 9.0 : k <= 11 ? 1.0 : -1.0;
 
-  always @(negedge sample) strobe_index = 0;
+  real first_sign = 0.0;                           // 1 for a first decision P, -1 for N
+  always @(negedge sample) begin
+    strobe_index = 0;
+    first_sign   = 0.0;
+  end
 
   task judge_conversion(input real final_part);
     real error;
@@ -276,6 +289,8 @@ module sirca_core_model (
     real top_n;
     real offset_now;
     real noise_now;
+    real kick_shift;
+    real kick_now;
     bit  answer;
     bit  biased;
 
@@ -296,17 +311,27 @@ module sirca_core_model (
     top_p = common_input + differential / 2.0 - fall_p(ctl_p) + lag_p;
     top_n = common_input - differential / 2.0 - fall_n(ctl_n) + lag_n;
 
+    // Kick of the strobe on the plates after the first decision. Its share
+    // of the plate difference moves no decision and is no decision error.
+    kick_shift = 0.0;
+    kick_now   = 0.0;
+    if (!sample && strobe_index > 0) begin
+      kick_shift = kick_imbalance * (table_p[ctl_p] - table_n[ctl_n]) / lsb + kick_first * first_sign;
+      kick_now   = kick_gain * (top_p - top_n) + kick_shift;
+    end
+
     // Decision
     offset_now = offset + offset_drift * ((top_p + top_n) / 2.0 - COMMON_MODE);
     noise_now  = noise * real'($dist_normal(seed, 0, NOISE_SCALE)) / NOISE_SCALE;
-    answer     = top_p - top_n + offset_now + noise_now > 0.0;
+    answer     = top_p - top_n + kick_now + offset_now + noise_now > 0.0;
     biased     = bias_en === 1'b1;
 
     // Error terms
     strobe_index++;
+    if (!sample && strobe_index == 1) first_sign = answer ? 1.0 : -1.0;
     if (!sample && strobe_index <= DECISIONS) begin
-      error_part[strobe_index] = lag_p - lag_n + offset_now + noise_now + droop_now;
-      if (strobe_index == DECISIONS) judge_conversion(offset_now + droop_now);
+      error_part[strobe_index] = lag_p - lag_n + kick_shift + offset_now + noise_now + droop_now;
+      if (strobe_index == DECISIONS) judge_conversion(kick_shift + offset_now + droop_now);
     end
     strobed_p = ctl_p;
     strobed_n = ctl_n;

@@ -182,12 +182,14 @@ proc blocks::pwl {name node first changes} {
 # a cycle later, when the step has settled (settled). Returns the sources,
 # the strobes, each as conversion, kind, step and side (step 0 being the
 # first decision), and the stop time.
-proc blocks::schedule {vdd} {
+proc blocks::schedule {vdd {inputs {}}} {
     variable period
     variable lead
     variable tcq
     variable common
-    variable inputs
+    if {[llength $inputs] == 0} {
+        set inputs $blocks::inputs
+    }
     set cycles_per_conversion 27
     set sample {}
     set clock {}
@@ -273,20 +275,10 @@ proc blocks::strobe_edges {cycle vdd} {
 # both plates read just before the strobe. A ready time of 1 s means rdy
 # never rose.
 proc blocks::core_deck {vdd} {
-    variable root
     variable read_delay
-    lassign [schedule $vdd] sources strobes stop
-    set template [join [expand [file join $root benches model_core.sp] [netlist_cells]] \n]
-    if {[regexp -line {^\.end\s*$} $template]} {
-        error "model_core.sp must end before its .end line, which the bench appends"
-    }
-    set lines [list [fill $template] "" "* Replayed conversions" {*}$sources ""]
-    variable common
     variable inputs
-    set first [lindex $inputs 0]
-    lappend lines [format ".ic v(xcore.topp)=%.6f v(xcore.topn)=%.6f" \
-        [expr {$common + $first / 2}] [expr {$common - $first / 2}]] ""
-    lappend lines ".csparam vhalf = {vdd/2}" "" ".control" "set numdgt=12"
+    lassign [schedule $vdd $inputs] sources strobes stop
+    set lines [replay_head $sources $inputs]
     lappend lines "save v(cmp_clk) v(rdy) v(xcore.topp) v(xcore.topn)"
     # A 200 ps step leaves the time step to the truncation error, which moved
     # no reading by more than 0.02 LSB against 20 ps and runs in half the time.
@@ -305,6 +297,68 @@ proc blocks::core_deck {vdd} {
             "meas tran top_p find v(xcore.topp) at=\$&t_read" \
             "meas tran top_n find v(xcore.topn) at=\$&t_read" \
             "echo \"$conversion $kind $step $side \$&t_strobe \$&t_reset \$&t_ready \$&top_p \$&top_n\" >> strobes.txt"
+        incr edge
+    }
+    lappend lines ".endc" "" ".end" ""
+    return [join $lines \n]
+}
+
+# Template, sources and initial plates of a replay, up to the control block
+proc blocks::replay_head {sources inputs} {
+    variable root
+    variable common
+    set template [join [expand [file join $root benches model_core.sp] [netlist_cells]] \n]
+    if {[regexp -line {^\.end\s*$} $template]} {
+        error "model_core.sp must end before its .end line, which the bench appends"
+    }
+    set lines [list [fill $template] "" "* Replayed conversions" {*}$sources ""]
+    set first [lindex $inputs 0]
+    lappend lines [format ".ic v(xcore.topp)=%.6f v(xcore.topn)=%.6f" \
+        [expr {$common + $first / 2}] [expr {$common - $first / 2}]] ""
+    lappend lines ".csparam vhalf = {vdd/2}" "" ".control" "set numdgt=12"
+    return $lines
+}
+
+# The kick deck replays conversions either side of mid-scale and of the
+# first decision at a third of full scale. Each strobe of the last six steps
+# gives a row in kick.txt with conversion, kind, step, side, the plates
+# 150 ps before the strobe and their difference averaged over the
+# comparator's integration window, from the integrating nodes leaving ground
+# to the latch nodes reaching 0.2 V, as the noise bench takes it.
+namespace eval blocks {
+    variable kick_inputs {0.0010256 -0.0010256 0.330769 -0.330769}
+    variable kick_steps  {7 8 9 10 11 12}
+}
+
+proc blocks::kick_deck {vdd} {
+    variable read_delay
+    variable kick_inputs
+    variable kick_steps
+    lassign [schedule $vdd $kick_inputs] sources strobes stop
+    set lines [replay_head $sources $kick_inputs]
+    set comparator xcore.xcomparator
+    lappend lines "save v(cmp_clk) v(xcore.topp) v(xcore.topn)" \
+        "save v($comparator.integrate_p) v($comparator.integrate_n) v($comparator.latch_p) v($comparator.latch_n)"
+    lappend lines [format "tran 200p %.4fn" [expr {$stop * 1e9}]]
+    lappend lines \
+        "let difference = v(xcore.topp) - v(xcore.topn)" \
+        "let integrate_mean = (v($comparator.integrate_p) + v($comparator.integrate_n)) / 2" \
+        "let latch_mean = (v($comparator.latch_p) + v($comparator.latch_n)) / 2"
+    lappend lines "echo \"# conversion kind step side top_p top_n window\" > kick.txt"
+    set edge 1
+    foreach strobe $strobes {
+        lassign $strobe conversion kind step side
+        if {$kind eq "settled" && $step in $kick_steps} {
+            lappend lines \
+                "meas tran t_strobe when v(cmp_clk)=\$&vhalf rise=$edge" \
+                [format "let t_read = t_strobe + %.4gp" [expr {$read_delay * 1e12}]] \
+                "meas tran top_p find v(xcore.topp) at=\$&t_read" \
+                "meas tran top_n find v(xcore.topn) at=\$&t_read" \
+                "meas tran t_start when integrate_mean=0.02 rise=1 td=\$&t_strobe" \
+                "meas tran t_end when latch_mean=0.2 rise=1 td=\$&t_strobe" \
+                "meas tran window avg difference from=\$&t_start to=\$&t_end" \
+                "echo \"$conversion $kind $step $side \$&top_p \$&top_n \$&window\" >> kick.txt"
+        }
         incr edge
     }
     lappend lines ".endc" "" ".end" ""
@@ -392,6 +446,19 @@ proc blocks::parameters {} {
     set core [measure::core_figures [measure::read_rows [file join $folder strobes.txt]] $conversions]
     set unsettled [expr {[measure::unsettled_pct [dict get $core settling]] / 100.0}]
 
+    # Core: kick of the strobe on the plates
+    variable kick_inputs
+    set folder [run kick [kick_deck $vdd]]
+    set conversions [dict create]
+    set sides [dict create]
+    set index 0
+    foreach volts $kick_inputs {
+        dict set conversions $index $volts
+        dict set sides $index [sides $volts]
+        incr index
+    }
+    set kick [measure::kick [measure::read_rows [file join $folder kick.txt]] $conversions $sides]
+
     # Sampler: hold droop over a replayed conversion
     set folder [run hold [deck_from hold.sp]]
     set droop [measure::droop_volts [rows $folder held.txt 2]]
@@ -422,6 +489,9 @@ proc blocks::parameters {} {
     dict set values offset_drift $drift
     dict set values noise        $noise
     dict set values resolve      [dict get $core resolve]
+    dict set values kick_gain      [dict get $kick gain]
+    dict set values kick_imbalance [dict get $kick imbalance]
+    dict set values kick_first     [dict get $kick first]
 
     # Block figures
     set unit [expr {([tcl::mathop::+ {*}[dict get $core weights_p]] + [tcl::mathop::+ {*}[dict get $core weights_n]]) / (2 * 584.0)}]
@@ -434,7 +504,11 @@ proc blocks::parameters {} {
         offset_drift_mv_v  [format %.4f [expr {$drift * 1e3}]] \
         noise_uv           [format %.2f [expr {$noise * 1e6}]] \
         resolve_ns         [format %.4f [expr {[dict get $core resolve] * 1e9}]] \
-        unresolved_strobes [dict get $core unresolved]]
+        unresolved_strobes [dict get $core unresolved] \
+        kick_gain_pct      [format %.3f [expr {[dict get $kick gain] * 100}]] \
+        kick_imbalance_uv  [format %.4f [expr {[dict get $kick imbalance] * 1e6}]] \
+        kick_first_mv      [format %.4f [expr {[dict get $kick first] * 1e3}]] \
+        kick_lsb           [format %.4f [expr {abs([dict get $kick first]) / $measure::lsb}]]]
     return [list $values $figures]
 }
 

@@ -749,6 +749,95 @@ proc measure::offset_line {points {common 0.5}} {
     return [list $offset $drift]
 }
 
+# -----------------------------------------------------------------------------
+# Kick
+# -----------------------------------------------------------------------------
+
+# Rows are: conversion kind step side top_p top_n window, the plates before
+# a strobe and their difference averaged over the integration window. Inputs
+# map each conversion to its volts, and sides to the sides its steps take
+# (1 for P), which the rows must follow. The move of each row, window less
+# the difference before the strobe, is fitted by least squares as
+#
+#   move = gain x difference + imbalance x (units down on P - units down on N)
+#          + first x (1 for a first decision P, -1 for N)
+#
+# and the three terms are returned as a dict, in volts and volts per unit.
+proc measure::kick {rows inputs sides {sizes {256 128 64 64 32 16 8 8 4 2 1 1}}} {
+    set sums [lrepeat 3 [lrepeat 3 0.0]]
+    set targets [lrepeat 3 0.0]
+    set first_signs {}
+    set count 0
+    foreach row $rows {
+        if {[llength $row] != 7} {
+            error "kick row needs seven fields: '$row'"
+        }
+        lassign $row conversion kind step side top_p top_n window
+        foreach word [list $top_p $top_n $window] {
+            number $word "kick row $conversion $step"
+        }
+        if {![dict exists $inputs $conversion] || ![dict exists $sides $conversion]} {
+            error "kick row of conversion '$conversion', which has no input"
+        }
+        if {![string is integer -strict $step] || $step < 1 || $step > [llength $sizes]} {
+            error "kick row has step '$step'"
+        }
+        set taken [dict get $sides $conversion]
+        if {$side ne ([lindex $taken [expr {$step - 1}]] ? "p" : "n")} {
+            error "kick row $conversion $step takes side '$side' against its conversion"
+        }
+        set imbalance 0
+        foreach size [lrange $sizes 0 [expr {$step - 1}]] p [lrange $taken 0 [expr {$step - 1}]] {
+            incr imbalance [expr {$p ? $size : -$size}]
+        }
+        set sign [expr {[dict get $inputs $conversion] > 0 ? 1.0 : -1.0}]
+        dict set first_signs $sign 1
+        set difference [expr {$top_p - $top_n}]
+        set terms [list $difference [expr {double($imbalance)}] $sign]
+        set move [expr {$window - $difference}]
+        for {set i 0} {$i < 3} {incr i} {
+            for {set j 0} {$j < 3} {incr j} {
+                lset sums $i $j [expr {[lindex $sums $i $j] + [lindex $terms $i] * [lindex $terms $j]}]
+            }
+            lset targets $i [expr {[lindex $targets $i] + [lindex $terms $i] * $move}]
+        }
+        incr count
+    }
+    if {$count < 4 || [dict size $first_signs] != 2} {
+        error "the kick fit needs rows of first decisions of both signs, not $count rows"
+    }
+    lassign [solve3 $sums $targets] gain imbalance first
+    return [dict create gain $gain imbalance $imbalance first $first]
+}
+
+# x of a x = b for the 3 by 3 normal equations, by Cramer's rule
+proc measure::solve3 {a b} {
+    # The determinant of normal equations is at most the product of their
+    # diagonal, and far below it where two terms follow each other.
+    set det [determinant3 $a]
+    set diagonal [expr {[lindex $a 0 0] * [lindex $a 1 1] * [lindex $a 2 2]}]
+    if {!($diagonal > 0.0) || abs($det) <= 1e-9 * $diagonal} {
+        error "the kick rows cannot tell the terms apart"
+    }
+    set x {}
+    for {set column 0} {$column < 3} {incr column} {
+        set m $a
+        for {set i 0} {$i < 3} {incr i} {
+            lset m $i $column [lindex $b $i]
+        }
+        lappend x [expr {[determinant3 $m] / $det}]
+    }
+    return $x
+}
+
+proc measure::determinant3 {m} {
+    lassign $m r0 r1 r2
+    lassign $r0 a b c
+    lassign $r1 d e f
+    lassign $r2 g h i
+    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
+}
+
 # Names of the model's parameter file, in its order
 namespace eval measure {
     variable parameter_names {gain}
@@ -758,6 +847,7 @@ namespace eval measure {
         }
     }
     lappend parameter_names unsettled droop offset offset_drift noise resolve
+    lappend parameter_names kick_gain kick_imbalance kick_first
 }
 
 # The parameter file from a dict of every name, one name and value a line

@@ -715,13 +715,14 @@ proc ideal_parameters {} {
             dict set values weight_$side$group [expr {$size / 585.0}]
         }
     }
-    return [dict merge $values {unsettled 0 droop 0 offset 0 offset_drift 0 noise 0 resolve 1e-9}]
+    return [dict merge $values {unsettled 0 droop 0 offset 0 offset_drift 0 noise 0 resolve 1e-9
+        kick_gain 0 kick_imbalance 0 kick_first 0}]
 }
 
 test parameters-text "every name once, in the model's order, after the comments" -body {
     set lines [split [string trim [measure::parameter_text [ideal_parameters] {"a comment"}]] \n]
     list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [lindex $lines end]
-} -result {32 {# a comment} {gain          1} {weight_p11    0.437606838} {resolve       1e-09}}
+} -result {35 {# a comment} {gain          1} {weight_p11    0.437606838} {kick_first    0}}
 
 test parameters-missing "a missing parameter fails" -body {
     measure::parameter_text [dict remove [ideal_parameters] noise]
@@ -954,6 +955,93 @@ test dnl-garbled "a garbled code fails" -body {
 test dnl-garbled-input "a garbled input fails" -body {
     measure::dnl [lreplace [ramp_rows 8 {}] 9 9 "nan 1"]
 } -returnCodes error -match glob -result "*not a number*"
+
+# -----------------------------------------------------------------------------
+# Kick
+# -----------------------------------------------------------------------------
+
+# Sides of the kick bench's four conversions with ideal weights, 1 for P
+set kick_inputs [dict create 0 0.0010256 1 -0.0010256 2 0.330769 3 -0.330769]
+set kick_sides [dict create \
+    0 {1 0 0 0 1 0 0 0 1 0 0 0} \
+    1 {0 1 1 1 0 1 1 1 0 1 1 1} \
+    2 {1 0 1 1 0 0 0 0 1 0 0 1} \
+    3 {0 1 0 0 1 1 1 1 0 1 1 0}]
+
+# Rows of the last six steps whose window moves by known terms, the plates
+# before each strobe at a difference that alternates about a few mV
+proc kick_rows {gain imbalance first} {
+    global kick_inputs kick_sides
+    set sizes {256 128 64 64 32 16 8 8 4 2 1 1}
+    set rows {}
+    dict for {conversion volts} $kick_inputs {
+        set taken [dict get $kick_sides $conversion]
+        set sign [expr {$volts > 0 ? 1 : -1}]
+        foreach step {7 8 9 10 11 12} {
+            set units 0
+            foreach size [lrange $sizes 0 [expr {$step - 1}]] p [lrange $taken 0 [expr {$step - 1}]] {
+                incr units [expr {$p ? $size : -$size}]
+            }
+            set difference [expr {(($step + $conversion) % 3 - 1) * 0.004 + 0.0003 * $step}]
+            set top_p [expr {0.02 + $difference / 2}]
+            set top_n [expr {0.02 - $difference / 2}]
+            set window [expr {$difference + $gain * $difference + $imbalance * $units + $first * $sign}]
+            set side [expr {[lindex $taken [expr {$step - 1}]] ? "p" : "n"}]
+            lappend rows "$conversion settled $step $side $top_p $top_n $window"
+        }
+    }
+    return $rows
+}
+
+proc kick_terms {rows} {
+    global kick_inputs kick_sides
+    set terms [measure::kick $rows $kick_inputs $kick_sides]
+    return [list [format %.4f [expr {[dict get $terms gain] * 100}]] \
+        [format %.3f [expr {[dict get $terms imbalance] * 1e6}]] \
+        [format %.2f [expr {[dict get $terms first] * 1e6}]]]
+}
+
+test kick-known "-4 %, -4.4 uV a unit and 20 uV read back" -body {
+    kick_terms [kick_rows -0.04 -4.4e-6 20e-6]
+} -result {-4.0000 -4.400 20.00}
+
+test kick-sign "a first term against the first decision reads negative" -body {
+    kick_terms [kick_rows -0.04 -4.4e-6 -20e-6]
+} -result {-4.0000 -4.400 -20.00}
+
+test kick-imbalance-sign "an imbalance term of the other sign reads so" -body {
+    kick_terms [kick_rows 0.0 2.2e-6 0.0]
+} -result {0.0000 2.200 0.00}
+
+test kick-order "the rows read the same in reverse order" -body {
+    kick_terms [lreverse [kick_rows -0.04 -4.4e-6 20e-6]]
+} -result {-4.0000 -4.400 20.00}
+
+test kick-one-sign "rows of one first decision alone fail" -body {
+    kick_terms [lrange [kick_rows -0.04 -4.4e-6 20e-6] 0 5]
+} -returnCodes error -match glob -result "*both signs*"
+
+test kick-side "a row whose side is not its conversion's fails" -body {
+    set rows [kick_rows -0.04 -4.4e-6 20e-6]
+    set row [lindex $rows 0]
+    set other [expr {[lindex $row 3] eq "p" ? "n" : "p"}]
+    kick_terms [lreplace $rows 0 0 [lreplace $row 3 3 $other]]
+} -returnCodes error -match glob -result "*against its conversion*"
+
+test kick-fields "a row short of its window fails" -body {
+    set rows [kick_rows -0.04 -4.4e-6 20e-6]
+    kick_terms [lreplace $rows 0 0 [lrange [lindex $rows 0] 0 5]]
+} -returnCodes error -match glob -result "*seven fields*"
+
+test kick-garbled "a failed measure fails" -body {
+    set rows [kick_rows -0.04 -4.4e-6 20e-6]
+    kick_terms [lreplace $rows 3 3 [lreplace [lindex $rows 3] 6 6 failed]]
+} -returnCodes error -match glob -result "*not a number*"
+
+test kick-unknown "a row of a conversion without input fails" -body {
+    set rows [kick_rows -0.04 -4.4e-6 20e-6]
+    kick_terms [lreplace $rows 0 0 [lreplace [lindex $rows 0] 0 0 7]]
+} -returnCodes error -match glob -result "*has no input*"
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -31,6 +31,9 @@ proc cases::ideal {} {
         dict set values $name 0
     }
     dict set values resolve 1e-9
+    foreach name {kick_gain kick_imbalance kick_first} {
+        dict set values $name 0
+    }
     return $values
 }
 
@@ -90,6 +93,11 @@ proc cases::write_all {} {
         [lines [changed [list noise [format %.12g $lsb]]]]
     write model_noise_budget.params "Comparator noise of 0.2 LSB rms, the budget" \
         [lines [changed [list noise [format %.12g [expr {0.2 * $lsb}]]]]]
+    write model_kick_first.params "Kick of a quarter LSB with the first decision's sign" \
+        [lines [changed [list kick_first [format %.12g [expr {0.25 * $lsb}]]]]]
+    # Two LSB over 512 units of imbalance moves a code at 292.5 LSB by 1.14 LSB.
+    write model_kick_imbalance.params "Kick of 2 LSB per 512 units of imbalance" \
+        [lines [changed [list kick_imbalance [format %.12g [expr {2.0 * $lsb / 512}]]]]]
 
     # Broken files, each of which must stop the run
     set broken [lines [ideal]]
