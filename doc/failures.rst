@@ -342,6 +342,18 @@ sources.
    apart, which halves that coupling and gives 1.83% at ff_hot and 2.74% at
    ss_cold (extracted array, same command) for 7.5% more area.
 
+5.4 Substrate of the array left floating
+   The first drawn array had no substrate contact, and its extraction held
+   a node untied_substrate with 302 fF to the array's nets, 12.6 fF to each
+   top plate and 47.6 fF to each 256-unit bottom plate. The extracted
+   netlist ties that node to ground through 1 mohm, and the benches hold
+   vssa at ground, so the benches saw it as vssa. A ring of ptap contacts
+   on Metal1 now surrounds the array, tied to vssa on Metal5, and the
+   extraction puts that capacitance on vssa. The weight rows moved by
+   0.0001 of the tier tolerance (``signoff run signoff/sirca_cdac.toml``,
+   24 December 2026, extracted array). scripts/substrate_check.tcl fails
+   an extracted netlist that holds a floating substrate node.
+
 6. Model
 --------
 

@@ -35,6 +35,11 @@ set bus_first   -5.3     ;# first bus 0.45 um outside the ring plates
 set port_bottom -7.4
 set port_top    -6.8
 set vref_link   -6.2     ;# Metal2 joining the two vref buses below the rings
+set tie_clear   1.0      ;# substrate ring 1 um outside the buses, ports and plates
+set tie_half    0.3      ;# ptap and Metal1 of the ring 0.6 um wide
+set cut_half    0.08     ;# one row of 0.16 um contacts along the ring
+set pad_half    0.3      ;# Metal2 to Metal4 pads of each via stack
+set bridge_half 0.5      ;# Metal5 from the dummy ring out to a via stack
 set axis        [expr {($columns + 0.5) * $pitch}]
 
 # Units of each group by bit, bit 11 the 256-unit group
@@ -279,6 +284,49 @@ rect p metal2 [expr {$bus_x(vref) - $bus_half}] [expr {$vref_link - $bus_half}] 
 set inner [expr {$columns * $pitch + $plate_half - 0.1}]
 rect p metal5 $inner [expr {-$pitch - $plate_half}] [side_x n $inner] \
     [expr {$rows * $pitch + $plate_half}]
+
+# -----------------------------------------------------------------------------
+# Substrate ring
+# -----------------------------------------------------------------------------
+
+# Ring of ptap contacts on Metal1 around both sides, their buses and ports,
+# given by the centre lines of its four edges
+set ring_left   [expr {$bus_x(11) - $bus_half - $tie_clear - $tie_half}]
+set ring_right  [side_x n $ring_left]
+set ring_bottom [expr {$port_bottom - $tie_clear - $tie_half}]
+set ring_top    [expr {$rows * $pitch + $plate_half + $tie_clear + $tie_half}]
+foreach {x1 y1 x2 y2} [list \
+        $ring_left $ring_bottom $ring_right $ring_bottom \
+        $ring_left $ring_top    $ring_right $ring_top \
+        $ring_left $ring_bottom $ring_left  $ring_top \
+        $ring_right $ring_bottom $ring_right $ring_top] {
+    foreach {layer half} [list ptap $tie_half metal1 $tie_half ptapc $cut_half] {
+        rect p $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+    }
+}
+
+# Via stacks from the ring up to Metal5 tabs of the dummy ring, which is
+# vssa, above and below the outer and centre columns of each side. Each tab
+# starts 0.1 um inside the outer edge of a dummy plate.
+set dummy_top    [expr {$rows * $pitch + $plate_half - 0.1}]
+set dummy_bottom [expr {-$pitch - $plate_half + 0.1}]
+foreach side {p n} {
+    foreach c [list 0 $centre_col [expr {$columns - 1}]] {
+        set x [expr {$c * $pitch}]
+        foreach {y edge} [list $ring_top $dummy_top $ring_bottom $dummy_bottom] {
+            foreach layer {via1 via2 via3 via4} {
+                rect $side $layer [expr {$x - $via_half}] [expr {$y - $via_half}] \
+                    [expr {$x + $via_half}] [expr {$y + $via_half}]
+            }
+            foreach layer {metal2 metal3 metal4} {
+                rect $side $layer [expr {$x - $pad_half}] [expr {$y - $pad_half}] \
+                    [expr {$x + $pad_half}] [expr {$y + $pad_half}]
+            }
+            rect $side metal5 [expr {$x - $bridge_half}] [expr {min($edge, $y - $pad_half)}] \
+                [expr {$x + $bridge_half}] [expr {max($edge, $y + $pad_half)}]
+        }
+    }
+}
 
 # -----------------------------------------------------------------------------
 # Ports, in the order of the schematic
