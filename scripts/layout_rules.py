@@ -212,26 +212,58 @@ def space_margin(shapes):
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
-def main(arguments):
-    if len(arguments) != 2:
-        raise RuleError("usage: layout_rules.py LAYOUT.gds TOP_CELL")
-    layers = kit_layers(kit_properties_path())
-    layout, cell = load_cell(arguments[0], arguments[1])
-    shapes = Shapes(layout, cell, layers)
+def cell_pairs(arguments):
+    """(GDS path, top cell) pairs from the command line."""
+    if not arguments or len(arguments) % 2:
+        raise RuleError("usage: layout_rules.py LAYOUT.gds TOP_CELL [LAYOUT.gds TOP_CELL ...]")
+    return list(zip(arguments[0::2], arguments[1::2]))
 
-    distance = tie_distance(shapes)
-    if distance is None:
-        print("rules: the layout has no N+ area outside an n-well, "
-              "so the tie distance is vacuous")
+
+def measure_cells(pairs, layers):
+    """Tie distance and space margin of each cell: (name, distance, worst space)."""
+    measured = []
+    for path, top in pairs:
+        name = top if [p for p, t in pairs if t == top] == [path] else f"{top} of {path}"
+        layout, cell = load_cell(path, top)
+        shapes = Shapes(layout, cell, layers)
+        try:
+            measured.append((name, tie_distance(shapes), space_margin(shapes)))
+        except RuleError as error:
+            raise RuleError(f"{name}: {error}")
+    return measured
+
+
+def main(arguments):
+    pairs = cell_pairs(arguments)
+    layers = kit_layers(kit_properties_path())
+    measured = measure_cells(pairs, layers)
+
+    # LU.b, the farthest of all cells; of equal figures the first name in
+    # sort order is named, so the order of the arguments changes nothing
+    judged = []
+    for name, distance, _ in measured:
+        if distance is None:
+            print(f"rules: {name} has no N+ area outside an n-well, so it adds "
+                  "nothing to the tie distance")
+        else:
+            judged.append((-distance, name))
+    if judged:
+        distance, name = min(judged)
+        distance = -distance
+        print(f"rules: worst tie distance is in {name}")
+    else:
+        print("rules: no cell has N+ area outside an n-well, so the tie distance is vacuous")
         distance = 0.0
     print(f"tie_distance_um = {distance:.3f}")
 
-    margin, rule, place = space_margin(shapes)
-    if rule is None:
+    # Wide-line spacing, the smallest margin of all cells
+    margin, name, rule, place = min((worst[0], name, worst[1] or "", worst[2] or ())
+                                    for name, _, worst in measured)
+    if not rule:
         print(f"rules: no wide line has a neighbour within {SEARCH_REACH:g} um "
-              "of its required space, so the margin is the search reach")
+              "of its required space in any cell, so the margin is the search reach")
     else:
-        print(f"rules: worst space is {rule} near ({place[0]:.3f}, {place[1]:.3f}) um")
+        print(f"rules: worst space is {rule} in {name} near ({place[0]:.3f}, {place[1]:.3f}) um")
     print(f"space_margin_um = {margin:.3f}")
     return 0
 

@@ -9,9 +9,10 @@ import tempfile
 
 import klayout.db as db
 
-HERE   = os.path.dirname(os.path.abspath(__file__))
-SCRIPT = os.path.join(HERE, "..", "..", "scripts", "layout_rules.py")
-TOP    = "top"
+HERE         = os.path.dirname(os.path.abspath(__file__))
+SCRIPT       = os.path.join(HERE, "..", "..", "scripts", "layout_rules.py")
+ARRAY_SCRIPT = os.path.join(HERE, "..", "..", "layout", "sirca_cdac.tcl")
+TOP          = "top"
 
 # Kit layer numbers, typed in from the kit's layer map
 ACTIV     = (1, 0)
@@ -38,10 +39,14 @@ MAGIC_RC      = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs
 class Drawing:
     """A one-cell layout drawn in um, written to a temporary GDS."""
 
-    def __init__(self):
+    def __init__(self, top=TOP):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(TOP)
+        self.top = self.layout.create_cell(top)
+
+    def named(self, top):
+        self.top.name = top
+        return self
 
     def box(self, layer, left, bottom, right, top, cell=None):
         index = self.layout.layer(*layer)
@@ -248,6 +253,97 @@ def check_magic_units(folder):
     return ""
 
 
+# -----------------------------------------------------------------------------
+# Several cells
+# -----------------------------------------------------------------------------
+# Cases of CASES under top names of their own, with tie distance and space margin
+CELLS = {
+    "tie_cell":   lambda: tie_far().named("tie_cell"),               # 25.000, no pair
+    "clean_cell": lambda: clean().named("clean_cell"),               #  7.000, 0.080
+    "space_cell": lambda: metal1_close().named("space_cell"),        #  none, -0.020
+    "bare_cell":  lambda: metal_only().named("bare_cell"),           #  none, no pair
+    "same_cell":  lambda: tie_far().named("same_cell"),              # 25.000, no pair
+}
+
+NO_N_PLUS = {"space_cell", "bare_cell"}
+
+# cells, tie distance and its cell, space margin and its cell
+SEVERAL = [
+    ("tie-and-clean",     ["tie_cell", "clean_cell"],   25.000, "tie_cell",   0.080, "clean_cell"),
+    ("clean-and-space",   ["clean_cell", "space_cell"],  7.000, "clean_cell", -0.020, "space_cell"),
+    ("three-cells",       ["tie_cell", "clean_cell", "space_cell"],
+                                                        25.000, "tie_cell",  -0.020, "space_cell"),
+    ("equal-ties",        ["tie_cell", "same_cell"],    25.000, "same_cell",  2.000, None),
+    ("bare-and-clean",    ["bare_cell", "clean_cell"],   7.000, "clean_cell", 0.080, "clean_cell"),
+]
+
+
+def check_several(folder, cells, distance, distance_cell, margin, margin_cell):
+    """The same worst figures and cells in the given order and reversed."""
+    paths = {cell: CELLS[cell]().write(folder, cell) for cell in cells}
+    outputs = []
+    for order in (cells, list(reversed(cells))):
+        arguments = [word for cell in order for word in (paths[cell], cell)]
+        result = run(arguments)
+        if result.returncode != 0:
+            return f"exit {result.returncode} for {' '.join(order)}: {result.stderr.strip()}"
+        try:
+            found = figures(result.stdout)
+        except ValueError as error:
+            return f"unreadable output: {error}"
+        for key, expected in (("tie_distance_um", distance), ("space_margin_um", margin)):
+            if abs(found.get(key, 99.0) - expected) > TOLERANCE:
+                return f"{key} {found.get(key)} against {expected} for {' '.join(order)}"
+        if f"worst tie distance is in {distance_cell}\n" not in result.stdout:
+            return f"tie distance not named after {distance_cell} for {' '.join(order)}"
+        if margin_cell and f" in {margin_cell} near " not in result.stdout:
+            return f"space margin not named after {margin_cell} for {' '.join(order)}"
+        if not margin_cell and VACUOUS_SPACE not in result.stdout:
+            return f"no line saying '{VACUOUS_SPACE}'"
+        for cell in cells:
+            if (cell in NO_N_PLUS) != (f"{cell} has {VACUOUS_TIE}" in result.stdout):
+                return f"the line on {cell}'s N+ area is wrong"
+        outputs.append(sorted(result.stdout.splitlines()))
+    if outputs[0] != outputs[1]:
+        return "the two orders print different lines"
+    return ""
+
+
+def check_array(folder):
+    """The drawn array beside a case: the case's tie distance, the array's space."""
+    array_folder = os.path.join(folder, "array")
+    os.makedirs(array_folder)
+    try:
+        drawn = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGIC_RC, ARRAY_SCRIPT],
+                               cwd=array_folder, capture_output=True, text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        return f"magic did not run: {error}"
+    array = os.path.join(array_folder, "sirca_cdac.gds")
+    if drawn.returncode != 0 or not os.path.isfile(array):
+        return f"magic wrote no array (exit {drawn.returncode})"
+    alone, result, problem = measure(array, "sirca_cdac")
+    if problem:
+        return problem
+    if " M5.e in sirca_cdac " not in result.stdout or VACUOUS_TIE not in result.stdout:
+        return "the array alone is not judged on M5.e with no N+ area"
+    case = CELLS["tie_cell"]().write(folder, "tie_cell")
+    for arguments in ([array, "sirca_cdac", case, "tie_cell"], [case, "tie_cell", array, "sirca_cdac"]):
+        result = run(arguments)
+        try:
+            found = figures(result.stdout)
+        except ValueError as error:
+            return f"unreadable output: {error}"
+        if result.returncode != 0:
+            return f"exit {result.returncode}: {result.stderr.strip()}"
+        if abs(found.get("tie_distance_um", 99.0) - 25.0) > TOLERANCE:
+            return f"tie_distance_um {found.get('tie_distance_um')} against 25"
+        if found.get("space_margin_um") != alone["space_margin_um"]:
+            return f"space_margin_um {found.get('space_margin_um')} against {alone['space_margin_um']} alone"
+        if "sirca_cdac has " + VACUOUS_TIE not in result.stdout:
+            return "the array's N+ line is missing"
+    return ""
+
+
 def check_failure(arguments, message, environment=None):
     result = run(arguments, environment)
     if result.returncode == 0:
@@ -289,6 +385,22 @@ def main():
         report("no-tie",         check_failure([no_tie, TOP], "no substrate tie"))
         report("wrong-kit",      check_failure([good, TOP], "layer map", wrong_kit))
         report("no-arguments",   check_failure([], "usage"))
+
+        # Several cells
+        for name, cells, distance, distance_cell, margin, margin_cell in SEVERAL:
+            report(name, check_several(folder, cells, distance, distance_cell, margin, margin_cell))
+        report("array-and-case", check_array(folder))
+        tie_cell = CELLS["tie_cell"]().write(folder, "tie_cell")
+        no_tie_cell = tie_missing().named("no_tie_cell").write(folder, "no_tie_cell")
+        report("second-missing-layout",
+               check_failure([tie_cell, "tie_cell", os.path.join(folder, "none.gds"), "none"], "no layout"))
+        report("first-missing-layout",
+               check_failure([os.path.join(folder, "none.gds"), "none", tie_cell, "tie_cell"], "no layout"))
+        report("second-missing-cell",
+               check_failure([tie_cell, "tie_cell", good, "sirca_none"], "no cell sirca_none"))
+        report("second-no-tie",
+               check_failure([tie_cell, "tie_cell", no_tie_cell, "no_tie_cell"], "no_tie_cell: the layout"))
+        report("odd-arguments",  check_failure([tie_cell, "tie_cell", good], "usage"))
 
     print(f"rules: {passed} passed, {failed} failed")
     return 1 if failed else 0
