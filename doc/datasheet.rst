@@ -280,9 +280,12 @@ sirca_refcap      20 pF of MIM on vref
    Each group's units lie symmetric about the array centre. The N side is the
    P side mirrored. Bottom plates reach their groups on Metal4 tracks spread
    under each row and Metal3 buses 0.7 um apart. The top plates run on
-   TopMetal1. The array's own sign-off (``signoff run
+   TopMetal1. A ring of ptap contacts on Metal1 surrounds both sides with
+   their buses and ports, and via stacks above and below each side tie it
+   to the dummy ring's Metal5, which is vssa, so the extraction has no
+   floating substrate node. The array's own sign-off (``signoff run
    signoff/sirca_cdac.toml``, 24 December 2026) passes DRC and LVS and
-   gives an area of 18,865 um2.
+   gives an area of 19,771 um2.
 
    The picture shows the drawn array, made by scripts/plots/array_picture.py
    from the GDS that make layout writes.
@@ -297,7 +300,7 @@ sirca_refcap      20 pF of MIM on vref
    =================================  ===========  ==========
    Top plate to                       Estimate     Extracted
    =================================  ===========  ==========
-   Ground (vssa)                      50 fF        32.0 fF
+   Ground (vssa)                      50 fF        44.6 fF
    Bottom plates beyond the units     none         182 fF
    vref                               none         0.3 fF
    =================================  ===========  ==========
@@ -308,10 +311,15 @@ sirca_refcap      20 pF of MIM on vref
    fractions of the steps, so they scale with them and keep their size in
    LSB. Coupling to the bottom plates switches with its group and adds to
    that group's weight. The weight bench measures both, and the worst group
-   differs from its nominal weight by at most 0.0233 of its tier's tolerance
+   differs from its nominal weight by at most 0.0234 of its tier's tolerance
    (row weights, extracted array). sirca_core adds 10 fF a side for the
    route from the array to the sampler and comparator, an estimate until the
    core is drawn.
+
+   Of the 44.6 fF to vssa, 12.6 fF is the top plate's share of the
+   substrate, which the ring ties to vssa. The array drawn before the ring
+   gave 32.0 fF to vssa and the same 12.6 fF to a substrate node of its own
+   (Design failures, 5.4).
 
 5.3 Area
    The table gives the area of each block. The array's figure comes from its
@@ -320,20 +328,20 @@ sirca_refcap      20 pF of MIM on vref
    are not drawn, so make area estimates them from
    their devices, each MOS finger with 0.5 um of diffusion a side and twice
    that for routing, each MIM with its 0.6 um enclosure and spacing. The same
-   estimate gives 9,173 um2 for the array against the 18,865 um2 drawn, so
-   the estimates are low by up to a factor of 2.
+   estimate gives 9,173 um2 for the array against the 19,771 um2 drawn, so
+   the estimates are low by about a factor of 2.
 
    ================  ==========  =============================
    Block             Area        Source
    ================  ==========  =============================
-   sirca_cdac        18,865 um2  drawn, array sign-off
+   sirca_cdac        19,771 um2  drawn, array sign-off
    sirca_refcap      14,496 um2  estimate from devices
    sirca_sampler     3,149 um2   estimate from devices
    sirca_bias        582 um2     estimate from devices
    sirca_comparator  561 um2     estimate from devices
    sirca_drivers     231 um2     estimate from devices
    sirca_logic       6,924 um2   routed, stock flow (4.4)
-   Total             44,808 um2
+   Total             45,714 um2
    ================  ==========  =============================
 
    The total is the sum of the table. It leaves out the space between the
@@ -341,11 +349,13 @@ sirca_refcap      20 pF of MIM on vref
    layout.
 
 5.4 Rules measured by the project
-   scripts/layout_rules.py measures two of the kit's rules on the drawn
-   array with the klayout module, as the command bench rules. The smallest
-   space beside a wide line exceeds what the kit requires by 0.26 um. The
-   array has no N+ area outside an n-well, so the LU.b figure of 0 um
-   measures nothing on it, and the script's tests carry that rule.
+   scripts/layout_rules.py measures two of the kit's rules with the
+   klayout module, as the command bench rules. It takes each drawn cell's
+   GDS with its top cell, prints the worse figure of each rule over all of
+   them and names the cell that set it. The bench gives it the drawn array.
+   The smallest space beside a wide line exceeds what the kit requires by
+   0.26 um. The array has no N+ area outside an n-well, so the LU.b figure
+   of 0 um measures nothing on it, and the script's tests carry that rule.
 
 6. Characteristics
 ------------------

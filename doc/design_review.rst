@@ -224,7 +224,7 @@ form as section 2.
      - Project rows weights and weights_mismatch in signoff/sirca_cdac.toml,
        the whole-macro row linearity_mismatch, and the planted faults
        cdac_bottom_short and driver_undersized.
-     - Met. weights 0.0233 and weights_mismatch 0.0584 of the tier
+     - Met. weights 0.0234 and weights_mismatch 0.0583 of the tier
        tolerance (array sign-off run of 24 December 2026, extracted array),
        linearity_mismatch 0.607 LSB, both faults caught.
    * - C6
@@ -238,7 +238,7 @@ form as section 2.
      - Project rows rules_substrate_tie and rules_wide_space, and the tests
        of the rule script.
      - Met. 0.26 um of wide-line margin, no N+ area in the array (sign-off run
-       of 24 December 2026, drawn array), rule tests 25 of 25 passed.
+       of 24 December 2026, drawn array), rule tests 36 of 36 passed.
    * - C7
      - The model's first block run read the plates after each strobe, when
        the input pair's evaluation kick of a large residue is on them, and

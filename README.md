@@ -83,8 +83,8 @@ runs its schematic. The datasheet gives each corner's figure.
 | comparator_noise                  | Comparator noise estimate from .noise                     | 340 uV   | 301 uV    | 39 uV     | ff_hot  | schematic       | met                   |
 | rules_substrate_tie               | Farthest N+ point from a substrate tie (LU.b)             | 20 um    | 0 um      | 20 um     | layout  | drawn array     | met, no N+            |
 | rules_wide_space                  | Space beside wide lines less the kit's space              | 0 um min | 0.26 um   | 0.26 um   | layout  | drawn array     | met                   |
-| weights                           | Worst group weight error, share of tier tolerance         | 0.1      | 0.0233    | 0.0767    | ff_hot  | extracted array | met                   |
-| weights_mismatch                  | The same with 30 mismatch samples                         | 0.1      | 0.0584    | 0.0416    | tt      | extracted array | met                   |
+| weights                           | Worst group weight error, share of tier tolerance         | 0.1      | 0.0234    | 0.0766    | ff_hot  | extracted array | met                   |
+| weights_mismatch                  | The same with 30 mismatch samples                         | 0.1      | 0.0583    | 0.0417    | tt      | extracted array | met                   |
 
 The rows from resolve_time on are the project's own, from its design review.
 `.ci/run` in a fresh clone took 28 minutes on eight cores and 76 minutes on
@@ -126,8 +126,10 @@ installed on the machine. `signoff run signoff/sirca.toml` judges the
 macro against the specification. Only a run whose last line reads SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failure is on the list of open
 items in signoff/pending. The layout rule script, which measures LU.b and the
-wide-line spacing on the drawn array, is Python on the klayout module, run by
-the interpreter in PYTHON_EXE (python3 by default). `make plots` draws the
+wide-line spacing on each drawn cell it is given and prints the worse figure
+of each rule, is Python on the klayout module, run by the interpreter in
+PYTHON_EXE (python3 by default). scripts/substrate_check.tcl fails any
+extracted netlist that holds a floating substrate node. `make plots` draws the
 datasheet's plots with matplotlib and the klayout module.
 
 ## 5 Files
