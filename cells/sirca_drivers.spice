@@ -25,7 +25,7 @@ xp bot ctl vref vref sg13_lv_pmos w={wp} l=0.13u ng={ngp}
 * little as one held at ground when the comparator's strobe kicks the top
 * plates. At twice the width the side with more plates at vref moved 7 %
 * more, and the plate difference moved by up to 0.9 mV in proportion to
-* the sides' imbalance (Design failures, 3.7).
+* the sides' imbalance (Design failures, 7.1).
 .subckt sirca_drivers ctl_p11 ctl_p10 ctl_p9 ctl_p8 ctl_p7 ctl_p6 ctl_p5 ctl_p4 ctl_p3 ctl_p2 ctl_p1 ctl_p0 ctl_n11 ctl_n10 ctl_n9 ctl_n8 ctl_n7 ctl_n6 ctl_n5 ctl_n4 ctl_n3 ctl_n2 ctl_n1 ctl_n0 botp11 botp10 botp9 botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 botn11 botn10 botn9 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 vref vssa
 xp11 ctl_p11 botp11 vref vssa sirca_driver wn=4u    wp=16u   ngn=4 ngp=8
 xp10 ctl_p10 botp10 vref vssa sirca_driver wn=2u    wp=8u    ngn=2 ngp=4

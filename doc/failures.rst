@@ -93,8 +93,9 @@ sources.
    on either side of a transition. The decks keep xtrtol 70, since the
    tighter control takes about 1.5 times as long (644, 521 and 546 s against
    393, 374 and 347 s) and the move is smaller than the linearity margin.
-   The finding stays open in the datasheet, section 10.1, until a cheaper
-   step control reproduces every code.
+   The agreement bench, which judges the model by single codes, runs its
+   transistor deck at XSPICE's own tolerance since 25 December 2026, which
+   takes 400 to 425 s a corner (`signoff sim`, one thread).
 
 3. Comparator
 -------------
@@ -405,14 +406,83 @@ sources.
    to 0.019 V common mode. At ff_hot one of three such decisions repeated
    the previous one at +0.82 mV. The model's comparator has no memory of its
    last decision. A memory term of 1.0 to 1.3 mV in a hand emulation of
-   the model gives 1 LSB at tt and ss_cold and still 2 LSB at ff_hot. The
-   row stays open, with the comparator's decision memory near ground
-   (Design failures, 3.1) and the weights' dependence on the path as its
-   causes, which a model with weights that follow the plate voltages would
-   take up.
+   the model gives 1 LSB at tt and ss_cold and still 2 LSB at ff_hot. That
+   memory term is withdrawn.
+
+   A fixture of the comparator alone, its plates at 0.015 V common mode
+   driven through 100 ohm or floating on 2.4 pF, decided correctly at
+   plus and minus 0.1 mV after a 20 mV decision of either sign at all three
+   corners (review runs of 24 December 2026, schematic). The comparator has
+   no memory at that level, and a decision memory is not the cause. The
+   decisions against the input came from the plates moving during the
+   comparator's integration window in proportion to the sides' imbalance
+   (7.1), which a reading before the strobe cannot see.
+
+   Attempt 4 widened the driver PMOS (7.1), gave the model the three kick
+   terms of its own kick block run, and ran the agreement bench's
+   transistor deck at XSPICE's own truncation tolerance instead of xtrtol
+   70 (2.5). The agreement bench then gave 1 LSB at every corner
+   (`signoff sim signoff/sirca.toml agreement`, 25 December 2026, extracted
+   array with its substrate tied, schematic comparator).
+
+   ===  ==============================================  ======  =======  ======
+   No.  Model parameters                                tt      ss_cold  ff_hot
+   ===  ==============================================  ======  =======  ======
+   4    Kick terms, driver PMOS four times the NMOS     1 LSB   1 LSB    1 LSB
+   ===  ==============================================  ======  =======  ======
 
 6.3 Inputs with a unit read as numbers
    The model side of the agreement bench read each input with a bare %f, so
    a line such as 0.330769V converted as 0.330769 and the unit passed
    unseen. Its test with a garbled inputs file caught it. A line must now
    hold one number alone, and the test passes.
+
+7. Drivers
+----------
+
+7.1 Plates moved with the sides' imbalance at the strobe
+   The whole macro at +330.8 mV showed the plate difference moving by 0.3
+   to 1.4 mV after each of the last six strobes, with the opposite sign at
+   -330.8 mV. Replays of the core block run, with the plates averaged over
+   the comparator's integration window (the kick block run of the model
+   bench, run by hand on 24 December 2026 at each corner, extracted array,
+   schematic drivers and comparator), fitted the move of the late strobes
+   to three terms. A share of the plate difference itself is harmless,
+   since it moves no decision. A term that follows the first decision
+   alone would step the transfer at mid-scale. A term in proportion to the
+   units down on P less those down on N acts as a gain error.
+
+   At the strobe the input pair's gate charge kicks both top plates by 5 mV
+   within 200 ps. The kick reaches the bottom plates, which the drivers
+   hold through their on-resistance, a plate at vref through a PMOS twice
+   the NMOS width and a plate at ground through the NMOS. The PMOS held its
+   plates more loosely, so the side with more plates at vref moved about
+   7 % more. Replays with the reference ideal at the core moved the figure
+   little, and replays with every driver ten times wider took most of it
+   away. Conversions either side of mid-scale hold nearly the same units
+   down on each side, and there the move was below 0.02 mV, so the
+   comparator has no memory of the first decision at that level.
+
+   The table gives the fitted terms for each driver size. The imbalance
+   term is given at 193.5 units, the imbalance of a conversion at
+   +330.8 mV.
+
+   ===  ===================  ========  ============  ==============  ============
+   No.  Driver PMOS          Corner    Plate share   Imbalance term  First term
+   ===  ===================  ========  ============  ==============  ============
+   0    Twice the NMOS       tt        -4.26 %       -0.826 mV       -0.016 mV
+   0    Twice the NMOS       ss_cold   -4.22 %       -0.603 mV       -0.009 mV
+   0    Twice the NMOS       ff_hot    -4.23 %       -0.778 mV       -0.009 mV
+   1    NMOS twice as wide   tt        -3.94 %       -1.291 mV       0.016 mV
+   2    Four times the NMOS  tt        -3.63 %       -0.145 mV       0.015 mV
+   2    Four times the NMOS  ss_cold   -3.72 %       -0.075 mV       0.012 mV
+   2    Four times the NMOS  ff_hot    -3.62 %       -0.014 mV       0.031 mV
+   3    Five times the NMOS  tt        -3.49 %       -0.007 mV       0.023 mV
+   3    Five times the NMOS  ss_cold   -3.62 %       0.033 mV        0.017 mV
+   3    Five times the NMOS  ff_hot    -3.49 %       0.141 mV        0.040 mV
+   ===  ===================  ========  ============  ==============  ============
+
+   Attempt 2 stands in the cell, since it keeps the imbalance term below
+   0.15 mV at every corner where attempt 3 overshoots at ff_hot. The model
+   now carries all three terms from its own kick block run, and the project
+   row kick holds the first term to 0.15 LSB.

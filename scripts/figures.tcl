@@ -35,8 +35,12 @@ proc figures::by_case {values prefix unit format {worst ""}} {
 
 proc figures::transfer {folder} {
     set rows [rows $folder codes.txt 8]
+    lassign [measure::transfer_gain $rows] gain_error low high
     return [list code_error_lsb [measure::code_error $rows] \
-                 fit_error_lsb  [format %.3f [measure::fit_error $rows]]]
+                 fit_error_lsb  [format %.3f [measure::fit_error $rows]] \
+                 gain_error_pct [format %.3f $gain_error] \
+                 input_low_v    [format %.4f $low] \
+                 input_high_v   [format %.4f $high]]
 }
 
 proc figures::unsettled {folder} {

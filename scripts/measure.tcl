@@ -120,8 +120,9 @@ proc measure::code_error {rows} {
     return $worst
 }
 
-# Largest distance of a code from the least-squares line through all of them.
-proc measure::fit_error {rows} {
+# Least-squares line through the codes, as its slope in codes a volt and its
+# code at zero input
+proc measure::transfer_line {rows} {
     set pairs [pairs $rows]
     set count [llength $pairs]
     if {$count < 3} {
@@ -141,8 +142,14 @@ proc measure::fit_error {rows} {
     }
     set slope  [expr {($count * $sxy - $sx * $sy) / $denominator}]
     set offset [expr {($sy - $slope * $sx) / $count}]
+    return [list $slope $offset]
+}
+
+# Largest distance of a code from the least-squares line through all of them.
+proc measure::fit_error {rows} {
+    lassign [transfer_line $rows] slope offset
     set worst 0.0
-    foreach pair $pairs {
+    foreach pair [pairs $rows] {
         lassign $pair x y
         set distance [expr {abs($y - ($offset + $slope * $x))}]
         if {$distance > $worst} {
@@ -150,6 +157,22 @@ proc measure::fit_error {rows} {
         }
     }
     return $worst
+}
+
+# Gain error of the fitted line against one code an LSB, in percent, and the
+# inputs at which it leaves codes 0 and 1023, in volts. The line runs through
+# the code centres, so it leaves code 0 at -0.5 and code 1023 at 1023.5, and
+# an ideal converter gives plus and minus 512 LSB, 0.8752 V.
+proc measure::transfer_gain {rows} {
+    variable lsb
+    lassign [transfer_line $rows] slope offset
+    if {$slope <= 0.0} {
+        error "the codes fall as the input rises"
+    }
+    set gain_error [expr {($slope * $lsb - 1.0) * 100.0}]
+    set low  [expr {(-0.5 - $offset) / $slope}]
+    set high [expr {(1023.5 - $offset) / $slope}]
+    return [list $gain_error $low $high]
 }
 
 # -----------------------------------------------------------------------------

@@ -106,6 +106,39 @@ test fit-sign "a dip reads as much as a bump" -body {
     format %.3f [measure::fit_error {{-0.1 500} {0.0 497} {0.1 500}}]
 } -result 2.000
 
+# Codes of eight inputs at code centres on a line of the given codes per LSB
+proc gain_rows {per_lsb} {
+    global lsb
+    set rows {}
+    foreach k {1 2 3 4 5 6 7 8} {
+        set volts [expr {(2 * $k - 9) * 64.5 * $lsb}]
+        lappend rows "$volts [expr {int(round(511.5 + $per_lsb * $volts / $lsb))}]"
+    }
+    return $rows
+}
+
+# Codes are whole, so the gain reads within a few hundredths of a percent.
+proc gain_figures {rows} {
+    lassign [measure::transfer_gain $rows] gain_error low high
+    list [format %.1f $gain_error] [format %.3f $low] [format %.3f $high]
+}
+
+test gain-ideal "ideal codes give no gain error and 0.875 V either way" -body {
+    gain_figures [transfer_rows {0 0 0 0 0 0 0 0}]
+} -result {0.0 -0.875 0.875}
+
+test gain-high "3.5 % too many codes a volt narrow the range to 0.846 V" -body {
+    gain_figures [gain_rows 1.035]
+} -result {3.5 -0.846 0.846}
+
+test gain-low "too few codes a volt widen the range" -body {
+    gain_figures [gain_rows 0.98]
+} -result {-2.0 -0.893 0.893}
+
+test gain-falling "codes that fall as the input rises fail" -body {
+    measure::transfer_gain {{-0.1 600} {0.0 500} {0.1 400}}
+} -returnCodes error -match glob -result "*fall*"
+
 test transfer-garbled "a code that is no integer fails" -body {
     measure::code_error {{0.1 5x2}}
 } -returnCodes error -match glob -result "*not 0 to 1023*"
