@@ -128,16 +128,22 @@ sirca_refcap      20 pF of MIM on vref
    sirca_core, so that the real logic runs around it. It reads a parameter
    file with the core's gain, the 12 group weights of each side, the
    unsettled share of each step, the hold droop, the comparator's offset,
-   its drift with common mode, its noise and its resolve time. Noise is drawn
-   at every decision from a fixed seed. The model counts the decisions whose
+   its drift with common mode, its noise, its resolve time and three terms
+   of the strobe's kick on the plates. Noise is drawn at every decision from
+   a fixed seed. From the second decision on, the comparator acts on the
+   plate difference as it stands over its integration window: the
+   difference before the strobe, plus a share of it, plus a term in
+   proportion to the units down on P less those down on N, plus a term with
+   the sign of the first decision. The model counts the decisions whose
    error exceeds their tier's tolerance. scripts/model_run.tcl converts a
    coherent -1 dBFS tone of 1997 cycles in 4096 codes and a ramp of 16
    conversions a code, and prints SNDR and DNL.
 
    The table gives the model's figures for parameter files of tests/cases,
-   from ``tclsh scripts/model_run.tcl FILE 1 FOLDER`` on 24 December 2026
-   (model, seed 1). DNL is the worst magnitude, and its sign comes from
-   make test-model, whose weight test checks it.
+   from ``tclsh scripts/model_run.tcl FILE 1 FOLDER`` on 24 December 2026,
+   and on 25 December 2026 for the kick (model, seed 1). DNL is the worst
+   magnitude, and its sign comes from make test-model, whose weight and kick
+   tests check it.
 
    ==================================  ==========  ==========  ===========
    Parameters                          SNDR        DNL         Expected
@@ -147,6 +153,7 @@ sirca_refcap      20 pF of MIM on vref
    Group 11 half an LSB narrow         60.40 dB    -0.500 LSB  -0.5 LSB
    Noise 0.2 LSB rms, the budget       59.17 dB    0.375 LSB   59.26 dB
    Noise 1 LSB rms                     52.14 dB    0.625 LSB
+   Kick 0.25 LSB with first decision   60.47 dB    -0.250 LSB  -0.25 LSB
    ==================================  ==========  ==========  ===========
 
    The ideal SNDR follows from a 10-bit quantiser at -1 dBFS, 61.96 dB less
@@ -170,6 +177,14 @@ sirca_refcap      20 pF of MIM on vref
                    half a cycle after it, as the logic does, and
                    once more a cycle later, and the plates are
                    read 150 ps before each strobe.
+   kick            sirca_core whole, replaying conversions of       kick_gain,
+                   +0.6, -0.6, +193.5 and -193.5 LSB. At each of    kick_imbalance,
+                   the last six strobes the plates are read 150 ps  kick_first
+                   before it and averaged over the comparator's
+                   integration window, from the integrating nodes
+                   leaving ground to the latch nodes reaching
+                   0.2 V. The move is fitted to the three terms by
+                   least squares.
    hold            The hold bench, the outermost input held 70 ns   droop
    noise           The noise bench, .noise of the comparator        noise
                    scaled to its evaluation window
@@ -181,11 +196,12 @@ sirca_refcap      20 pF of MIM on vref
    N side in the other, since the two inputs are opposite. The gain comes
    from the first decision of both, each weight from the settled plates
    before and after its step, and the unsettled share from the early strobe
-   against the late one, the worst of the first nine steps. The agreement
+   against the late one, the worst of the first nine steps. The kick's
+   first-decision term, in LSB, is the project's row kick. The agreement
    bench, ``tclsh scripts/agreement_bench.tcl``, makes the same block runs,
    converts the eight DC inputs of the conversion bench on the whole
-   transistor macro and converts the same inputs with the logic around the
-   model. Neither bench reads another's results or keeps a file between
+   transistor macro at XSPICE's own truncation tolerance, and converts the
+   same inputs with the logic around the model. Neither bench reads another's results or keeps a file between
    runs.
 
 4.3 Model figures

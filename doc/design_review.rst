@@ -269,3 +269,107 @@ form as section 2.
      - Met. 0.168 ns of setup slack at the slow corner, 0.080 ns of hold
        slack at the fast corner, no violations (routed logic, sign-off run
        of 24 December 2026).
+
+4. Review of the second landing
+-------------------------------
+
+The second landing was read netlist by netlist, and the whole macro was run
+at inputs that no bench uses, with the plates saved around every strobe
+(review runs of 24 December 2026, extracted array). Eight such inputs at
+each corner converted within 0.45 LSB of their fitted line. The review of
+the plan's layout and decision-instant sections added L1, L2 and L5. The
+table lists each case in the same form as section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - K1
+     - At +330.7 mV the plate difference moved by 0.3 to 1.4 mV within 1 ns
+       of each of the last six strobes, with the opposite sign at -330.7 mV.
+       A move that follows the first decision would step the transfer by
+       twice as much at mid-scale.
+     - Serious
+     - The move was measured before it was acted on (Design failures,
+       7.1). It follows the units down on P less those down on N, since
+       the drivers held plates at vref more loosely than plates at ground,
+       and not the first decision. The driver PMOS are now four times the
+       NMOS width.
+     - Project row kick at every corner, the first-decision term of the
+       model bench's kick block run, which replays plus and minus 0.6 LSB
+       and 193.5 LSB. The bench also prints the imbalance term.
+     - KICK_STATUS
+   * - K2
+     - The model's comparator acted on the plates 150 ps before the strobe
+       and had no term for their move after it, so agreement missed by
+       1 LSB at ff_hot. The agreement deck's codes moved by 1 LSB with its
+       time-step control.
+     - Serious
+     - The model takes the plate share, imbalance and first-decision terms
+       of the kick block run and applies them at every decision after the
+       first. The agreement deck runs at XSPICE's own truncation tolerance.
+     - Row agreement at every corner. Model test kick (a quarter LSB with
+       the first decision's sign gives DNL of -0.25 LSB at codes 511 and
+       512, and 2 LSB per 512 units moves codes at 292.5 LSB by 1.14 LSB).
+     - AGREEMENT_STATUS
+   * - K3
+     - The drawn array had no substrate contact, so its extraction held a
+       node untied_substrate with 302 fF to its nets.
+     - Moderate
+     - A ring of substrate contacts on vssa around the array (Design
+       failures, 5.4). The sign-off's netlist had tied that node to ground
+       through 1 mohm, so the benches never saw it float.
+     - The substrate check of CI, which fails on any extraction of a drawn
+       block with a substrate node that is not a port, and its tests.
+     - SUBSTRATE_STATUS
+   * - K4
+     - OPPOINT_FAILING
+     - Serious
+     - OPPOINT_FIX
+     - OPPOINT_COVER
+     - OPPOINT_STATUS
+   * - K5
+     - The eight inputs convert at 1.032 to 1.039 codes per LSB of input,
+       so the usable input is about plus and minus 0.845 V rather than
+       0.875 V, and the datasheet did not say so.
+     - Moderate
+     - The conversion and boundary benches print the gain error and the
+       inputs at which the fitted line leaves codes 0 and 1023. The
+       datasheet gives both at each corner and names the top-plate
+       parasitic as their cause.
+     - Figures gain_error_pct, input_low_v and input_high_v of the
+       conversion bench at every corner, and their measurement tests.
+     - GAIN_STATUS
+   * - L1
+     - resolve_time had 0.13 ns of margin at ss_cold while the integrating
+       and latch nodes carry about 100 fF each, so a few fF of layout
+       parasitic use the margin.
+     - Serious
+     - L1_FIX
+     - Row resolve_time of the comparator's own sign-off on its
+       extraction at every corner.
+     - L1_STATUS
+   * - L2
+     - With the comparator's layout key the offset rows simulate the
+       extraction, whose renamed devices draw new samples, so the 4.0 mV at
+       ff_hot could read above 5 mV from the redraw alone.
+     - Serious
+     - L2_FIX
+     - Rows offset and offset_corners on the extracted comparator.
+     - L2_STATUS
+   * - L5
+     - The kick was budgeted as offset drift in the last tier, while a move
+       that follows the first decision steps the transfer by 2m at
+       mid-scale.
+     - Serious
+     - 2m within 0.3 LSB at every corner, so m within 0.15 LSB, measured in
+       the core block run by replays either side of the first decision's
+       threshold. The model carries what remains (K2).
+     - Project row kick at every corner.
+     - KICK_STATUS
