@@ -47,6 +47,7 @@ test-measure:
 	tclsh tests/measure/measure.test
 	tclsh tests/measure/area.test
 	tclsh tests/measure/blocks.test
+	tclsh tests/measure/operating_point.test
 
 # Readers of the flow's reports and of the logic bench's output
 .PHONY: test-figures

@@ -916,3 +916,59 @@ proc measure::dnl {rows {codes 1024}} {
     }
     return $result
 }
+
+# -----------------------------------------------------------------------------
+# Operating point
+# -----------------------------------------------------------------------------
+
+# How ngspice reached the operating point of a run, from its log: direct
+# when Newton converged from the start, stepped after gmin or source
+# stepping, transient after the transient fallback, failed when none did.
+# The run's own mark line must follow a reached point, so a log that ends
+# early or belongs to another deck stops the figure.
+proc measure::operating_point {text mark} {
+    if {[regexp -line -nocase {transient op failed|timestep too small|could not be simulated|simulation\(s\) aborted} $text]} {
+        return failed
+    }
+    if {![regexp -line "^$mark\$" $text]} {
+        error "the log has neither an operating point failure nor the line '$mark'"
+    }
+    if {[regexp -line -nocase {transient op started} $text]} {
+        return transient
+    }
+    if {[regexp -line -nocase {starting (dynamic |true )?gmin stepping|starting source stepping} $text]} {
+        return stepped
+    }
+    return direct
+}
+
+# Inputs whose operating point was not reached directly
+proc measure::failed_points {outcomes} {
+    if {[llength $outcomes] == 0} {
+        error "no operating point runs"
+    }
+    set count 0
+    foreach outcome $outcomes {
+        if {$outcome ni {direct stepped transient failed}} {
+            error "unknown operating point outcome '$outcome'"
+        }
+        if {$outcome ne "direct"} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# The supply that a run printed as supply_end, which must be within 1% of
+# vdd, so a run that ends before the fixture's supplies are up stops the
+# figure
+proc measure::supply_end {text vdd} {
+    if {![regexp -line {^supply_end\s*=\s*(\S+)} $text -> volts]} {
+        error "the log holds no supply_end"
+    }
+    set volts [number $volts supply_end]
+    if {abs($volts - $vdd) > 0.01 * $vdd} {
+        error "the run ends with the supply at $volts V, not at $vdd V"
+    }
+    return $volts
+}
