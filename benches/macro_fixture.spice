@@ -10,14 +10,16 @@
 * needs a shunt. 1 Tohm leaks 1 pA, far below an LSB over a conversion.
 .option rshunt=1e12
 
-* Dynamic gmin stepping fails on the floating plates for some inputs at
-* reltol 1e-4, so the operating point starts from mid-rail there.
-.nodeset v(xmacro.xcore.topp)=0.5 v(xmacro.xcore.topn)=0.5
+* Every source starts at 0 V and ramps up over tpower, well before reset ends
+* at 5 ns, so the operating point is the unpowered macro, the same for every
+* input and corner. Newton did not reach the operating point of the macro
+* asleep, whose top plates float on picoamperes (Design failures, 2.6).
 
 * -----------------------------------------------------------------------------
 * Defaults, which a deck overrides after the include
 * -----------------------------------------------------------------------------
 
+.param tpower = 2n
 .param tper  = 8.3333n
 .param tedge = 100p
 .param ten   = 20n
@@ -42,9 +44,9 @@
 * Supplies and reference
 * -----------------------------------------------------------------------------
 
-vdda   vdda  0 {vdd}
-vddd   vddd  0 {vdd}
-vrefs  vref_source 0 {vref}
+vdda   vdda  0 pwl(0 0 {tpower} {vdd})
+vddd   vddd  0 pwl(0 0 {tpower} {vdd})
+vrefs  vref_source 0 pwl(0 0 {tpower} {vref})
 rref   vref_source vref 50
 
 * -----------------------------------------------------------------------------
@@ -53,8 +55,8 @@ rref   vref_source vref 50
 
 * Each input is applied half way through the conversion before its own, so
 * the source is steady at every sample edge.
-vinp_source vinp_source 0 pwl(0 {0.5+0.5*vin1} {tin2} {0.5+0.5*vin1} {tin2+tedge} {0.5+0.5*vin2} {tin3} {0.5+0.5*vin2} {tin3+tedge} {0.5+0.5*vin3} {tin4} {0.5+0.5*vin3} {tin4+tedge} {0.5+0.5*vin4} {tin5} {0.5+0.5*vin4} {tin5+tedge} {0.5+0.5*vin5} {tin6} {0.5+0.5*vin5} {tin6+tedge} {0.5+0.5*vin6} {tin7} {0.5+0.5*vin6} {tin7+tedge} {0.5+0.5*vin7} {tin8} {0.5+0.5*vin7} {tin8+tedge} {0.5+0.5*vin8})
-vinn_source vinn_source 0 pwl(0 {0.5-0.5*vin1} {tin2} {0.5-0.5*vin1} {tin2+tedge} {0.5-0.5*vin2} {tin3} {0.5-0.5*vin2} {tin3+tedge} {0.5-0.5*vin3} {tin4} {0.5-0.5*vin3} {tin4+tedge} {0.5-0.5*vin4} {tin5} {0.5-0.5*vin4} {tin5+tedge} {0.5-0.5*vin5} {tin6} {0.5-0.5*vin5} {tin6+tedge} {0.5-0.5*vin6} {tin7} {0.5-0.5*vin6} {tin7+tedge} {0.5-0.5*vin7} {tin8} {0.5-0.5*vin7} {tin8+tedge} {0.5-0.5*vin8})
+vinp_source vinp_source 0 pwl(0 0 {tpower} {0.5+0.5*vin1} {tin2} {0.5+0.5*vin1} {tin2+tedge} {0.5+0.5*vin2} {tin3} {0.5+0.5*vin2} {tin3+tedge} {0.5+0.5*vin3} {tin4} {0.5+0.5*vin3} {tin4+tedge} {0.5+0.5*vin4} {tin5} {0.5+0.5*vin4} {tin5+tedge} {0.5+0.5*vin5} {tin6} {0.5+0.5*vin5} {tin6+tedge} {0.5+0.5*vin6} {tin7} {0.5+0.5*vin6} {tin7+tedge} {0.5+0.5*vin7} {tin8} {0.5+0.5*vin7} {tin8+tedge} {0.5+0.5*vin8})
+vinn_source vinn_source 0 pwl(0 0 {tpower} {0.5-0.5*vin1} {tin2} {0.5-0.5*vin1} {tin2+tedge} {0.5-0.5*vin2} {tin3} {0.5-0.5*vin2} {tin3+tedge} {0.5-0.5*vin3} {tin4} {0.5-0.5*vin3} {tin4+tedge} {0.5-0.5*vin4} {tin5} {0.5-0.5*vin4} {tin5+tedge} {0.5-0.5*vin5} {tin6} {0.5-0.5*vin5} {tin6+tedge} {0.5-0.5*vin6} {tin7} {0.5-0.5*vin6} {tin7+tedge} {0.5-0.5*vin7} {tin8} {0.5-0.5*vin7} {tin8+tedge} {0.5-0.5*vin8})
 rinp vinp_source vinp 50
 rinn vinn_source vinn 50
 
@@ -67,7 +69,7 @@ rinn vinn_source vinn 50
 * toff2 and toff3. A deck runs one transient, since d_cosim does not come
 * back after a reset.
 vclock       clock_source  0 pulse(0 {vdd} 0 {tedge} {tedge} {tper/2-tedge} {tper})
-vclock_on    clock_on      0 pwl(0 {vdd} {tstop} {vdd} {tstop+tedge} 0 {tgo} 0 {tgo+tedge} {vdd})
+vclock_on    clock_on      0 pwl(0 0 {tpower} {vdd} {tstop} {vdd} {tstop+tedge} 0 {tgo} 0 {tgo+tedge} {vdd})
 xclock_gate  clock_gated   clock_source clock_on vddd 0 sg13g2_and2_1
 rclock       clock_gated   clk 50
 ven_source   en_source     0 pwl(0 0 {ten} 0 {ten+tedge} {vdd} {toff} {vdd} {toff+tedge} 0

@@ -13,7 +13,7 @@ Sirca operating point bench: the whole-macro fixture at one input
 .control
 save v(vdda) v(xmacro.xcore.topp) v(xmacro.xcore.topn) v(xmacro.dp) v(xmacro.dn)
 * The same time-step control as the whole-macro decks, whose transient
-* starts from this operating point. The run ends before reset does.
+* starts from this operating point. 3 ns covers the fixture's supply ramp.
 set xtrtol=70
 tran 50p 3n
 meas tran supply_end find v(vdda) at=3n

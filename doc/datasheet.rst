@@ -390,10 +390,13 @@ run, drawn by scripts/plots/transfer.py from the conversion bench's records.
    the same input, and the first code's error is printed beside it in LSB,
    taken from the comparator input at the last decisions. The first
    conversion's input error was 0.208, 0.195 and 0.447 LSB at tt, ss_cold
-   and ff_hot in the sign-off run of 24 December 2026 (extracted array). The
-   code differs only when the input lies near a code transition, and the
-   gain error of 5.2 moves the outermost input near one. Both codes agree at
-   every corner in this run.
+   and ff_hot in the sign-off run of 24 December 2026 (extracted array), and
+   0.177, 0.121 and 0.447 LSB once the fixture's supplies ramp up from 0 V,
+   since the first conversion then starts from another sleep state (signoff
+   sim of 25 December 2026, Design failures, 2.6). The code differs only
+   when the input lies near a code transition, and the gain error of 5.2
+   moves the outermost input near one. Both codes agree at every corner in
+   both runs.
 
 7.3 Resolve time
    resolve_time is 2.87 ns against 3 ns at ss_cold and 2.89 ns at the
@@ -441,10 +444,11 @@ share of its tier's tolerance.
    The whole-macro decks took 10 to 11 minutes of one thread a corner with
    the first cut. Removing the kit buffers on outputs that only the deck
    reads, setting xtrtol to 70 and a mid-rail guess for the floating top
-   plates brought them to 3 to 5 minutes (Design failures, 2.4). The table
-   gives the time of one thread of each deck before and after the change,
-   on the schematic array of 24 December 2026, and in the last sign-off run
-   with the extracted array and eight threads busy.
+   plates brought them to 3 to 5 minutes (Design failures, 2.4). A supply
+   ramp from 0 V has since replaced the mid-rail guess (Design failures,
+   2.6). The table gives the time of one thread of each deck before and
+   after the change, on the schematic array of 24 December 2026, and in the
+   last sign-off run with the extracted array and eight threads busy.
 
    ==========  ========  ========  ========  ===================
    Deck        Corner    Before    After     Extracted, loaded
@@ -501,10 +505,12 @@ share of its tier's tolerance.
 
    The sign-off notes that the operating point of the first mismatch sample
    of the conversion deck converged only through ngspice's transient
-   operating point, after gmin and source stepping failed. The deck starts
-   in sleep with floating top plates, and the first conversion after en
-   tracks its input for ten cycles, so the top plates take their charge
-   from the input before the first decision.
+   operating point, after gmin and source stepping failed. The fixture now
+   starts every source at 0 V and ramps it up, so every deck starts from the
+   unpowered macro (Design failures, 2.6). The conversion deck at tt with
+   its three mismatch samples then reaches every operating point directly
+   and gives the same codes as before (signoff sim of 25 December 2026,
+   extracted array).
 
 11. Open items
 --------------

@@ -147,8 +147,9 @@ coverage. Status gives the latest figure.
 
 The first cut was read netlist by netlist, its waveforms were looked at, and
 its corners, mismatch and run time were checked against the specification.
-The drawn array and the project's own rule script added cases C3 to C6, and
-the model and the logic flow added C7 and C8.
+The drawn array and the project's own rule script added cases C3 to C6, the
+model and the logic flow added C7 and C8, and a review of the whole-macro
+decks' operating point added C9.
 The table lists each case with its failing case, fix and coverage in the same
 form as section 2.
 
@@ -269,3 +270,16 @@ form as section 2.
      - Met. 0.168 ns of setup slack at the slow corner, 0.080 ns of hold
        slack at the fast corner, no violations (routed logic, sign-off run
        of 24 December 2026).
+   * - C9
+     - A whole-macro deck with all eight inputs at +330.8 mV, or with inputs
+       within 2.5 LSB of zero, stopped at tt without an operating point, and
+       no deck at any corner reached its operating point without gmin
+       stepping.
+     - Serious
+     - Every source of the fixture starts at 0 V and ramps up over 2 ns, so
+       the operating point is the unpowered macro (Design failures, 2.6).
+     - Project row operating_point at every corner, on 23 inputs from
+       -0.875 to +0.875 V, and its tests.
+     - Met. No input without a direct operating point at any corner,
+       against all 23 before (signoff sim of 25 December 2026, extracted
+       array). The eight conversion codes at tt did not move.

@@ -96,6 +96,99 @@ sources.
    The finding stays open in the datasheet, section 10.1, until a cheaper
    step control reproduces every code.
 
+2.6 No operating point for some inputs at tt
+   A whole-macro deck with all eight inputs at +330.8 mV stopped at tt with
+   "Transient op failed, timestep too small", and so did decks whose inputs
+   all lay within 2.5 LSB of zero. The project's row operating_point runs
+   the fixture once for each of 23 inputs from -0.875 to +0.875 V, from its
+   operating point to 3 ns, and counts the inputs whose operating point
+   ngspice did not reach directly. The table gives its outcomes on the
+   fixture as it stood and with the fix (`signoff sim signoff/sirca.toml
+   operating_point`, 25 December 2026, extracted array). The time is that of
+   one thread a corner, with two runs on the machine at once.
+
+   =======  ======  =============  =======  ======  ======  ======  ======
+   Corner   Before                                  After
+   -------  --------------------------------------  ----------------------
+   \        Direct  Gmin stepping  Stopped  Time    Direct  Failed  Time
+   =======  ======  =============  =======  ======  ======  ======  ======
+   tt       0       16             7        104 s   23      0       29 s
+   ss_cold  0       23             0        30 s    23      0       27 s
+   ff_hot   0       23             0        30 s    23      0       28 s
+   =======  ======  =============  =======  ======  ======  ======  ======
+
+   The seven inputs stopped at tt were +437.5 mV, plus and minus 330.8 mV,
+   and +0.85, -2.56, +2.0 and +3.0 mV. On each, gmin stepping, source
+   stepping and the transient fallback failed in turn and left NaN on every
+   node. No run of the old fixture reached its operating point directly.
+
+   The fixture started in sleep, where the top plates float. Their only DC
+   paths are the subthreshold currents of the off switch and its dummy and
+   the junction and gate leakage, tens to hundreds of picoamperes. A source
+   on the positive plate at tt and +330.8 mV drew 274 pA at 0 V, 32 pA at
+   50 mV and -33 pA at 100 mV, and between -80 and -410 pA from 150 to
+   700 mV, not monotonic at the tolerances of the run. Each plate's conductance is
+   therefore 1 to 5 nS at its leakage balance (68 mV at tt, 0.3 mV at
+   ss_cold, 0.11 to 0.19 V at ff_hot) and less above it, where the nodeset of
+   0.5 V started Newton. The plates were the nodes that stopped it. Held at
+   0.5 V by .ic, gmin stepping reached the point for all 32 inputs of a sweep
+   at tt that had stopped 7. The comparator's output keepers sat at their
+   metastable point in every solution at tt, dp and dn both at 0.643 V, and
+   Newton from ngspice's all-zero start failed even with both held. Fixture
+   nodesets on sample, cmp_clk, bias_en and rdy, which the logic in reset
+   defines, made it converge directly at tt and ff_hot but not at ss_cold.
+   The table lists these attempts, each on the same 32 inputs, 17 across the
+   range and 15 near zero or at plus and minus 330.8 mV (scratch copies of
+   the conversion deck of signoff sim with the kit's corner libraries, first
+   nanosecond, extracted array, 25 December 2026).
+
+   ===  ==============================================  =======  =======  =======
+   No.  Change to the fixture                           tt       ss_cold  ff_hot
+   ===  ==============================================  =======  =======  =======
+   0    As it stood                                     7 / 25   0 / 32   0 / 32
+   1    Plates held at 0.5 V by .ic                     0 / 32   0 / 32   0 / 32
+   2    As 1, keepers held at dp low and dn high        0 / 32   0 / 32   0 / 32
+   3    As 2, nodesets on sample, cmp_clk, bias_en,     0 / 0    0 / 32   0 / 0
+        rdy
+   4    Sources from 0 V, ramped over 2 ns              0 / 0    0 / 0    0 / 0
+   ===  ==============================================  =======  =======  =======
+
+   Each entry gives the inputs stopped, then those that needed gmin
+   stepping.
+
+   Every source of the fixture now starts at 0 V, and the supplies, the
+   reference, both inputs and the clock enable ramp to their values over
+   tpower, 2 ns, before reset ends at 5 ns. The operating point is the
+   unpowered macro, every node at 0 V whatever the input or corner, and the
+   transient then powers the macro up as a chip is powered. No element was
+   added between blocks. The nodeset of 0.5 V on the plates is gone, and
+   rshunt stays for the nodes that only capacitors hold. At 3 ns the plates
+   sit at 0.73 to 0.82 V, coupled up with the bottom plates as vref rises,
+   and both keepers hold 0 V. The first conversion tracks its input for ten
+   cycles and its first strobe sets the keepers, so neither start reaches a
+   code.
+
+   The table compares the whole-macro decks before and after the fix
+   (`signoff sim`, 25 December 2026, extracted array). No code and no judged
+   figure moved. The first wakeup after the start of a deck, whose residue
+   at the last decision came closer to the settled one, and the sleep
+   current of the first idle window, by 0.3 nA, did. Run times stayed within
+   6% of each other.
+
+   ==========  ========  ==================================  ==================================
+   Deck        Corner    Before                              After
+   ==========  ========  ==================================  ==================================
+   conversion  tt        44 178 311 445 578 712 845 979      the same
+   conversion  ss_cold   45 179 312 445 578 711 844 978      the same
+   conversion  ff_hot    42 176 310 444 579 712 847 981      the same
+   boundary    tt        605 418 595 428 860 163 992 31      the same
+   power       tt        95.613 uW                           95.613 uW
+   sleep       ff_hot    0.1794 uA, idle 0.169 uA            0.1794 uA, idle 0.1687 uA
+   wakeup      tt        222.14 ns, 0 LSB, input 0.208 LSB   222.14 ns, 0 LSB, input 0.177 LSB
+   wakeup      ss_cold   222.26 ns, 0 LSB, input 0.195 LSB   222.26 ns, 0 LSB, input 0.121 LSB
+   wakeup      ff_hot    222.11 ns, 0 LSB, input 0.447 LSB   222.11 ns, 0 LSB, input 0.447 LSB
+   ==========  ========  ==================================  ==================================
+
 3. Comparator
 -------------
 

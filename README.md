@@ -81,12 +81,15 @@ runs its schematic. The datasheet gives each corner's figure.
 | offset_corners                    | Comparator offset sigma, 30 samples at ss_cold and ff_hot | 5 mV     | 4.00 mV   | 1.00 mV   | ff_hot  | schematic       | met                   |
 | linearity_mismatch                | Distance from fitted line, 3 mismatch samples             | 3 LSB    | 0.607 LSB | 2.39 LSB  | tt      | extracted array | met                   |
 | comparator_noise                  | Comparator noise estimate from .noise                     | 340 uV   | 301 uV    | 39 uV     | ff_hot  | schematic       | met                   |
+| operating_point                   | Inputs of 23 without a direct operating point             | 0        | 0         | 0         | all     | extracted array | met                   |
 | rules_substrate_tie               | Farthest N+ point from a substrate tie (LU.b)             | 20 um    | 0 um      | 20 um     | layout  | drawn array     | met, no N+            |
 | rules_wide_space                  | Space beside wide lines less the kit's space              | 0 um min | 0.26 um   | 0.26 um   | layout  | drawn array     | met                   |
 | weights                           | Worst group weight error, share of tier tolerance         | 0.1      | 0.0233    | 0.0767    | ff_hot  | extracted array | met                   |
 | weights_mismatch                  | The same with 30 mismatch samples                         | 0.1      | 0.0584    | 0.0416    | tt      | extracted array | met                   |
 
 The rows from resolve_time on are the project's own, from its design review.
+The row operating_point, added after that run, gives its figure from
+`signoff sim signoff/sirca.toml operating_point` of 25 December 2026.
 `.ci/run` in a fresh clone took 28 minutes on eight cores and 76 minutes on
 two on the same day, and ended in 241 passed, 0 failed (datasheet, section
 10.2).
