@@ -329,10 +329,15 @@ table lists each case in the same form as section 2.
        block with a substrate node that is not a port, and its tests.
      - SUBSTRATE_STATUS
    * - K4
-     - OPPOINT_FAILING
+     - A whole-macro deck with all eight inputs at +330.8 mV, or with inputs
+       within 2.5 LSB of zero, stopped at tt without an operating point, and
+       no deck at any corner reached its operating point without gmin
+       stepping.
      - Serious
-     - OPPOINT_FIX
-     - OPPOINT_COVER
+     - Every source of the fixture starts at 0 V and ramps up over 2 ns, so
+       the operating point is the unpowered macro (Design failures, 2.6).
+     - Project row operating_point at every corner, on 23 inputs from
+       -0.875 to +0.875 V, and its tests.
      - OPPOINT_STATUS
    * - K5
      - The eight inputs convert at 1.032 to 1.039 codes per LSB of input,
