@@ -4,7 +4,7 @@
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/sirca.toml
-ARRAY   := signoff/sirca_cdac.toml
+BLOCKS  := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
@@ -79,9 +79,10 @@ sim: all layout
 crossings: all layout
 	tclsh scripts/crossings.tcl
 
+# The macro, then each drawn block's own configuration
 signoff: all layout
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
-	$(SIGNOFF) run $(ARRAY) -j $(JOBS)
+	for config in $(BLOCKS); do $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
 
 clean:
 	rm -rf build

@@ -116,9 +116,9 @@ make test
 ```
 
 `make signoff` runs the whole sign-off, and `make sim BENCH=settling
-CORNER=ss_cold` runs one bench at one corner. `make layout` draws the DAC
-array with Magic into build/layout, which the sign-off needs. `.ci/run` does
-what CI does.
+CORNER=ss_cold` runs one bench at one corner. `make layout` runs each drawn
+cell's Magic script in layout/ into build/layout, which the sign-off needs.
+`.ci/run` does what CI does.
 
 ## 4 Tools
 
@@ -142,11 +142,12 @@ The sources are laid out as follows.
 | Folder  | Content                                                                       |
 |---------|-------------------------------------------------------------------------------|
 | cells   | One SPICE subcircuit a block, and sirca_core, the analog top                  |
+| layout  | One Magic script a drawn cell                                                 |
 | rtl     | Conversion control, decoder, logic top and the d_cosim wrapper                |
 | model   | Real-number model of the analog core and its tone and ramp bench              |
 | flow    | Settings and constraints of the control logic in the stock OpenROAD flow      |
 | benches | ngspice decks, one a bench, and the whole-macro fixture they share            |
-| scripts | Tcl measurements, the array's Magic script, the crossings and the rule script |
+| scripts | Tcl measurements, the crossings, the substrate check and the rule script      |
 | tests   | Logic testbenches, tests of the measurements and rules, planted faults        |
 | signoff | Sign-off configuration, the specification's limits and the open items         |
 | doc     | Datasheet, design review and design failures                                  |
