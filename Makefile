@@ -22,7 +22,7 @@ include model/model.mk
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-DRAWN_CELLS := sirca_cdac
+DRAWN_CELLS := sirca_cdac sirca_comparator
 
 layout: $(DRAWN_CELLS:%=build/layout/%.gds)
 

@@ -25,7 +25,8 @@ xclockn    clock_b cmp_clk vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 xgateoff   tail_gate cmp_clk vdda vdda sg13_lv_pmos w=2u   l=0.13u
 xgateonn   tail_gate cmp_clk vbp  vssa sg13_lv_nmos w=2u   l=0.13u
 xgateonp   tail_gate clock_b vbp  vdda sg13_lv_pmos w=2u   l=0.13u
-xbalanceoff balance  clock_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u
+* 0.5 um is the narrowest finger whose gate contact clears its drain contact.
+xbalanceoff balance  clock_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 xbalanceon balance   cmp_clk tail_gate vssa sg13_lv_nmos w=2u l=0.13u
 xbalance   balance vssa cap_cmim w=10u l=10u
 
@@ -46,6 +47,9 @@ xtail      tail tail_gate vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4
 * latch PMOS.
 xinputp    integrate_p inp tail tail sg13_lv_pmos w=24u l=0.3u ng=6
 xinputn    integrate_n inn tail tail sg13_lv_pmos w=24u l=0.3u ng=6
+* A dummy finger at each end of the pair, every terminal on the tail node
+xdummyl    tail tail tail tail sg13_lv_pmos w=4u l=0.3u
+xdummyr    tail tail tail tail sg13_lv_pmos w=4u l=0.3u
 
 * -----------------------------------------------------------------------------
 * Integrating capacitance
@@ -149,16 +153,4 @@ xreadyn4   ready_n     dn    vssa        vssa sg13_lv_nmos w=0.6u l=0.13u
 xrdyp      rdy ready_b vdda vdda sg13_lv_pmos w=1u   l=0.13u
 xrdyn      rdy ready_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 
-* -----------------------------------------------------------------------------
-* Wire and well loads
-* -----------------------------------------------------------------------------
-
-* The tail node carries the n-well of the pair and latch PMOS, about 125 um2
-* and 50 um of edge.
-xwtail     tail        vssa cparasitic c=32f
-xwintp     integrate_p vssa cparasitic c=3f
-xwintn     integrate_n vssa cparasitic c=3f
-xwlatp     latch_p     vssa cparasitic c=2f
-xwlatn     latch_n     vssa cparasitic c=2f
-xwgate     tail_gate   vssa cparasitic c=3f
 .ends sirca_comparator

@@ -247,6 +247,76 @@ sources.
    The longer latch PMOS cost 0.19 ns for 1 LSB at ss_cold, which the row
    resolve_lsb (3.5) still misses.
 
+3.7 Resolve time of the drawn comparator
+   Before the comparator was drawn, its resolve time at ss_cold was
+   2.874 ns against the 3 ns of resolve_time. The resolve deck of `signoff
+   sim signoff/sirca.toml resolve --corner ss_cold` was run again with one
+   capacitor to vssa added to one node, or to both nodes of a pair (24
+   December 2026, schematic with its estimated wire loads). The table gives
+   the worst 50 and 125 mV strobe and the strobes decided against the input.
+
+   ================  ========  ========  ===========  ===============
+   Node              +5 fF     +10 fF    ns per fF    Wrong decisions
+   ================  ========  ========  ===========  ===============
+   None              2.874 ns  2.874 ns  none         0
+   tail              2.904 ns  2.934 ns  0.006        0
+   integrate_p       2.879 ns  2.879 ns  0.001        4
+   integrate_n       2.984 ns  3.089 ns  0.022        4
+   latch_p           2.994 ns  3.104 ns  0.024        4
+   latch_n           2.814 ns  2.794 ns  none         4
+   Both integrating  2.984 ns  3.094 ns  0.022 each   0
+   Both latch        2.924 ns  3.004 ns  0.013 each   0
+   ================  ========  ========  ===========  ===============
+
+   A load on one side acts as an offset, and 5 fF of difference already
+   turned all four 1 LSB strobes. More tail current did not win margin. A
+   tail of 24 um gave 2.834 ns and one of 28 um 2.839 ns (same deck and
+   date), so the tail stays at 20 um.
+
+   The 0.126 ns left were shared into a capacitance budget for the wiring
+   of each node on the extraction, at the worse measured sensitivity. The
+   table lists it beside the extraction of the drawn cell (`signoff extract
+   signoff/sirca_comparator.toml`, 24 December 2026, wiring capacitance
+   only, all couplings summed).
+
+   =============  =========  ========  =========
+   Node           Estimate   Budget    Extracted
+   =============  =========  ========  =========
+   tail           32 fF      37 fF     34.7 fF
+   integrate_p    3 fF       5.5 fF    18.2 fF
+   integrate_n    3 fF       5.5 fF    18.4 fF
+   latch_p        2 fF       5 fF      9.2 fF
+   latch_n        2 fF       5 fF      9.4 fF
+   =============  =========  ========  =========
+
+   The budget also holds each pair of nodes within 0.5 fF of each other,
+   a tenth of the difference that turned the 1 LSB strobes. The drawn cell
+   missed resolve_time in each attempt below (`signoff sim
+   signoff/sirca_comparator.toml resolve --corner ss_cold`, 24 December
+   2026, extracted layout).
+
+   ===  ==================================================  ========  ===========  ========  ========  ======
+   No.  Layout                                              tail      integrate    latch     ss_cold   Wrong
+   ===  ==================================================  ========  ===========  ========  ========  ======
+   1    Sense inverters in the logic rows, contacts on      45.7 fF   21.5, 22.6   17.6,     3.809 ns  4
+        Metal1 and Metal2 along each finger                                        18.9
+   2    Sense inverters beside the latch, contacts on       33.3 fF   17.1, 20.9   9.2, 9.4  3.523 ns  4
+        Metal1 only, pair fingers 0.4 um apart
+   3    As 2, tail track between the integrating tracks,    34.7 fF   18.2, 18.4   9.2, 9.4  3.498 ns  4
+        their stubs equally long
+   ===  ==================================================  ========  ===========  ========  ========  ======
+
+   Each finger of the input pair faces its source on Metal1 along its whole
+   width, and its drain stub runs beside the source stubs to the tracks, so
+   the integrating nodes carry 10.4 fF to the tail alone. In attempt 3 the
+   four 1 LSB strobes all decide low although the nodes of each pair agree
+   within 0.2 fF. The cross couplings still differ: integrate_p to latch_n
+   1.28 fF against 0.88 fF for integrate_n to latch_p, and inn to tail
+   4.14 fF against 2.27 fF for inp. The sign-off of attempt 3 (`signoff run
+   signoff/sirca_comparator.toml -j 2`, 24 December 2026) passes drc, lvs
+   and its planted fault, and gives 1.973, 3.498 and 1.414 ns at tt,
+   ss_cold and ff_hot, so resolve_time stays open at ss_cold.
+
 4. Logic
 --------
 
