@@ -41,15 +41,16 @@ xbalance   balance vssa cap_cmim w=10u l=10u
 xtail      tail tail_gate vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4
 
 * Wells on the tail node. L = 0.3 um has the lowest threshold at ss_cold per
-* unit of gate capacitance, which sets the speed at 0.5 V common mode. Six
-* 4 um fingers rather than five: the wider pair lowers its own mismatch and
-* the noise, and resolves 50 mV at ss_cold sooner, which pays for the longer
-* latch PMOS.
-xinputp    integrate_p inp tail tail sg13_lv_pmos w=24u l=0.3u ng=6
-xinputn    integrate_n inn tail tail sg13_lv_pmos w=24u l=0.3u ng=6
+* unit of gate capacitance, which sets the speed at 0.5 V common mode. 24 um
+* rather than 20: the wider pair lowers its own mismatch and the noise, and
+* resolves 50 mV at ss_cold sooner, which pays for the longer latch PMOS.
+* Eight 3 um fingers, drawn as pairs that share their drain, halve the
+* drain diffusion on the integrating nodes.
+xinputp    integrate_p inp tail tail sg13_lv_pmos w=24u l=0.3u ng=8
+xinputn    integrate_n inn tail tail sg13_lv_pmos w=24u l=0.3u ng=8
 * A dummy finger at each end of the pair, every terminal on the tail node
-xdummyl    tail tail tail tail sg13_lv_pmos w=4u l=0.3u
-xdummyr    tail tail tail tail sg13_lv_pmos w=4u l=0.3u
+xdummyl    tail tail tail tail sg13_lv_pmos w=3u l=0.3u
+xdummyr    tail tail tail tail sg13_lv_pmos w=3u l=0.3u
 
 * -----------------------------------------------------------------------------
 * Integrating capacitance
@@ -57,8 +58,8 @@ xdummyr    tail tail tail tail sg13_lv_pmos w=4u l=0.3u
 
 * PMOS capacitors to vdda: inverted, about 60 fF, while an integrating node is
 * below vdda - |Vtp| and depleted above it. The integration phase therefore
-* lasts long enough for the noise budget, while the climb to vdda that
-* regeneration needs at ss_cold sees little of it.
+* lasts long enough for the offset and noise budgets, while the climb to vdda
+* that regeneration needs at ss_cold sees little of it.
 xintcp     vdda integrate_p vdda vdda sg13_lv_pmos w=2.5u l=2u
 xintcn     vdda integrate_n vdda vdda sg13_lv_pmos w=2.5u l=2u
 

@@ -4,14 +4,19 @@
 
 # Run by Magic in batch from build/layout/sirca_comparator, which receives
 # sirca_comparator.gds and the .mag files. Devices stand in rows, each
-# centred on the input pair's axis at x = 0. Every row has a channel of
-# Metal3 tracks below it for sources and drains, reached by Metal2 stubs,
-# and one above it for gates, reached by Metal1 and Metal2 risers. Metal4
-# spines join a net's tracks in different channels. Right-hand devices of
-# the analog rows are mirror images of the left-hand ones. The generators
-# draw contact columns on Metal1 only, and each stub leaves from a Via1 at
-# the foot of its column, so that drain and source do not also face each
-# other on Metal2 along the finger.
+# centred on the input pair's axis at x = 0, the right half of each analog
+# row the mirror image of the left half. Every row has a channel of Metal3
+# tracks below it and one above it, reached by Metal2 stubs from Via1 at the
+# foot or the head of a contact column. Columns on the row's tap net join
+# the tap strip on Metal1. Metal4 spines join a net's tracks in different
+# channels.
+#
+# A p net and its n twin share their tracks mirror-wise: a track named a|b
+# carries a left of the axis and b right of it, and a pair named a/b
+# carries a on the first track and b on the second left of the axis, the
+# other way round right of it. A pair crosses over at the axis, one net on
+# Metal4 and the other on Metal2, so that every wire of the p half has its
+# mirror image on the n half.
 
 drc off
 snap internal
@@ -23,10 +28,11 @@ snap internal
 set gap          0.4   ;# diffusion to diffusion beside each other in a row
 set side_gap     2.0   ;# from a row's matched core to its other devices
 set track_pitch  0.55  ;# Metal3 0.3 um wide, 0.25 um apart
-set pair_pitch   0.9   ;# wider under the pair, whose drain tracks run its length
+set wide_pitch   0.8   ;# 0.5 um apart for the integrating and latch nodes
 set track_half   0.15
 set spine_half   0.15  ;# Metal4 spines 0.3 um wide
 set via_half     0.1   ;# every via drawn 0.2 um, one cut
+set cross_x      0.5   ;# crossover legs either side of the axis
 set tap_space    0.45  ;# diffusion to tap, over the 0.33 um of pSD.i
 set tap_half     0.2   ;# tap diffusion 0.4 um tall
 set well_margin  0.6   ;# n-well beyond diffusion and taps
@@ -38,77 +44,73 @@ set ring_half    0.25
 # Devices
 # -----------------------------------------------------------------------------
 
-# name type width length fingers drain gate source. Finger widths; a device
-# split into fingers here is one device in the schematic, merged by LVS.
+# name type width length fingers even odd gate. Finger widths; the even
+# contact columns, counted from the device's outer side, carry the first
+# net. A device split here is one device in the schematic, merged by LVS.
+# The pair's blocks of two fingers share their drain column, ABBA BAAB.
 set devices {
-    dummyl    p 4    0.3  1 tail         tail         tail
-    inputp1   p 4    0.3  1 integrate_p  inp          tail
-    inputn1   p 4    0.3  1 integrate_n  inn          tail
-    inputn2   p 4    0.3  1 integrate_n  inn          tail
-    inputp2   p 4    0.3  1 integrate_p  inp          tail
-    inputp3   p 4    0.3  1 integrate_p  inp          tail
-    inputn3   p 4    0.3  1 integrate_n  inn          tail
-    inputn4   p 4    0.3  1 integrate_n  inn          tail
-    inputp4   p 4    0.3  1 integrate_p  inp          tail
-    inputp5   p 4    0.3  1 integrate_p  inp          tail
-    inputn5   p 4    0.3  1 integrate_n  inn          tail
-    inputn6   p 4    0.3  1 integrate_n  inn          tail
-    inputp6   p 4    0.3  1 integrate_p  inp          tail
-    dummyr    p 4    0.3  1 tail         tail         tail
-    latchpp1  p 1.25 0.15 1 latch_p      latch_n      integrate_n
-    latchpn1  p 1.25 0.15 1 latch_n      latch_p      integrate_p
-    latchpn2  p 1.25 0.15 1 latch_n      latch_p      integrate_p
-    latchpp2  p 1.25 0.15 1 latch_p      latch_n      integrate_n
-    intcp     p 2.5  2    1 vdda         integrate_p  vdda
-    tail      p 5    0.5  4 tail         tail_gate    vdda
-    intcn     p 2.5  2    1 vdda         integrate_n  vdda
-    clockp    p 1    0.13 1 clock_b      cmp_clk      vdda
-    gateoff   p 2    0.13 1 tail_gate    cmp_clk      vdda
-    gateonp   p 2    0.13 1 tail_gate    clock_b      vbp
-    resetip   n 0.5  0.13 1 integrate_p  clock_b      vssa
-    resetlp   n 0.5  0.13 1 latch_p      clock_b      vssa
-    latchnp   n 0.5  0.4  1 latch_p      latch_n      vssa
-    latchnn   n 0.5  0.4  1 latch_n      latch_p      vssa
-    resetln   n 0.5  0.13 1 latch_n      clock_b      vssa
-    resetin   n 0.5  0.13 1 integrate_n  clock_b      vssa
-    clockn    n 0.5  0.13 1 clock_b      cmp_clk      vssa
-    gateonn   n 2    0.13 1 tail_gate    cmp_clk      vbp
-    balanceon n 2    0.13 1 balance      cmp_clk      tail_gate
-    balanceof n 0.5  0.13 1 balance      clock_b      vssa
-    sensepn   n 0.6  0.13 1 sense_p      latch_p      vssa
-    setpn     n 0.6  0.13 1 set_p        sense_p      vssa
-    keeppn1   n 0.5  0.13 1 keep_p_b     set_p        vssa
-    keeppn2   n 0.5  0.13 1 keep_p_b     dp           keep_p_mid
-    keeppn3   n 0.5  0.13 1 keep_p_mid   sense_n      vssa
-    dpn       n 1    0.13 1 dp           keep_p_b     vssa
-    readyn2   n 0.6  0.13 1 ready_p      dp           vssa
-    readyn1   n 0.6  0.13 1 ready_b      set_p        ready_p
-    rdyn      n 0.5  0.13 1 rdy          ready_b      vssa
-    readyn3   n 0.6  0.13 1 ready_b      set_n        ready_n
-    readyn4   n 0.6  0.13 1 ready_n      dn           vssa
-    dnn       n 1    0.13 1 dn           keep_n_b     vssa
-    keepnn3   n 0.5  0.13 1 keep_n_mid   sense_p      vssa
-    keepnn2   n 0.5  0.13 1 keep_n_b     dn           keep_n_mid
-    keepnn1   n 0.5  0.13 1 keep_n_b     set_n        vssa
-    setnn     n 0.6  0.13 1 set_n        sense_n      vssa
-    sensenn   n 0.6  0.13 1 sense_n      latch_n      vssa
-    sensepp   p 1.5  0.13 1 sense_p      latch_p      vdda
-    setpp     p 1.5  0.13 1 set_p        sense_p      vdda
-    keeppp1   p 1.5  0.13 1 keep_p_stack set_p        vdda
-    keeppp2   p 1.5  0.13 1 keep_p_b     dp           keep_p_stack
-    keeppp3   p 1.5  0.13 1 keep_p_b     sense_n      keep_p_stack
-    dpp       p 2    0.13 1 dp           keep_p_b     vdda
-    readyp1   p 1.2  0.13 1 ready_stack  set_p        vdda
-    readyp2   p 1.2  0.13 1 ready_stack  dp           vdda
-    rdyp      p 1    0.13 1 rdy          ready_b      vdda
-    readyp3   p 1.2  0.13 1 ready_b      set_n        ready_stack
-    readyp4   p 1.2  0.13 1 ready_b      dn           ready_stack
-    dnp       p 2    0.13 1 dn           keep_n_b     vdda
-    keepnp3   p 1.5  0.13 1 keep_n_b     sense_p      keep_n_stack
-    keepnp2   p 1.5  0.13 1 keep_n_b     dn           keep_n_stack
-    keepnp1   p 1.5  0.13 1 keep_n_stack set_n        vdda
-    setnp     p 1.5  0.13 1 set_n        sense_n      vdda
-    sensenp   p 1.5  0.13 1 sense_n      latch_n      vdda
+    dummyl    p 3    0.3  1 tail         tail         tail
+    inputp1   p 3    0.3  2 tail         integrate_p  inp
+    inputn1   p 3    0.3  2 tail         integrate_n  inn
+    inputn2   p 3    0.3  2 tail         integrate_n  inn
+    inputp2   p 3    0.3  2 tail         integrate_p  inp
+    inputn3   p 3    0.3  2 tail         integrate_n  inn
+    inputp3   p 3    0.3  2 tail         integrate_p  inp
+    inputp4   p 3    0.3  2 tail         integrate_p  inp
+    inputn4   p 3    0.3  2 tail         integrate_n  inn
+    dummyr    p 3    0.3  1 tail         tail         tail
+    latchpp   p 1.25 0.15 2 integrate_n  latch_p      latch_n
+    latchpn   p 1.25 0.15 2 integrate_p  latch_n      latch_p
+    intcp     p 2.5  2    1 vdda         vdda         integrate_p
+    tail      p 5    0.5  4 tail         vdda         tail_gate
+    intcn     p 2.5  2    1 vdda         vdda         integrate_n
+    clockp    p 1    0.13 1 clock_b      vdda         cmp_clk
+    gateoff   p 2    0.13 1 tail_gate    vdda         cmp_clk
+    gateonp   p 2    0.13 1 tail_gate    vbp          clock_b
+    resetip   n 0.5  0.13 1 integrate_p  vssa         clock_b
+    resetlp   n 0.5  0.13 1 latch_p      vssa         clock_b
+    sensepn   n 0.6  0.13 1 sense_p      vssa         latch_p
+    latchnp   n 0.5  0.4  1 latch_p      vssa         latch_n
+    latchnn   n 0.5  0.4  1 latch_n      vssa         latch_p
+    sensenn   n 0.6  0.13 1 sense_n      vssa         latch_n
+    resetln   n 0.5  0.13 1 latch_n      vssa         clock_b
+    resetin   n 0.5  0.13 1 integrate_n  vssa         clock_b
+    clockn    n 0.5  0.13 1 clock_b      vssa         cmp_clk
+    gateonn   n 2    0.13 1 tail_gate    vbp          cmp_clk
+    balanceon n 2    0.13 1 balance      tail_gate    cmp_clk
+    balanceof n 0.5  0.13 1 balance      vssa         clock_b
+    sensepp   p 1.5  0.13 1 sense_p      vdda         latch_p
+    sensenp   p 1.5  0.13 1 sense_n      vdda         latch_n
+    setpn     n 0.6  0.13 1 set_p        vssa         sense_p
+    keeppn1   n 0.5  0.13 1 keep_p_b     vssa         set_p
+    keeppn2   n 0.5  0.13 1 keep_p_b     keep_p_mid   dp
+    keeppn3   n 0.5  0.13 1 keep_p_mid   vssa         sense_n
+    dpn       n 1    0.13 1 dp           vssa         keep_p_b
+    readyn2   n 0.6  0.13 1 ready_p      vssa         dp
+    readyn1   n 0.6  0.13 1 ready_b      ready_p      set_p
+    rdyn      n 0.5  0.13 1 rdy          vssa         ready_b
+    readyn3   n 0.6  0.13 1 ready_b      ready_n      set_n
+    readyn4   n 0.6  0.13 1 ready_n      vssa         dn
+    dnn       n 1    0.13 1 dn           vssa         keep_n_b
+    keepnn3   n 0.5  0.13 1 keep_n_mid   vssa         sense_p
+    keepnn2   n 0.5  0.13 1 keep_n_b     keep_n_mid   dn
+    keepnn1   n 0.5  0.13 1 keep_n_b     vssa         set_n
+    setnn     n 0.6  0.13 1 set_n        vssa         sense_n
+    setpp     p 1.5  0.13 1 set_p        vdda         sense_p
+    keeppp1   p 1.5  0.13 1 keep_p_stack vdda         set_p
+    keeppp2   p 1.5  0.13 1 keep_p_b     keep_p_stack dp
+    keeppp3   p 1.5  0.13 1 keep_p_b     keep_p_stack sense_n
+    dpp       p 2    0.13 1 dp           vdda         keep_p_b
+    readyp1   p 1.2  0.13 1 ready_stack  vdda         set_p
+    readyp2   p 1.2  0.13 1 ready_stack  vdda         dp
+    rdyp      p 1    0.13 1 rdy          vdda         ready_b
+    readyp3   p 1.2  0.13 1 ready_b      ready_stack  set_n
+    readyp4   p 1.2  0.13 1 ready_b      ready_stack  dn
+    dnp       p 2    0.13 1 dn           vdda         keep_n_b
+    keepnp3   p 1.5  0.13 1 keep_n_b     keep_n_stack sense_p
+    keepnp2   p 1.5  0.13 1 keep_n_b     keep_n_stack dn
+    keepnp1   p 1.5  0.13 1 keep_n_stack vdda         set_n
+    setnp     p 1.5  0.13 1 set_n        vdda         sense_n
 }
 
 # -----------------------------------------------------------------------------
@@ -116,13 +118,12 @@ set devices {
 # -----------------------------------------------------------------------------
 
 # name well tap core side; the core is centred on the axis and its right
-# half mirrored, the side devices follow it on the right. Each channel lists
-# its nets from the row outwards.
+# half mirrored, the side devices follow it on the right.
 set rows {
     supply  vdda vdda {intcp tail intcn} {clockp gateoff gateonp}
-    pair    tail tail {dummyl inputp1 inputn1 inputn2 inputp2 inputp3 inputn3
-                       inputn4 inputp4 inputp5 inputn5 inputn6 inputp6 dummyr} {}
-    latch   tail tail {latchpp1 latchpn1 latchpn2 latchpp2} {}
+    pair    tail tail {dummyl inputp1 inputn1 inputn2 inputp2
+                       inputn3 inputp3 inputp4 inputn4 dummyr} {}
+    latch   tail tail {latchpp latchpn} {}
     reset   {}   vssa {resetip resetlp sensepn latchnp latchnn sensenn resetln resetin}
                       {clockn gateonn balanceon balanceof}
     sense   vdda vdda {sensepp sensenp} {}
@@ -132,33 +133,44 @@ set rows {
                        readyp3 readyp4 dnp keepnp3 keepnp2 keepnp1 setnp} {}
 }
 
-array set sd_tracks {
-    supply {tail vdda tail_gate clock_b vbp}
-    pair   {integrate_p tail integrate_n}
-    latch  {latch_p latch_n integrate_p tail integrate_n}
-    reset  {latch_p latch_n integrate_p vssa integrate_n sense_p sense_n clock_b tail_gate vbp balance}
-    sense  {sense_p sense_n vdda}
-    logicn {vssa set_p keep_p_b keep_p_mid dp ready_p ready_b rdy ready_n dn
-            keep_n_mid keep_n_b set_n}
-    logicp {vdda set_p keep_p_stack keep_p_b dp ready_stack ready_b rdy dn
-            keep_n_b keep_n_stack set_n}
-}
-array set gate_tracks {
-    supply {integrate_p integrate_n tail_gate cmp_clk clock_b}
-    pair   {inp inn tail}
-    latch  {latch_n latch_p}
-    reset  {latch_n latch_p clock_b cmp_clk}
-    sense  {latch_n latch_p}
-    logicn {sense_p set_p dp sense_n keep_p_b ready_b set_n dn keep_n_b}
-    logicp {sense_p set_p dp sense_n keep_p_b ready_b set_n dn keep_n_b}
+# Rows whose middle devices leave room for a crossover at the axis
+array set axis_gap {
+    latch 2.4
+    reset 2.4
 }
 
-# Metal4 spine of each net that joins channels, x in um. The integrating and
-# latch nodes take mirrored spines beside the axis.
+# Tracks below each row (sd) and above it (gate), from the row outwards.
+# Nets that a row has on no track of its own reach the tracks above it, or
+# those of the row below. The pair's drains thus rise to the integrating
+# tracks above it, which the latch sources reach from above.
+array set sd_tracks {
+    supply {tail vdda tail_gate clock_b vbp}
+    pair   {tail}
+    latch  {tail}
+    reset  {latch_p|latch_n integrate_p|integrate_n sense_p|sense_n vssa clock_b
+            tail_gate vbp balance}
+    sense  {sense_p|sense_n vdda}
+    logicn {vssa set_p|set_n keep_p_b|keep_n_b keep_p_mid|keep_n_mid dp|dn
+            ready_p|ready_n ready_b rdy}
+    logicp {vdda set_p|set_n keep_p_stack|keep_n_stack keep_p_b|keep_n_b dp|dn
+            ready_stack ready_b rdy}
+}
+array set gate_tracks {
+    supply {integrate_p|integrate_n tail_gate cmp_clk clock_b}
+    pair   {inp/inn integrate_p/integrate_n}
+    latch  {latch_p/latch_n}
+    reset  {clock_b latch_n/latch_p cmp_clk}
+    sense  {latch_p|latch_n}
+    logicn {ready_b sense_p/sense_n set_p|set_n dp|dn keep_p_b|keep_n_b}
+    logicp {ready_b sense_n/sense_p set_p|set_n dp|dn keep_p_b|keep_n_b}
+}
+array set pitches [list gate,pair $wide_pitch gate,latch $wide_pitch]
+
+# Metal4 spine of each net that joins channels, x in um
 array set spines {
     vdda         {-24 24}
     vssa         {-25 25}
-    tail         {0}
+    tail         {-2.5 2.5}
     integrate_p  {-3.2}
     integrate_n  {3.2}
     latch_p      {-1.6}
@@ -175,8 +187,8 @@ array set spines {
     keep_n_b     {12.0}
     dp           {-7.0}
     dn           {7.0}
-    ready_b      {0.5}
-    rdy          {-0.5}
+    ready_b      {1.2}
+    rdy          {-1.2}
 }
 
 # -----------------------------------------------------------------------------
@@ -200,6 +212,13 @@ proc via {layer x y} {
     }
     rect $layer [expr {$x - $via_half}] [expr {$y - $via_half}] \
         [expr {$x + $via_half}] [expr {$y + $via_half}]
+}
+
+# Vertical wire of a stub, ending 0.05 um beyond the vias at both ends
+proc stub {layer x y1 y2 {half 0.1}} {
+    global via_half
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $via_half - 0.05}] \
+        [expr {$x + $half}] [expr {max($y1, $y2) + $via_half + 0.05}]
 }
 
 # Finger pitch of the generators: gate, two 0.11 um gaps, 0.16 um contact
@@ -228,32 +247,116 @@ proc device_cell {type w l nf} {
 }
 
 # -----------------------------------------------------------------------------
+# Tracks
+# -----------------------------------------------------------------------------
+
+# Lay out a channel's tracks from y0 on, in direction dir, and record for
+# each net its track left (L) and right (R) of the axis.
+proc lay_tracks {channel entries y0 step dir} {
+    global slot whole crossings
+    set i 0
+    foreach entry $entries {
+        set y [expr {$y0 + $dir * $i * $step}]
+        if {[string first / $entry] >= 0} {
+            lassign [split $entry /] a b
+            set next [expr {$y + $dir * $step}]
+            set slot($channel,$a,L) $y
+            set slot($channel,$a,R) $next
+            set slot($channel,$b,L) $next
+            set slot($channel,$b,R) $y
+            lappend crossings($channel) $a $b
+            incr i 2
+        } elseif {[string first | $entry] >= 0} {
+            lassign [split $entry |] a b
+            set slot($channel,$a,L) $y
+            set slot($channel,$b,R) $y
+            incr i
+        } else {
+            set slot($channel,$entry,L) $y
+            set slot($channel,$entry,R) $y
+            set whole($channel,$entry) 1
+            incr i
+        }
+    }
+    return $i
+}
+
+proc side {x} {
+    return [expr {$x < 0 ? "L" : "R"}]
+}
+
+proc on_channel {channel net} {
+    global slot
+    return [expr {[info exists slot($channel,$net,L)] || [info exists slot($channel,$net,R)]}]
+}
+
+proc track {channel net x} {
+    global slot
+    set key $channel,$net,[side $x]
+    if {![info exists slot($key)]} {
+        error "$net has no track in $channel at x = $x"
+    }
+    return $slot($key)
+}
+
+# Points of each net on each track: stubs, spines, taps and crossovers
+proc reach {channel net x} {
+    global extent whole
+    set part [expr {[info exists whole($channel,$net)] ? "W" : [side $x]}]
+    set key $channel,$net,$part
+    if {[info exists extent($key)]} {
+        lassign $extent($key) a b
+        set extent($key) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        set extent($key) [list $x $x]
+    }
+}
+
+# Stub from a Via1 at (x, y) to the net's track in a channel
+proc stub_to {channel net x y} {
+    set ty [track $channel $net $x]
+    via via1 $x $y
+    stub metal2 $x $y $ty
+    via via2 $x $ty
+    reach $channel $net $x
+}
+
+# -----------------------------------------------------------------------------
 # Placement
 # -----------------------------------------------------------------------------
 
-foreach {name type w l nf d g s} $devices {
-    set device($name) [list $type $w $l $nf $d $g $s]
+foreach {name type w l nf even odd g} $devices {
+    set device($name) [list $type $w $l $nf $even $odd $g]
 }
 
 # x of each device's centre and whether it is mirrored
 foreach {row well tap core side} $rows {
+    set middle [expr {[info exists axis_gap($row)] ? $axis_gap($row) : $gap}]
+    set count [llength $core]
     set width 0
+    set k 0
     foreach name $core {
         lassign $device($name) type w l nf
-        set width [expr {$width + 2 * [half_width $l $nf] + $gap}]
+        set width [expr {$width + 2 * [half_width $l $nf]}]
+        if {$k > 0} {
+            set width [expr {$width + ($k == $count / 2 && $count % 2 == 0 ? $middle : $gap)}]
+        }
+        incr k
     }
-    set x [expr {-($width - $gap) / 2.0}]
-    set count [llength $core]
+    set x [expr {-$width / 2.0}]
     set k 0
     foreach name $core {
         lassign $device($name) type w l nf
         set half [half_width $l $nf]
+        if {$k > 0} {
+            set x [expr {$x + ($k == $count / 2 && $count % 2 == 0 ? $middle : $gap)}]
+        }
         set centre($name) [expr {$x + $half}]
         set mirrored($name) [expr {$k >= $count / 2.0}]
-        set x [expr {$x + 2 * $half + $gap}]
+        set x [expr {$x + 2 * $half}]
         incr k
     }
-    set x [expr {$x - $gap + $side_gap}]
+    set x [expr {$x + $side_gap}]
     foreach name $side {
         lassign $device($name) type w l nf
         set half [half_width $l $nf]
@@ -272,61 +375,55 @@ foreach stale [glob -nocomplain *.mag sirca_comparator.gds] {
 }
 load sirca_comparator
 
-# Points of each net in each channel: stubs, spines and taps
-proc reach {channel net x} {
-    global extent
-    if {[info exists extent($channel,$net)]} {
-        lassign $extent($channel,$net) a b
-        set extent($channel,$net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-    } else {
-        set extent($channel,$net) [list $x $x]
-    }
-}
-
 set y 0.0
 set last_well {}
+set below {}
 foreach {row well tap core side} $rows {
     set members [concat $core $side]
-    set tracks $sd_tracks($row)
-    set count [llength $tracks]
-    set step [expr {$row eq "pair" ? $pair_pitch : $track_pitch}]
+    set channel sd,$row
+    set step [expr {[info exists pitches($channel)] ? $pitches($channel) : $track_pitch}]
+    set count [lay_tracks $channel $sd_tracks($row) 0 $step -1]
 
-    # Source and drain tracks below the row, the tap strip, then the devices
-    for {set i 0} {$i < $count} {incr i} {
-        set track_y(sd,$row,[lindex $tracks $i]) [expr {$y + 0.4 + ($count - 1 - $i) * $step}]
-    }
-    set tap_y [expr {$y + 0.4 + ($count - 1) * $step + 0.55}]
+    # Tracks below the row, the tap strip, then the devices
+    set first_track [expr {$y + 0.4 + ($count - 1) * $step}]
+    set lift 0
+    set tap_y [expr {$first_track + 0.55}]
     set bottom [expr {$tap_y + $tap_half + $tap_space}]
 
-    # Keep n-wells of different nets apart
+    # Keep n-wells apart
     set well_bottom [expr {$tap_y - $tap_half - $well_margin}]
-    if {$well ne {} && $last_well ne {} && $last_well ne $well} {
+    if {$well ne {} && $last_well ne {}} {
         set lift [expr {$last_well_top + $well_space - $well_bottom}]
-        if {$lift > 0} {
-            foreach net $tracks {
-                set track_y(sd,$row,$net) [expr {$track_y(sd,$row,$net) + $lift}]
-            }
-            set tap_y [expr {$tap_y + $lift}]
-            set bottom [expr {$bottom + $lift}]
-            set well_bottom [expr {$well_bottom + $lift}]
-        }
+        set lift [expr {max($lift, 0)}]
     }
+    set first_track [expr {$first_track + $lift}]
+    set tap_y [expr {$tap_y + $lift}]
+    set bottom [expr {$bottom + $lift}]
+    set well_bottom [expr {$well_bottom + $lift}]
+    lay_tracks $channel $sd_tracks($row) $first_track $step -1
+    lappend channels $channel
 
     set left 1e9
     set right -1e9
     set top $bottom
     foreach name $members {
-        lassign $device($name) type w l nf d g s
+        lassign $device($name) type w l nf
         set half [half_width $l $nf]
         set left [expr {min($left, $centre($name) - $half)}]
         set right [expr {max($right, $centre($name) + $half)}]
         set top [expr {max($top, $bottom + $w + 0.37)}]
     }
     set riser_y [expr {$top + 0.35}]
+
+    # Tracks above the row
+    set channel gate,$row
+    set step [expr {[info exists pitches($channel)] ? $pitches($channel) : $track_pitch}]
+    set count [lay_tracks $channel $gate_tracks($row) [expr {$riser_y + 0.55}] $step 1]
+    lappend channels $channel
     puts "row $row: diffusion from [format %.3f $bottom] um, risers at [format %.3f $riser_y] um"
 
     foreach name $members {
-        lassign $device($name) type w l nf d g s
+        lassign $device($name) type w l nf even odd g
         set cell [device_cell $type $w $l $nf]
         set x $centre($name)
         set sign [expr {$mirrored($name) ? -1 : 1}]
@@ -337,32 +434,41 @@ foreach {row well tap core side} $rows {
         }
         identify x$name
 
-        # Drains on even columns, sources on odd ones
+        # Contact columns: to the tap on Metal1, down to a track below, or
+        # up from the column's head to a track above
         set p [pitch $l]
         for {set k 0} {$k <= $nf} {incr k} {
             set cx [expr {$x + $sign * ($k - $nf / 2.0) * $p}]
-            set net [expr {$k % 2 ? $s : $d}]
-            set ty $track_y(sd,$row,$net)
-            set foot $ty
-            if {$net in {integrate_p integrate_n}} {
-                # Both integrating nodes' stubs reach the deeper of their tracks
-                set foot [expr {min($track_y(sd,$row,integrate_p), $track_y(sd,$row,integrate_n))}]
+            set net [expr {$k % 2 ? $odd : $even}]
+            if {$net eq $tap} {
+                rect metal1 [expr {$cx - 0.1}] $tap_y [expr {$cx + 0.1}] [expr {$bottom + 0.3}]
+            } elseif {[on_channel sd,$row $net]} {
+                stub_to sd,$row $net $cx [expr {$bottom + 0.25}]
+            } elseif {[on_channel gate,$row $net]} {
+                stub_to gate,$row $net $cx [expr {$bottom + $w - 0.25}]
+            } elseif {$below ne {} && [on_channel gate,$below $net]} {
+                stub_to gate,$below $net $cx [expr {$bottom + 0.25}]
+            } else {
+                error "$name: no track for $net"
             }
-            via via1 $cx [expr {$bottom + 0.25}]
-            rect metal2 [expr {$cx - 0.1}] [expr {$foot - $via_half - 0.05}] \
-                [expr {$cx + 0.1}] [expr {$bottom + 0.4}]
-            via via2 $cx $ty
-            reach sd,$row $net $cx
         }
 
-        # Gates joined on Metal1, one riser from the first gate
+        # Gates joined on Metal1. A device of several fingers rises over its
+        # outer column, clear of the stubs that leave its inner columns
+        # upwards; a dummy's gate joins its tap column instead.
         set gy [expr {$bottom + $w + 0.22}]
         set first [expr {$x - $sign * ($nf - 1) / 2.0 * $p}]
         set last [expr {$x + $sign * ($nf - 1) / 2.0 * $p}]
-        rect metal1 [expr {$first - 0.215}] [expr {$gy - 0.105}] [expr {$last + 0.215}] [expr {$gy + 0.105}]
-        rect metal1 [expr {$first - 0.1}] $gy [expr {$first + 0.1}] [expr {$riser_y + 0.15}]
-        via via1 $first $riser_y
-        lappend risers($row) [list $first $g]
+        set rise [expr {$nf > 1 || $g eq $tap ? $x - $sign * $nf / 2.0 * $p : $first}]
+        set a [expr {min($first - 0.215, $last - 0.215, $rise - 0.1)}]
+        set b [expr {max($first + 0.215, $last + 0.215, $rise + 0.1)}]
+        rect metal1 $a [expr {$gy - 0.105}] $b [expr {$gy + 0.105}]
+        if {$g eq $tap} {
+            rect metal1 [expr {$rise - 0.1}] [expr {$bottom + $w - 0.3}] [expr {$rise + 0.1}] $gy
+        } else {
+            rect metal1 [expr {$rise - 0.1}] $gy [expr {$rise + 0.1}] [expr {$riser_y + 0.15}]
+            stub_to gate,$row $g $rise $riser_y
+        }
     }
 
     # Tap strip under the row, joined to its net's track at both ends
@@ -378,41 +484,20 @@ foreach {row well tap core side} $rows {
     rect $contact [expr {$tap_left + 0.1}] [expr {$tap_y - 0.15}] [expr {$tap_right - 0.1}] [expr {$tap_y + 0.15}]
     set tap_ends($row) [list $tap_left $tap_right $tap_y]
     foreach tx [list [expr {$tap_left + 0.3}] [expr {$tap_right - 0.3}]] {
-        via via1 $tx $tap_y
-        set ty $track_y(sd,$row,$tap)
-        rect metal2 [expr {$tx - 0.1}] [expr {$ty - $via_half - 0.05}] [expr {$tx + 0.1}] [expr {$tap_y + $via_half + 0.05}]
-        via via2 $tx $ty
-        reach sd,$row $tap $tx
-    }
-
-    # Gate tracks above the row
-    set gates $gate_tracks($row)
-    set count [llength $gates]
-    for {set i 0} {$i < $count} {incr i} {
-        set track_y(gate,$row,[lindex $gates $i]) [expr {$riser_y + 0.55 + $i * $track_pitch}]
-    }
-    foreach riser $risers($row) {
-        lassign $riser gx net
-        set ty $track_y(gate,$row,$net)
-        rect metal2 [expr {$gx - 0.1}] [expr {$riser_y - $via_half - 0.05}] [expr {$gx + 0.1}] [expr {$ty + $via_half + 0.05}]
-        via via2 $gx $ty
-        reach gate,$row $net $gx
+        stub_to sd,$row $tap $tx $tap_y
     }
 
     # N-well over the row and its tap
     set well_top [expr {$top + 0.3}]
     if {$well ne {}} {
-        if {$well eq $last_well} {
-            set well_bottom [expr {$last_well_top - 0.1}]
-        }
         rect nwell [expr {$tap_left - $well_margin}] $well_bottom [expr {$tap_right + $well_margin}] $well_top
         set last_well_top $well_top
     }
     set last_well $well
     set row_left($row) $tap_left
     set row_right($row) $tap_right
-    lappend channels sd,$row gate,$row
-    set y [expr {$riser_y + 0.55 + ($count - 1) * $track_pitch + 0.4}]
+    set below $row
+    set y [expr {$riser_y + 0.55 + ($count - 1) * $step + 0.4}]
 }
 set height $y
 
@@ -423,7 +508,7 @@ set height $y
 # Right of the vssa spine, level with the reset row. The top plate leaves on
 # TopMetal1 for a Metal5 island, the bottom plate takes a Via4 beside it.
 set mim_x 32.0
-set mim_y [expr {$track_y(sd,reset,balance) + 2.0}]
+set mim_y [expr {[track sd,reset balance 1] + 2.0}]
 box values [um [expr {$mim_x - 5.6}]] [um [expr {$mim_y - 5.6}]] [um [expr {$mim_x - 5.6}]] [um [expr {$mim_y - 5.6}]]
 magic::gencell sg13g2::cap_cmim balance w 10 l 10
 
@@ -432,7 +517,7 @@ rect metal6 [expr {$mim_x - 1.0}] [expr {$mim_y - 4.0}] [expr {$mim_x + 1.0}] [e
 rect metal5 [expr {$mim_x - 1.0}] [expr {$island_y - 1.0}] [expr {$mim_x + 1.0}] [expr {$island_y + 0.6}]
 rect via5 [expr {$mim_x - 0.31}] [expr {$island_y - 0.31}] [expr {$mim_x + 0.31}] [expr {$island_y + 0.31}]
 foreach {net x} [list balance [expr {$mim_x - 0.6}] vssa [expr {$mim_x - 5.0}]] {
-    set ty $track_y(sd,reset,$net)
+    set ty [track sd,reset $net $x]
     set vy [expr {$net eq "balance" ? $island_y : $mim_y - 5.0}]
     via via4 $x $vy
     rect metal4 [expr {$x - $spine_half}] [expr {min($ty, $vy) - $spine_half}] \
@@ -442,7 +527,7 @@ foreach {net x} [list balance [expr {$mim_x - 0.6}] vssa [expr {$mim_x - 5.0}]] 
 }
 
 # -----------------------------------------------------------------------------
-# Spines and tracks
+# Spines
 # -----------------------------------------------------------------------------
 
 foreach net [array names spines] {
@@ -450,9 +535,8 @@ foreach net [array names spines] {
         set low 1e9
         set high -1e9
         foreach channel $channels {
-            lassign [split $channel ,] kind row
-            if {![info exists track_y($kind,$row,$net)]} continue
-            set ty $track_y($kind,$row,$net)
+            if {![on_channel $channel $net]} continue
+            set ty [track $channel $net $x]
             set low [expr {min($low, $ty)}]
             set high [expr {max($high, $ty)}]
             via via3 $x $ty
@@ -464,10 +548,56 @@ foreach net [array names spines] {
     }
 }
 
+# -----------------------------------------------------------------------------
+# Crossovers
+# -----------------------------------------------------------------------------
+
+# A pair whose first net reaches both halves crosses over at the axis: the
+# first net on Metal4 from its left track to its right one, the second on
+# Metal2 the other way, each leg cross_x from the axis.
+foreach channel [array names crossings] {
+    foreach {a b} $crossings($channel) {
+        if {![info exists extent($channel,$a,L)] || ![info exists extent($channel,$a,R)]} continue
+        set upper $slot($channel,$a,L)
+        set lower $slot($channel,$a,R)
+        set middle [expr {($upper + $lower) / 2.0}]
+        set xl [expr {-$cross_x}]
+        set xr $cross_x
+        via via3 $xl $upper
+        via via3 $xr $lower
+        rect metal4 [expr {$xl - $spine_half}] [expr {min($upper, $middle) - $spine_half}] \
+            [expr {$xl + $spine_half}] [expr {max($upper, $middle) + $spine_half}]
+        rect metal4 [expr {$xl - $spine_half}] [expr {$middle - $spine_half}] \
+            [expr {$xr + $spine_half}] [expr {$middle + $spine_half}]
+        rect metal4 [expr {$xr - $spine_half}] [expr {min($lower, $middle) - $spine_half}] \
+            [expr {$xr + $spine_half}] [expr {max($lower, $middle) + $spine_half}]
+        via via2 $xl $lower
+        via via2 $xr $upper
+        stub metal2 $xl $lower $middle
+        stub metal2 $xr $upper $middle
+        rect metal2 [expr {$xl - 0.1}] [expr {$middle - 0.1}] [expr {$xr + 0.1}] [expr {$middle + 0.1}]
+        foreach net [list $a $b] {
+            reach $channel $net $xl
+            reach $channel $net $xr
+        }
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Tracks
+# -----------------------------------------------------------------------------
+
 foreach key [array names extent] {
-    lassign [split $key ,] kind row net
+    lassign [split $key ,] kind row net part
     lassign $extent($key) a b
-    set ty $track_y($kind,$row,$net)
+    if {$part eq "W"} {
+        set ty $slot($kind,$row,$net,L)
+    } else {
+        set ty $slot($kind,$row,$net,$part)
+        if {($part eq "L" && $b > -0.3) || ($part eq "R" && $a < 0.3)} {
+            error "$net in $kind,$row reaches across the axis"
+        }
+    }
     rect metal3 [expr {$a - $track_half}] [expr {$ty - $track_half}] \
         [expr {$b + $track_half}] [expr {$ty + $track_half}]
 }
@@ -506,10 +636,13 @@ foreach x $spines(vssa) {
 # Ports, in the order of the schematic
 # -----------------------------------------------------------------------------
 
-proc port_on_track {name kind row index} {
-    global track_y extent
-    lassign $extent($kind,$row,$name) a b
-    set ty $track_y($kind,$row,$name)
+proc port_on_track {name channel index} {
+    global extent slot
+    foreach part {W L R} {
+        if {[info exists extent($channel,$name,$part)]} break
+    }
+    lassign $extent($channel,$name,$part) a b
+    set ty $slot($channel,$name,[expr {$part eq "W" ? "L" : $part}])
     box values [um $a] [um [expr {$ty - 0.15}]] [um [expr {$a + 0.3}]] [um [expr {$ty + 0.15}]]
     label $name c metal3
     port make $index
@@ -524,8 +657,8 @@ proc port_on_spine {name index} {
     port make $index
 }
 
-port_on_track inp gate pair 1
-port_on_track inn gate pair 2
+port_on_track inp gate,pair 1
+port_on_track inn gate,pair 2
 port_on_spine cmp_clk 3
 port_on_spine dp 4
 port_on_spine dn 5
