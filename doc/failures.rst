@@ -317,6 +317,74 @@ sources.
    and its planted fault, and gives 1.973, 3.498 and 1.414 ns at tt,
    ss_cold and ff_hot, so resolve_time stays open at ss_cold.
 
+   The layout was then drawn again with each half the mirror image of the
+   other. The pair stands in blocks of two 3 um fingers that share their
+   drain column, ABBA BAAB between a dummy finger at each end, so both
+   devices keep one centroid. Its source columns join the well tap on
+   Metal1, and its drains rise to the integrating tracks above the pair,
+   outside the n-well, which the latch PMOS sources reach from above. Each
+   latch PMOS is one block of two fingers around its latch node, the two
+   blocks mirrored. A p net and its n twin share their tracks mirror-wise
+   and cross over at the axis, one on Metal4 and one on Metal2. Every
+   coupling and ground capacitance of a p net then matches its n twin
+   within 0.31 fF.
+
+   The table continues the attempts (`signoff sim
+   signoff/sirca_comparator.toml resolve --corner ss_cold`, 25 December
+   2026, extracted layout), with the wiring capacitance of each node from
+   `signoff extract signoff/sirca_comparator.toml`.
+
+   ===  ==================================================  ========  ===========  ==========  ========  ======
+   No.  Layout                                              tail      integrate    latch       ss_cold   Wrong
+   ===  ==================================================  ========  ===========  ==========  ========  ======
+   4    Mirrored halves, shared drains, integrating         19.7 fF   13.3, 13.2   7.6, 7.6    3.305 ns  0
+        tracks off the well, capacitors 2 um long
+   5    As 4, integrating capacitors 1.5 um long            19.7 fF   13.0, 12.9   7.6, 7.6    3.069 ns  0
+   6    As 4, integrating capacitors 1.2 um long            19.8 fF   12.9, 12.7   7.6, 7.6    2.924 ns  0
+   ===  ==================================================  ========  ===========  ==========  ========  ======
+
+   Symmetry alone set every decision right. Of the 13.3 fF left on each
+   integrating node, the four drain columns face their source columns for
+   about 1.9 fF, which a lone block of two fingers extracts as well, and
+   the nodes still exceed their budget of 5.5 fF. Wider track pitch or
+   another track order above the pair moved them by less than 0.1 fF.
+   Attempts 5 and 6 therefore shortened the MOS capacitors to give back
+   what the wiring adds, and were judged by the offset bench at ff_hot
+   with the extracted comparator as well (`signoff sim signoff/sirca.toml
+   offset --corner ff_hot --samples 30`, 25 December 2026, with the
+   comparator's layout key added). The table lists the attempts with both
+   rows.
+
+   ===  ==========================  ===============  =====================
+   No.  Integrating capacitors      Resolve ss_cold  Offset sigma ff_hot
+   ===  ==========================  ===============  =====================
+   4    2.5 um by 2 um              3.305 ns         5.05 mV
+   5    2.5 um by 1.5 um            3.069 ns         not run
+   6    2.5 um by 1.2 um            2.924 ns         6.80 mV
+   ===  ==========================  ===============  =====================
+
+   The extracted comparator thus trades resolve_time at ss_cold against
+   offset_corners at ff_hot, and no length meets both. Attempt 6 resolves
+   1 LSB in 2.97 ns at ss_cold, attempt 4 in 3.12 ns. The extraction draws
+   new mismatch samples, so the 5.05 mV of attempt 4 against 4.00 mV on
+   the schematic carries about 13 % of sampling spread. Attempts 4 and 6
+   share their device names and thus their samples, so the 1.75 mV that
+   attempt 6 adds is its own. Each integrating node of attempt 6 carries
+   about 49 fF while the capacitor is inverted, against about 63 fF on the
+   schematic, so the pair integrates for less time before the latch takes
+   over and the latch PMOS mismatch weighs more at the input (3.6).
+
+   Attempt 4 stands in the cell, and the comparator keeps no layout key in
+   signoff/sirca.toml. Its sign-off (`signoff run
+   signoff/sirca_comparator.toml -j 2`, 25 December 2026, extracted
+   layout) passes drc, lvs, pex and its planted fault, with 4362.5 um2 of
+   area against 5340.7 um2 before. It gives 1.869, 3.305 and 1.339 ns at
+   tt, ss_cold and ff_hot with no wrong decision, so resolve_time stays
+   open at ss_cold. The remaining margin lies in the integrating wiring,
+   about 7.8 fF a node above its budget, or in a circuit change that
+   speeds regeneration at ss_cold without shortening integration at
+   ff_hot.
+
 4. Logic
 --------
 
