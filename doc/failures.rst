@@ -374,8 +374,8 @@ sources.
    schematic, so the pair integrates for less time before the latch takes
    over and the latch PMOS mismatch weighs more at the input (3.6).
 
-   Attempt 4 stands in the cell, and the comparator keeps no layout key in
-   signoff/sirca.toml. Its sign-off (`signoff run
+   Attempt 4 then stood in the cell, and the comparator kept no layout key
+   in signoff/sirca.toml. Its sign-off (`signoff run
    signoff/sirca_comparator.toml -j 2`, 25 December 2026, extracted
    layout) passes drc, lvs, pex and its planted fault, with 4362.5 um2 of
    area against 5340.7 um2 before. It gives 1.869, 3.305 and 1.339 ns at
@@ -384,6 +384,150 @@ sources.
    about 7.8 fF a node above its budget, or in a circuit change that
    speeds regeneration at ss_cold without shortening integration at
    ff_hot.
+
+   The resolve deck of attempt 4 at ss_cold was run again with its internal
+   nodes saved (extracted layout). The table gives, for the strobe of
+   +50 mV at 0.5 V common mode, the time of each stage after cmp_clk
+   crosses vdd/2.
+
+   ===========================================  ========
+   Stage                                        Time
+   ===========================================  ========
+   Integrating nodes leave ground               0.39 ns
+   Mean of the latch nodes reaches 0.2 V        1.90 ns
+   Latch nodes 0.3 V apart                      2.16 ns
+   Latch nodes 0.8 V apart                      2.37 ns
+   Sense nodes apart by vdd/2                   2.46 ns
+   set_p + set_n crosses vdd/2                  2.64 ns
+   ready_b falls                                3.18 ns
+   rdy rises                                    3.30 ns
+   ===========================================  ========
+
+   The gates after the sense inverters took 0.66 ns, and offset never sees
+   them. Before the pair conducts, the tail gate falls from vdda through
+   the 2 um balance switch, and the tail node climbs from the 0.34 V at
+   which it rests in reset. The integration that follows is limited by the
+   pair at ss_cold, since the tail node sits within 60 mV of vdda there.
+   Attempt 7 doubled the keep gates, the dp and dn inverters, the ready
+   gate and the rdy inverter, made the set inverters 1.5 times as wide,
+   and widened the balance switch to 6 um. Attempt 8 added a 32 um pair, a
+   latch PMOS of 5 um in four fingers, and skewed the gates after the sense
+   inverters towards the edges that signal a decision (sizes and reasons
+   in the cell). A faster clock_b inverter and wider tail gate switches
+   were slower, as was a 10 um balance switch.
+
+   Each candidate was judged first on the extraction of attempt 7 with its
+   widths scaled by hand, which keeps the order of the devices and thus
+   their mismatch draws. The offset bench at ff_hot then compares
+   candidates sample by sample on fixed seeds. The table lists them beside
+   the stage timing deck at ss_cold (ngspice runs of 25 December 2026).
+
+   ============================================  ==========  ============  =======
+   Candidate on the extraction of attempt 7      rdy         Offset sigma  Seeds
+   ============================================  ==========  ============  =======
+   As drawn                                      3.062 ns    5.02 mV       1-16
+   Pair 32 um                                    2.978 ns    5.15 mV       1-16
+   Pair 32 um, latch PMOS 5 um                   3.051 ns    4.37 mV       1-16
+   Pair 32 um, tail 16 um                        3.111 ns    4.90 mV       1-16
+   Pair 32 um, integrating capacitors 1.25x      3.180 ns    4.70 mV       1-16
+   As drawn                                      3.062 ns    5.36 mV       1-30
+   Pair 32 um, latch PMOS 5 um                   3.051 ns    4.52 mV       1-30
+   As last, gates after the sense inverters      2.843 ns    not run       none
+   skewed
+   As last, latch PMOS 7.5 um                    2.950 ns    4.61 mV       1-16
+   ============================================  ==========  ============  =======
+
+   The offset of the 7.5 um latch is from a run without the skew. With the
+   latch PMOS as the largest mismatch term at ff_hot, a 5 um latch lowers
+   the sigma by a sixth, while a narrower tail or larger integrating
+   capacitors buy less for more time. The pair at 32 um wins back 0.08 ns.
+   The attempts below continue the table of 3.7, each from
+   `signoff sim signoff/sirca_comparator.toml resolve --corner ss_cold` and
+   `signoff sim signoff/sirca.toml offset --corner ff_hot --samples 30 -j 2`
+   with the comparator's layout key (25 December 2026, extracted layout).
+   Every extraction draws new samples.
+
+   ===  ====================================  ========  ===========  ==========  ========  =========  ======
+   No.  Change                                tail      integrate    latch       ss_cold   ff_hot     Wrong
+   ===  ====================================  ========  ===========  ==========  ========  =========  ======
+   7    Gates after the sense inverters       19.7 fF   13.3, 13.2   8.6, 8.6    3.064 ns  5.36 mV    0
+        wider, balance switch 6 um
+   8    As 7, pair 32 um, latch PMOS 5 um,    22.6 fF   14.9, 14.8   9.8, 9.8    2.894 ns  3.87 mV    0
+        ready path skewed
+   9    As 8, latch PMOS 0.17 um long,        22.6 fF   14.9, 14.8   9.9, 9.8    2.904 ns  3.70 mV    0
+        latch NMOS 1.5 um
+   ===  ====================================  ========  ===========  ==========  ========  =========  ======
+
+   Attempt 8 passed its own sign-off (`signoff run
+   signoff/sirca_comparator.toml -j 2`, 25 December 2026, extracted
+   layout) with 1.659, 2.894 and 1.206 ns at tt, ss_cold and ff_hot and no
+   wrong decision. Its latch row leaves 2.5 um at the axis, since at 2.4 um
+   a latch source column came 0.19 um from a pair drain via on the same
+   track (M2.b, V2.b). With the layout key in signoff/sirca.toml it gave
+   3.95 mV of offset sigma at tt and 3.87 mV at ff_hot, 307 uV of noise at
+   ff_hot, 3.85 % of unsettled DAC step and 29.6 ns of bias settling at
+   ss_cold (signoff sim, 25 December 2026, 30 samples for the offsets).
+   At ss_cold 5 of the 30 offset searches failed. In each, one strobe with
+   the input within about 1 uV of the offset had not raised rdy 0.1 ns
+   before the register edge, so it counted as low while dp, which steers
+   the search, had gone high. One LSB took 3.209 ns at ss_cold against
+   3.124 ns in attempt 4, since the wider latch parts later from a small
+   difference. The other 25 samples gave a sigma of 5.32 mV, the first
+   offset of the extracted comparator at ss_cold, and the latch PMOS set
+   most of it there as well. Runs with one group of devices mismatched on
+   seeds 1 to 10 at ss_cold gave 3.39 mV for the latch PMOS, 1.26 mV for the
+   devices outside the pair and latch, 0.66 mV for the pair and 0.63 mV for
+   the latch NMOS.
+
+   Attempt 9 answers both on the extraction of attempt 8 scaled by hand
+   (ngspice runs of 25 December 2026). Latch NMOS of 1.5 um resolve 1 LSB
+   at ss_cold in 2.830 ns against 3.205 ns, with every search of 30 seeds
+   closed. A longer latch PMOS trades ss_cold against ff_hot. The table
+   gives the offset sigma on seeds 1 to 16 and the 50 mV strobe at ss_cold,
+   all with 1.5 um latch NMOS.
+
+   ==================  ==============  ==============  ==========
+   Latch PMOS          Sigma ss_cold   Sigma ff_hot    50 mV
+   ==================  ==============  ==============  ==========
+   5 um by 0.15 um     4.75 mV         2.90 mV         2.882 ns
+   5 um by 0.17 um     4.15 mV         3.16 mV         2.900 ns
+   5 um by 0.2 um      3.76 mV         3.63 mV         2.931 ns
+   7.5 um by 0.15 um   6.71 mV         not run         not run
+   ==================  ==============  ==============  ==========
+
+   Attempt 9 stands in the cell. Every coupling of a p net matches its n
+   twin within 0.31 fF, and the cell takes 4975.5 um2 against 4362.5 um2 in
+   attempt 4. Its sign-off (`signoff run
+   signoff/sirca_comparator.toml -j 2`, 25 December 2026, extracted
+   layout) passes drc, lvs, pex and its planted fault, and gives 1.679, 2.904 and 1.226 ns at tt, ss_cold and
+   ff_hot with no wrong decision. At ss_cold the losing output falls 0.1 ns
+   before rdy rises. The table gives the benches of signoff/sirca.toml run
+   with the comparator's layout key (signoff sim of 25 December 2026,
+   extracted comparator, 30 samples for the offsets).
+
+   ==================  ========  ===========  ========
+   Figure              Corner    Attempt 9    Limit
+   ==================  ========  ===========  ========
+   Offset sigma        tt        3.81 mV      5 mV
+   Offset sigma        ss_cold   5.07 mV      5 mV
+   Offset sigma        ff_hot    3.70 mV      5 mV
+   Noise               ff_hot    298 uV       340 uV
+   50 mV resolved      ss_cold   2.901 ns     3 ns
+   Wrong decisions     ss_cold   0            0
+   1 LSB resolved      ss_cold   2.836 ns     2 ns
+   Unsettled DAC step  ss_cold   3.86 %       5 %
+   Bias settling       ss_cold   29.6 ns      100 ns
+   ==================  ========  ===========  ========
+
+   The offset at ss_cold misses by 0.07 mV, so the comparator keeps no
+   layout key in signoff/sirca.toml, and resolve_lsb stays open (3.5). The
+   latch PMOS set most of the offset at both extreme corners, but a longer
+   latch PMOS moves offset from ss_cold to ff_hot and costs speed at
+   ss_cold, where 50 mV now leaves 0.1 ns. Latch PMOS 0.2 um long would
+   give about 4.6 mV at ss_cold and 4.3 mV at ff_hot from the seeds above,
+   and 2.93 ns at ss_cold, so it needs speed found elsewhere first. The
+   nodes left to win it are the integrating and latch wiring, 14.9 and
+   9.9 fF a node, above their budgets of 5.5 and 5 fF.
 
 4. Logic
 --------

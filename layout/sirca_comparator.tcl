@@ -49,18 +49,18 @@ set ring_half    0.25
 # net. A device split here is one device in the schematic, merged by LVS.
 # The pair's blocks of two fingers share their drain column, ABBA BAAB.
 set devices {
-    dummyl    p 3    0.3  1 tail         tail         tail
-    inputp1   p 3    0.3  2 tail         integrate_p  inp
-    inputn1   p 3    0.3  2 tail         integrate_n  inn
-    inputn2   p 3    0.3  2 tail         integrate_n  inn
-    inputp2   p 3    0.3  2 tail         integrate_p  inp
-    inputn3   p 3    0.3  2 tail         integrate_n  inn
-    inputp3   p 3    0.3  2 tail         integrate_p  inp
-    inputp4   p 3    0.3  2 tail         integrate_p  inp
-    inputn4   p 3    0.3  2 tail         integrate_n  inn
-    dummyr    p 3    0.3  1 tail         tail         tail
-    latchpp   p 1.25 0.15 2 integrate_n  latch_p      latch_n
-    latchpn   p 1.25 0.15 2 integrate_p  latch_n      latch_p
+    dummyl    p 4    0.3  1 tail         tail         tail
+    inputp1   p 4    0.3  2 tail         integrate_p  inp
+    inputn1   p 4    0.3  2 tail         integrate_n  inn
+    inputn2   p 4    0.3  2 tail         integrate_n  inn
+    inputp2   p 4    0.3  2 tail         integrate_p  inp
+    inputn3   p 4    0.3  2 tail         integrate_n  inn
+    inputp3   p 4    0.3  2 tail         integrate_p  inp
+    inputp4   p 4    0.3  2 tail         integrate_p  inp
+    inputn4   p 4    0.3  2 tail         integrate_n  inn
+    dummyr    p 4    0.3  1 tail         tail         tail
+    latchpp   p 1.25 0.17 4 integrate_n  latch_p      latch_n
+    latchpn   p 1.25 0.17 4 integrate_p  latch_n      latch_p
     intcp     p 2.5  2    1 vdda         vdda         integrate_p
     tail      p 5    0.5  4 tail         vdda         tail_gate
     intcn     p 2.5  2    1 vdda         vdda         integrate_n
@@ -70,47 +70,47 @@ set devices {
     resetip   n 0.5  0.13 1 integrate_p  vssa         clock_b
     resetlp   n 0.5  0.13 1 latch_p      vssa         clock_b
     sensepn   n 0.6  0.13 1 sense_p      vssa         latch_p
-    latchnp   n 0.5  0.4  1 latch_p      vssa         latch_n
-    latchnn   n 0.5  0.4  1 latch_n      vssa         latch_p
+    latchnp   n 1.5  0.4  1 latch_p      vssa         latch_n
+    latchnn   n 1.5  0.4  1 latch_n      vssa         latch_p
     sensenn   n 0.6  0.13 1 sense_n      vssa         latch_n
     resetln   n 0.5  0.13 1 latch_n      vssa         clock_b
     resetin   n 0.5  0.13 1 integrate_n  vssa         clock_b
     clockn    n 0.5  0.13 1 clock_b      vssa         cmp_clk
     gateonn   n 2    0.13 1 tail_gate    vbp          cmp_clk
-    balanceon n 2    0.13 1 balance      tail_gate    cmp_clk
+    balanceon n 6    0.13 1 balance      tail_gate    cmp_clk
     balanceof n 0.5  0.13 1 balance      vssa         clock_b
     sensepp   p 1.5  0.13 1 sense_p      vdda         latch_p
     sensenp   p 1.5  0.13 1 sense_n      vdda         latch_n
     setpn     n 0.6  0.13 1 set_p        vssa         sense_p
-    keeppn1   n 0.5  0.13 1 keep_p_b     vssa         set_p
-    keeppn2   n 0.5  0.13 1 keep_p_b     keep_p_mid   dp
-    keeppn3   n 0.5  0.13 1 keep_p_mid   vssa         sense_n
-    dpn       n 1    0.13 1 dp           vssa         keep_p_b
-    readyn2   n 0.6  0.13 1 ready_p      vssa         dp
-    readyn1   n 0.6  0.13 1 ready_b      ready_p      set_p
+    keeppn1   n 2    0.13 1 keep_p_b     vssa         set_p
+    keeppn2   n 1    0.13 1 keep_p_b     keep_p_mid   dp
+    keeppn3   n 1    0.13 1 keep_p_mid   vssa         sense_n
+    dpn       n 2    0.13 1 dp           vssa         keep_p_b
+    readyn2   n 2.4  0.13 1 ready_p      vssa         dp
+    readyn1   n 2.4  0.13 1 ready_b      ready_p      set_p
     rdyn      n 0.5  0.13 1 rdy          vssa         ready_b
-    readyn3   n 0.6  0.13 1 ready_b      ready_n      set_n
-    readyn4   n 0.6  0.13 1 ready_n      vssa         dn
-    dnn       n 1    0.13 1 dn           vssa         keep_n_b
-    keepnn3   n 0.5  0.13 1 keep_n_mid   vssa         sense_p
-    keepnn2   n 0.5  0.13 1 keep_n_b     keep_n_mid   dn
-    keepnn1   n 0.5  0.13 1 keep_n_b     vssa         set_n
+    readyn3   n 2.4  0.13 1 ready_b      ready_n      set_n
+    readyn4   n 2.4  0.13 1 ready_n      vssa         dn
+    dnn       n 2    0.13 1 dn           vssa         keep_n_b
+    keepnn3   n 1    0.13 1 keep_n_mid   vssa         sense_p
+    keepnn2   n 1    0.13 1 keep_n_b     keep_n_mid   dn
+    keepnn1   n 2    0.13 1 keep_n_b     vssa         set_n
     setnn     n 0.6  0.13 1 set_n        vssa         sense_n
-    setpp     p 1.5  0.13 1 set_p        vdda         sense_p
-    keeppp1   p 1.5  0.13 1 keep_p_stack vdda         set_p
-    keeppp2   p 1.5  0.13 1 keep_p_b     keep_p_stack dp
-    keeppp3   p 1.5  0.13 1 keep_p_b     keep_p_stack sense_n
-    dpp       p 2    0.13 1 dp           vdda         keep_p_b
+    setpp     p 3    0.13 1 set_p        vdda         sense_p
+    keeppp1   p 3    0.13 1 keep_p_stack vdda         set_p
+    keeppp2   p 3    0.13 1 keep_p_b     keep_p_stack dp
+    keeppp3   p 3    0.13 1 keep_p_b     keep_p_stack sense_n
+    dpp       p 5    0.13 1 dp           vdda         keep_p_b
     readyp1   p 1.2  0.13 1 ready_stack  vdda         set_p
     readyp2   p 1.2  0.13 1 ready_stack  vdda         dp
-    rdyp      p 1    0.13 1 rdy          vdda         ready_b
+    rdyp      p 3    0.13 1 rdy          vdda         ready_b
     readyp3   p 1.2  0.13 1 ready_b      ready_stack  set_n
     readyp4   p 1.2  0.13 1 ready_b      ready_stack  dn
-    dnp       p 2    0.13 1 dn           vdda         keep_n_b
-    keepnp3   p 1.5  0.13 1 keep_n_b     keep_n_stack sense_p
-    keepnp2   p 1.5  0.13 1 keep_n_b     keep_n_stack dn
-    keepnp1   p 1.5  0.13 1 keep_n_stack vdda         set_n
-    setnp     p 1.5  0.13 1 set_n        vdda         sense_n
+    dnp       p 5    0.13 1 dn           vdda         keep_n_b
+    keepnp3   p 3    0.13 1 keep_n_b     keep_n_stack sense_p
+    keepnp2   p 3    0.13 1 keep_n_b     keep_n_stack dn
+    keepnp1   p 3    0.13 1 keep_n_stack vdda         set_n
+    setnp     p 3    0.13 1 set_n        vdda         sense_n
 }
 
 # -----------------------------------------------------------------------------
@@ -135,7 +135,7 @@ set rows {
 
 # Rows whose middle devices leave room for a crossover at the axis
 array set axis_gap {
-    latch 2.4
+    latch 2.5
     reset 2.4
 }
 
