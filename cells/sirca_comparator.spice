@@ -79,8 +79,8 @@ xintcn     vdda integrate_n vdda vdda sg13_lv_pmos w=2.5u l=2u
 * is slower and worse at both corners. 0.17 um rather than 0.15 lowers the
 * sigma at ss_cold by an eighth and raises it at ff_hot by a tenth, which
 * leaves both corners about equally below 5 mV.
-xlatchpp   latch_p latch_n integrate_n tail sg13_lv_pmos w=5u l=0.17u ng=4
-xlatchpn   latch_n latch_p integrate_p tail sg13_lv_pmos w=5u l=0.17u ng=4
+xlatchpp   latch_p latch_n integrate_n tail sg13_lv_pmos w=5u l=0.2u  ng=4
+xlatchpn   latch_n latch_p integrate_p tail sg13_lv_pmos w=5u l=0.2u  ng=4
 * 1.5 um NMOS resolve 1 LSB at ss_cold 0.37 ns sooner than 0.5 um, and
 * 50 mV no later. With 0.5 um, inputs within about 1 uV of the offset
 * did not resolve within the half period at ss_cold, and a sixth of the

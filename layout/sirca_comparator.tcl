@@ -59,8 +59,8 @@ set devices {
     inputp4   p 4    0.3  2 tail         integrate_p  inp
     inputn4   p 4    0.3  2 tail         integrate_n  inn
     dummyr    p 4    0.3  1 tail         tail         tail
-    latchpp   p 1.25 0.17 4 integrate_n  latch_p      latch_n
-    latchpn   p 1.25 0.17 4 integrate_p  latch_n      latch_p
+    latchpp   p 1.25 0.2  4 integrate_n  latch_p      latch_n
+    latchpn   p 1.25 0.2  4 integrate_p  latch_n      latch_p
     intcp     p 2.5  2    1 vdda         vdda         integrate_p
     tail      p 5    0.5  4 tail         vdda         tail_gate
     intcn     p 2.5  2    1 vdda         vdda         integrate_n
