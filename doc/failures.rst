@@ -341,6 +341,288 @@ sources.
    The longer latch PMOS cost 0.19 ns for 1 LSB at ss_cold, which the row
    resolve_lsb (3.5) still misses.
 
+3.7 Resolve time of the drawn comparator
+   Before the comparator was drawn, its resolve time at ss_cold was
+   2.874 ns against the 3 ns of resolve_time. The resolve deck of `signoff
+   sim signoff/sirca.toml resolve --corner ss_cold` was run again with one
+   capacitor to vssa added to one node, or to both nodes of a pair (24
+   December 2026, schematic with its estimated wire loads). The table gives
+   the worst 50 and 125 mV strobe and the strobes decided against the input.
+
+   ================  ========  ========  ===========  ===============
+   Node              +5 fF     +10 fF    ns per fF    Wrong decisions
+   ================  ========  ========  ===========  ===============
+   None              2.874 ns  2.874 ns  none         0
+   tail              2.904 ns  2.934 ns  0.006        0
+   integrate_p       2.879 ns  2.879 ns  0.001        4
+   integrate_n       2.984 ns  3.089 ns  0.022        4
+   latch_p           2.994 ns  3.104 ns  0.024        4
+   latch_n           2.814 ns  2.794 ns  none         4
+   Both integrating  2.984 ns  3.094 ns  0.022 each   0
+   Both latch        2.924 ns  3.004 ns  0.013 each   0
+   ================  ========  ========  ===========  ===============
+
+   A load on one side acts as an offset, and 5 fF of difference already
+   turned all four 1 LSB strobes. More tail current did not win margin. A
+   tail of 24 um gave 2.834 ns and one of 28 um 2.839 ns (same deck and
+   date), so the tail stays at 20 um.
+
+   The 0.126 ns left were shared into a capacitance budget for the wiring
+   of each node on the extraction, at the worse measured sensitivity. The
+   table lists it beside the extraction of the drawn cell (`signoff extract
+   signoff/sirca_comparator.toml`, 24 December 2026, wiring capacitance
+   only, all couplings summed).
+
+   =============  =========  ========  =========
+   Node           Estimate   Budget    Extracted
+   =============  =========  ========  =========
+   tail           32 fF      37 fF     34.7 fF
+   integrate_p    3 fF       5.5 fF    18.2 fF
+   integrate_n    3 fF       5.5 fF    18.4 fF
+   latch_p        2 fF       5 fF      9.2 fF
+   latch_n        2 fF       5 fF      9.4 fF
+   =============  =========  ========  =========
+
+   The budget also holds each pair of nodes within 0.5 fF of each other,
+   a tenth of the difference that turned the 1 LSB strobes. The drawn cell
+   missed resolve_time in each attempt below (`signoff sim
+   signoff/sirca_comparator.toml resolve --corner ss_cold`, 24 December
+   2026, extracted layout).
+
+   ===  ==================================================  ========  ===========  ========  ========  ======
+   No.  Layout                                              tail      integrate    latch     ss_cold   Wrong
+   ===  ==================================================  ========  ===========  ========  ========  ======
+   1    Sense inverters in the logic rows, contacts on      45.7 fF   21.5, 22.6   17.6,     3.809 ns  4
+        Metal1 and Metal2 along each finger                                        18.9
+   2    Sense inverters beside the latch, contacts on       33.3 fF   17.1, 20.9   9.2, 9.4  3.523 ns  4
+        Metal1 only, pair fingers 0.4 um apart
+   3    As 2, tail track between the integrating tracks,    34.7 fF   18.2, 18.4   9.2, 9.4  3.498 ns  4
+        their stubs equally long
+   ===  ==================================================  ========  ===========  ========  ========  ======
+
+   Each finger of the input pair faces its source on Metal1 along its whole
+   width, and its drain stub runs beside the source stubs to the tracks, so
+   the integrating nodes carry 10.4 fF to the tail alone. In attempt 3 the
+   four 1 LSB strobes all decide low although the nodes of each pair agree
+   within 0.2 fF. The cross couplings still differ: integrate_p to latch_n
+   1.28 fF against 0.88 fF for integrate_n to latch_p, and inn to tail
+   4.14 fF against 2.27 fF for inp. The sign-off of attempt 3 (`signoff run
+   signoff/sirca_comparator.toml -j 2`, 24 December 2026) passes drc, lvs
+   and its planted fault, and gives 1.973, 3.498 and 1.414 ns at tt,
+   ss_cold and ff_hot, so resolve_time stays open at ss_cold.
+
+   The layout was then drawn again with each half the mirror image of the
+   other. The pair stands in blocks of two 3 um fingers that share their
+   drain column, ABBA BAAB between a dummy finger at each end, so both
+   devices keep one centroid. Its source columns join the well tap on
+   Metal1, and its drains rise to the integrating tracks above the pair,
+   outside the n-well, which the latch PMOS sources reach from above. Each
+   latch PMOS is one block of two fingers around its latch node, the two
+   blocks mirrored. A p net and its n twin share their tracks mirror-wise
+   and cross over at the axis, one on Metal4 and one on Metal2. Every
+   coupling and ground capacitance of a p net then matches its n twin
+   within 0.31 fF.
+
+   The table continues the attempts (`signoff sim
+   signoff/sirca_comparator.toml resolve --corner ss_cold`, 25 December
+   2026, extracted layout), with the wiring capacitance of each node from
+   `signoff extract signoff/sirca_comparator.toml`.
+
+   ===  ==================================================  ========  ===========  ==========  ========  ======
+   No.  Layout                                              tail      integrate    latch       ss_cold   Wrong
+   ===  ==================================================  ========  ===========  ==========  ========  ======
+   4    Mirrored halves, shared drains, integrating         19.7 fF   13.3, 13.2   7.6, 7.6    3.305 ns  0
+        tracks off the well, capacitors 2 um long
+   5    As 4, integrating capacitors 1.5 um long            19.7 fF   13.0, 12.9   7.6, 7.6    3.069 ns  0
+   6    As 4, integrating capacitors 1.2 um long            19.8 fF   12.9, 12.7   7.6, 7.6    2.924 ns  0
+   ===  ==================================================  ========  ===========  ==========  ========  ======
+
+   Symmetry alone set every decision right. Of the 13.3 fF left on each
+   integrating node, the four drain columns face their source columns for
+   about 1.9 fF, which a lone block of two fingers extracts as well, and
+   the nodes still exceed their budget of 5.5 fF. Wider track pitch or
+   another track order above the pair moved them by less than 0.1 fF.
+   Attempts 5 and 6 therefore shortened the MOS capacitors to give back
+   what the wiring adds, and were judged by the offset bench at ff_hot
+   with the extracted comparator as well (`signoff sim signoff/sirca.toml
+   offset --corner ff_hot --samples 30`, 25 December 2026, with the
+   comparator's layout key added). The table lists the attempts with both
+   rows.
+
+   ===  ==========================  ===============  =====================
+   No.  Integrating capacitors      Resolve ss_cold  Offset sigma ff_hot
+   ===  ==========================  ===============  =====================
+   4    2.5 um by 2 um              3.305 ns         5.05 mV
+   5    2.5 um by 1.5 um            3.069 ns         not run
+   6    2.5 um by 1.2 um            2.924 ns         6.80 mV
+   ===  ==========================  ===============  =====================
+
+   The extracted comparator thus trades resolve_time at ss_cold against
+   offset_corners at ff_hot, and no length meets both. Attempt 6 resolves
+   1 LSB in 2.97 ns at ss_cold, attempt 4 in 3.12 ns. The extraction draws
+   new mismatch samples, so the 5.05 mV of attempt 4 against 4.00 mV on
+   the schematic carries about 13 % of sampling spread. Attempts 4 and 6
+   share their device names and thus their samples, so the 1.75 mV that
+   attempt 6 adds is its own. Each integrating node of attempt 6 carries
+   about 49 fF while the capacitor is inverted, against about 63 fF on the
+   schematic, so the pair integrates for less time before the latch takes
+   over and the latch PMOS mismatch weighs more at the input (3.6).
+
+   Attempt 4 then stood in the cell, and the comparator kept no layout key
+   in signoff/sirca.toml. Its sign-off (`signoff run
+   signoff/sirca_comparator.toml -j 2`, 25 December 2026, extracted
+   layout) passes drc, lvs, pex and its planted fault, with 4362.5 um2 of
+   area against 5340.7 um2 before. It gives 1.869, 3.305 and 1.339 ns at
+   tt, ss_cold and ff_hot with no wrong decision, so resolve_time stays
+   open at ss_cold. The remaining margin lies in the integrating wiring,
+   about 7.8 fF a node above its budget, or in a circuit change that
+   speeds regeneration at ss_cold without shortening integration at
+   ff_hot.
+
+   The resolve deck of attempt 4 at ss_cold was run again with its internal
+   nodes saved (extracted layout). The table gives, for the strobe of
+   +50 mV at 0.5 V common mode, the time of each stage after cmp_clk
+   crosses vdd/2.
+
+   ===========================================  ========
+   Stage                                        Time
+   ===========================================  ========
+   Integrating nodes leave ground               0.39 ns
+   Mean of the latch nodes reaches 0.2 V        1.90 ns
+   Latch nodes 0.3 V apart                      2.16 ns
+   Latch nodes 0.8 V apart                      2.37 ns
+   Sense nodes apart by vdd/2                   2.46 ns
+   set_p + set_n crosses vdd/2                  2.64 ns
+   ready_b falls                                3.18 ns
+   rdy rises                                    3.30 ns
+   ===========================================  ========
+
+   The gates after the sense inverters took 0.66 ns, and offset never sees
+   them. Before the pair conducts, the tail gate falls from vdda through
+   the 2 um balance switch, and the tail node climbs from the 0.34 V at
+   which it rests in reset. The integration that follows is limited by the
+   pair at ss_cold, since the tail node sits within 60 mV of vdda there.
+   Attempt 7 doubled the keep gates, the dp and dn inverters, the ready
+   gate and the rdy inverter, made the set inverters 1.5 times as wide,
+   and widened the balance switch to 6 um. Attempt 8 added a 32 um pair, a
+   latch PMOS of 5 um in four fingers, and skewed the gates after the sense
+   inverters towards the edges that signal a decision (sizes and reasons
+   in the cell). A faster clock_b inverter and wider tail gate switches
+   were slower, as was a 10 um balance switch.
+
+   Each candidate was judged first on the extraction of attempt 7 with its
+   widths scaled by hand, which keeps the order of the devices and thus
+   their mismatch draws. The offset bench at ff_hot then compares
+   candidates sample by sample on fixed seeds. The table lists them beside
+   the stage timing deck at ss_cold (ngspice runs of 25 December 2026).
+
+   ============================================  ==========  ============  =======
+   Candidate on the extraction of attempt 7      rdy         Offset sigma  Seeds
+   ============================================  ==========  ============  =======
+   As drawn                                      3.062 ns    5.02 mV       1-16
+   Pair 32 um                                    2.978 ns    5.15 mV       1-16
+   Pair 32 um, latch PMOS 5 um                   3.051 ns    4.37 mV       1-16
+   Pair 32 um, tail 16 um                        3.111 ns    4.90 mV       1-16
+   Pair 32 um, integrating capacitors 1.25x      3.180 ns    4.70 mV       1-16
+   As drawn                                      3.062 ns    5.36 mV       1-30
+   Pair 32 um, latch PMOS 5 um                   3.051 ns    4.52 mV       1-30
+   As last, gates after the sense inverters      2.843 ns    not run       none
+   skewed
+   As last, latch PMOS 7.5 um                    2.950 ns    4.61 mV       1-16
+   ============================================  ==========  ============  =======
+
+   The offset of the 7.5 um latch is from a run without the skew. With the
+   latch PMOS as the largest mismatch term at ff_hot, a 5 um latch lowers
+   the sigma by a sixth, while a narrower tail or larger integrating
+   capacitors buy less for more time. The pair at 32 um wins back 0.08 ns.
+   The attempts below continue the table of 3.7, each from
+   `signoff sim signoff/sirca_comparator.toml resolve --corner ss_cold` and
+   `signoff sim signoff/sirca.toml offset --corner ff_hot --samples 30 -j 2`
+   with the comparator's layout key (25 December 2026, extracted layout).
+   Every extraction draws new samples.
+
+   ===  ====================================  ========  ===========  ==========  ========  =========  ======
+   No.  Change                                tail      integrate    latch       ss_cold   ff_hot     Wrong
+   ===  ====================================  ========  ===========  ==========  ========  =========  ======
+   7    Gates after the sense inverters       19.7 fF   13.3, 13.2   8.6, 8.6    3.064 ns  5.36 mV    0
+        wider, balance switch 6 um
+   8    As 7, pair 32 um, latch PMOS 5 um,    22.6 fF   14.9, 14.8   9.8, 9.8    2.894 ns  3.87 mV    0
+        ready path skewed
+   9    As 8, latch PMOS 0.17 um long,        22.6 fF   14.9, 14.8   9.9, 9.8    2.904 ns  3.70 mV    0
+        latch NMOS 1.5 um
+   ===  ====================================  ========  ===========  ==========  ========  =========  ======
+
+   Attempt 8 passed its own sign-off (`signoff run
+   signoff/sirca_comparator.toml -j 2`, 25 December 2026, extracted
+   layout) with 1.659, 2.894 and 1.206 ns at tt, ss_cold and ff_hot and no
+   wrong decision. Its latch row leaves 2.5 um at the axis, since at 2.4 um
+   a latch source column came 0.19 um from a pair drain via on the same
+   track (M2.b, V2.b). With the layout key in signoff/sirca.toml it gave
+   3.95 mV of offset sigma at tt and 3.87 mV at ff_hot, 307 uV of noise at
+   ff_hot, 3.85 % of unsettled DAC step and 29.6 ns of bias settling at
+   ss_cold (signoff sim, 25 December 2026, 30 samples for the offsets).
+   At ss_cold 5 of the 30 offset searches failed. In each, one strobe with
+   the input within about 1 uV of the offset had not raised rdy 0.1 ns
+   before the register edge, so it counted as low while dp, which steers
+   the search, had gone high. One LSB took 3.209 ns at ss_cold against
+   3.124 ns in attempt 4, since the wider latch parts later from a small
+   difference. The other 25 samples gave a sigma of 5.32 mV, the first
+   offset of the extracted comparator at ss_cold, and the latch PMOS set
+   most of it there as well. Runs with one group of devices mismatched on
+   seeds 1 to 10 at ss_cold gave 3.39 mV for the latch PMOS, 1.26 mV for the
+   devices outside the pair and latch, 0.66 mV for the pair and 0.63 mV for
+   the latch NMOS.
+
+   Attempt 9 answers both on the extraction of attempt 8 scaled by hand
+   (ngspice runs of 25 December 2026). Latch NMOS of 1.5 um resolve 1 LSB
+   at ss_cold in 2.830 ns against 3.205 ns, with every search of 30 seeds
+   closed. A longer latch PMOS trades ss_cold against ff_hot. The table
+   gives the offset sigma on seeds 1 to 16 and the 50 mV strobe at ss_cold,
+   all with 1.5 um latch NMOS.
+
+   ==================  ==============  ==============  ==========
+   Latch PMOS          Sigma ss_cold   Sigma ff_hot    50 mV
+   ==================  ==============  ==============  ==========
+   5 um by 0.15 um     4.75 mV         2.90 mV         2.882 ns
+   5 um by 0.17 um     4.15 mV         3.16 mV         2.900 ns
+   5 um by 0.2 um      3.76 mV         3.63 mV         2.931 ns
+   7.5 um by 0.15 um   6.71 mV         not run         not run
+   ==================  ==============  ==============  ==========
+
+   Attempt 9 stands in the cell. Every coupling of a p net matches its n
+   twin within 0.31 fF, and the cell takes 4975.5 um2 against 4362.5 um2 in
+   attempt 4. Its sign-off (`signoff run
+   signoff/sirca_comparator.toml -j 2`, 25 December 2026, extracted
+   layout) passes drc, lvs, pex and its planted fault, and gives 1.679, 2.904 and 1.226 ns at tt, ss_cold and
+   ff_hot with no wrong decision. At ss_cold the losing output falls 0.1 ns
+   before rdy rises. The table gives the benches of signoff/sirca.toml run
+   with the comparator's layout key (signoff sim of 25 December 2026,
+   extracted comparator, 30 samples for the offsets).
+
+   ==================  ========  ===========  ========
+   Figure              Corner    Attempt 9    Limit
+   ==================  ========  ===========  ========
+   Offset sigma        tt        3.81 mV      5 mV
+   Offset sigma        ss_cold   5.07 mV      5 mV
+   Offset sigma        ff_hot    3.70 mV      5 mV
+   Noise               ff_hot    298 uV       340 uV
+   50 mV resolved      ss_cold   2.901 ns     3 ns
+   Wrong decisions     ss_cold   0            0
+   1 LSB resolved      ss_cold   2.836 ns     2 ns
+   Unsettled DAC step  ss_cold   3.86 %       5 %
+   Bias settling       ss_cold   29.6 ns      100 ns
+   ==================  ========  ===========  ========
+
+   The offset at ss_cold misses by 0.07 mV, so the comparator keeps no
+   layout key in signoff/sirca.toml, and resolve_lsb stays open (3.5). The
+   latch PMOS set most of the offset at both extreme corners, but a longer
+   latch PMOS moves offset from ss_cold to ff_hot and costs speed at
+   ss_cold, where 50 mV now leaves 0.1 ns. Latch PMOS 0.2 um long would
+   give about 4.6 mV at ss_cold and 4.3 mV at ff_hot from the seeds above,
+   and 2.93 ns at ss_cold, so it needs speed found elsewhere first. The
+   nodes left to win it are the integrating and latch wiring, 14.9 and
+   9.9 fF a node, above their budgets of 5.5 and 5 fF.
+
 4. Logic
 --------
 
