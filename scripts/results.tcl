@@ -12,31 +12,33 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
 set configs {
-    sirca       {signoff/sirca.limits.toml signoff/sirca.toml}
-    sirca_cdac  {signoff/sirca_cdac.toml}
+    sirca             {signoff/sirca.limits.toml signoff/sirca.toml}
+    sirca_cdac        {signoff/sirca_cdac.toml}
+    sirca_comparator  {signoff/sirca_comparator.toml}
 }
 set corners {tt ss_cold ff_hot}
 
 # Source of each bench's figures
 set sources {
-    conversion  "extracted array"
-    settling    "extracted array"
-    power       "extracted array"
-    wakeup      "extracted array"
-    sleep       "extracted array"
-    boundary    "extracted array"
-    weights     "extracted array"
-    offset      schematic
-    startup     schematic
-    resolve     schematic
-    hold        schematic
-    track       schematic
-    noise       schematic
-    model       model
-    agreement   "model, extracted array"
-    logic       RTL
-    flow        "routed logic"
-    rules       "drawn array"
+    conversion       "extracted array and comparator"
+    settling         "extracted array and comparator"
+    power            "extracted array and comparator"
+    wakeup           "extracted array and comparator"
+    sleep            "extracted array and comparator"
+    boundary         "extracted array and comparator"
+    operating_point  "extracted array and comparator"
+    weights          "extracted array"
+    offset           "extracted comparator"
+    startup          "extracted comparator"
+    resolve          "extracted comparator"
+    noise            "extracted comparator"
+    hold             schematic
+    track            schematic
+    model            "model, extracted blocks"
+    agreement        "model, extracted blocks"
+    logic            RTL
+    flow             "routed logic"
+    rules            "drawn array and comparator"
 }
 
 proc fail {message} {
