@@ -613,15 +613,33 @@ sources.
    Bias settling       ss_cold   29.6 ns      100 ns
    ==================  ========  ===========  ========
 
-   The offset at ss_cold misses by 0.07 mV, so the comparator keeps no
-   layout key in signoff/sirca.toml, and resolve_lsb stays open (3.5). The
-   latch PMOS set most of the offset at both extreme corners, but a longer
-   latch PMOS moves offset from ss_cold to ff_hot and costs speed at
-   ss_cold, where 50 mV now leaves 0.1 ns. Latch PMOS 0.2 um long would
-   give about 4.6 mV at ss_cold and 4.3 mV at ff_hot from the seeds above,
-   and 2.93 ns at ss_cold, so it needs speed found elsewhere first. The
-   nodes left to win it are the integrating and latch wiring, 14.9 and
-   9.9 fF a node, above their budgets of 5.5 and 5 fF.
+   The offset at ss_cold missed by 0.07 mV. The latch PMOS set most of the
+   offset at both extreme corners, and a longer latch PMOS moves offset
+   from ss_cold to ff_hot at a small cost in speed at ss_cold.
+
+   Attempt 10 lengthened the latch PMOS to 0.2 um, which the seeds above
+   put at about 4.6 mV at ss_cold and 4.3 mV at ff_hot. The table gives its
+   figures on the extraction (offsets from ``signoff sim
+   signoff/sirca.toml offset --samples 30`` with the comparator's layout
+   key, resolve from ``signoff run signoff/sirca_comparator.toml``, 25
+   December 2026).
+
+   ==================  ========  ===========  ===========  ========
+   Figure              Corner    Attempt 9    Attempt 10   Limit
+   ==================  ========  ===========  ===========  ========
+   Offset sigma        tt        3.81 mV      3.88 mV      5 mV
+   Offset sigma        ss_cold   5.07 mV      4.22 mV      5 mV
+   Offset sigma        ff_hot    3.70 mV      4.32 mV      5 mV
+   50 mV resolved      tt        1.679 ns     1.709 ns     3 ns
+   50 mV resolved      ss_cold   2.904 ns     2.934 ns     3 ns
+   50 mV resolved      ff_hot    1.226 ns     1.251 ns     3 ns
+   ==================  ========  ===========  ===========  ========
+
+   Attempt 10 stands in the cell, and signoff/sirca.toml simulates the
+   drawn comparator in every bench that includes it. The 50 mV strobe
+   leaves 0.07 ns at ss_cold. The integrating and latch wiring, 14.9 and
+   9.9 fF a node against budgets of 5.5 and 5 fF, is where more speed would
+   come from.
 
 4. Logic
 --------
