@@ -229,7 +229,7 @@ sirca_refcap      20 pF of MIM on vref
 
    The unit step is the mean weight of one unit over both sides, 3.7% below
    the 1.709 mV of vref / 585, as the array's capacitance to ground divides
-   every step (5.2). The offset search resolves 12 uV, and without mismatch
+   every step (5.3). The offset search resolves 12 uV, and without mismatch
    the offset lies inside it at both common modes. The resolve time is the
    median over the replayed strobes. Every row of the model meets its limit
    at every corner, and so do the stretch rows sndr_stretch (59 dB) and
@@ -308,7 +308,48 @@ sirca_refcap      20 pF of MIM on vref
 
    .. image:: plots/array.png
 
-5.2 Extracted parasitics
+5.2 Drawn comparator
+   layout/sirca_comparator.tcl draws sirca_comparator in Magic from the
+   kit's MOS and cap_cmim generators and wires it by hand. The P and N
+   halves are drawn by one procedure and mirrored about the input pair's
+   axis, and each net of one half shares its tracks with its twin in
+   mirror image, crossing at the axis on Metal4 and Metal2. The input pair
+   is drawn in blocks of two 4 um fingers that share their drain, in the
+   common-centroid order ABBA BAAB with a dummy finger at each end in the
+   pair's n-well. The latch PMOS are one four-finger block each, mirrored
+   about the latch nodes, and the integrating capacitors and reset
+   switches are mirrored. A ring of substrate contacts on vssa and n-well
+   contacts on the tail node tie the cell, so its extraction has no
+   floating substrate node. The comparator's own sign-off (``signoff run
+   signoff/sirca_comparator.toml``, 25 December 2026) passes DRC and LVS and
+   gives an area of 4,975.5 um2.
+
+   Before the comparator was drawn, capacitance was added to each node of
+   the schematic in turn and the resolve bench run at ss_cold. The table
+   gives the sensitivity, the budget set from it, and the wiring that the
+   extraction of the cell as it stands carries (capacitance only, 25
+   December 2026).
+
+   ================  ==========  ===========  ==========  ===========
+   Node              Estimate    Sensitivity  Budget      Extracted
+   ================  ==========  ===========  ==========  ===========
+   tail              32 fF       0.006 ns/fF  37 fF       22.6 fF
+   integrate_p, _n   3 fF        0.022 ns/fF  5.5 fF      14.9, 14.8 fF
+   latch_p, _n       2 fF        0.024 ns/fF  5 fF        9.9, 9.8 fF
+   ================  ==========  ===========  ==========  ===========
+
+   The integrating and latch nodes carry three times their budget, most of
+   it the drains of the pair and latch facing their sources. The resolve
+   time was won back in the circuit instead (Design failures, 3.7). The
+   gates after the sense inverters, which offset never sees, are sized for
+   speed, the balance switch shares its charge onto the tail gate sooner,
+   the pair is 32 um and the latch PMOS 5 um by 0.2 um. More tail current
+   did not help, since at ss_cold and 0.5 V common mode the pair and not the
+   tail limits the current. Each capacitance of a P net matches its N twin
+   within 0.31 fF, where 5 fF more on one side turned every 1 LSB strobe at
+   ss_cold before the halves were mirrored.
+
+5.3 Extracted parasitics
    The table compares each top plate's parasitic capacitance in the
    extraction of the sign-off run of 24 December 2026 (capacitance only)
    with the estimate that the schematic carried before the array was drawn.
@@ -337,41 +378,44 @@ sirca_refcap      20 pF of MIM on vref
    gave 32.0 fF to vssa and the same 12.6 fF to a substrate node of its own
    (Design failures, 5.4).
 
-5.3 Area
-   The table gives the area of each block. The array's figure comes from its
-   sign-off, and the logic's from the standard cells of the stock flow in the
-   sign-off run of 24 December 2026. The analog blocks other than the array
-   are not drawn, so make area estimates them from
-   their devices, each MOS finger with 0.5 um of diffusion a side and twice
-   that for routing, each MIM with its 0.6 um enclosure and spacing. The same
-   estimate gives 9,173 um2 for the array against the 19,771 um2 drawn, so
-   the estimates are low by about a factor of 2.
+5.4 Area
+   The table gives the area of each block. The array's and the comparator's
+   figures come from their own sign-offs of 25 December 2026, and the
+   logic's from the standard cells of the stock flow in the sign-off run of
+   the same day. The other analog blocks are not drawn, so make area
+   estimates them from their devices, each MOS finger with 0.5 um of
+   diffusion a side and twice that for routing, each MIM with its 0.6 um
+   enclosure and spacing. The same estimate gives 9,173 um2 for the array
+   against 19,771 um2 drawn and 561 um2 for the comparator's first cut
+   against 4,975.5 um2 drawn, so the estimates are low by a factor of 2 for
+   MIM and far more for small MOS with their matching and wiring.
 
    ================  ==========  =============================
    Block             Area        Source
    ================  ==========  =============================
    sirca_cdac        19,771 um2  drawn, array sign-off
+   sirca_comparator  4,976 um2   drawn, comparator sign-off
    sirca_refcap      14,496 um2  estimate from devices
    sirca_sampler     3,149 um2   estimate from devices
    sirca_bias        582 um2     estimate from devices
-   sirca_comparator  561 um2     estimate from devices
-   sirca_drivers     231 um2     estimate from devices
-   sirca_logic       6,924 um2   routed, stock flow (4.4)
-   Total             45,714 um2
+   sirca_drivers     348 um2     estimate from devices
+   sirca_logic       LOGIC_AREA  routed, stock flow (4.4)
+   Total             TOTAL_AREA
    ================  ==========  =============================
 
    The total is the sum of the table. It leaves out the space between the
    blocks and the route of the top plates, which wait for the macro's own
    layout.
 
-5.4 Rules measured by the project
+5.5 Rules measured by the project
    scripts/layout_rules.py measures two of the kit's rules with the
    klayout module, as the command bench rules. It takes each drawn cell's
    GDS with its top cell, prints the worse figure of each rule over all of
-   them and names the cell that set it. The bench gives it the drawn array.
-   The smallest space beside a wide line exceeds what the kit requires by
-   0.26 um. The array has no N+ area outside an n-well, so the LU.b figure
-   of 0 um measures nothing on it, and the script's tests carry that rule.
+   them and names the cell that set it. The bench gives it the drawn array
+   and the drawn comparator. The array has no N+ area outside an n-well, so
+   the LU.b figure comes from the comparator, whose farthest N+ point lies
+   RULES_TIE from a substrate tie. The smallest space beside a wide line
+   exceeds what the kit requires by RULES_SPACE, in the array.
 
 6. Characteristics
 ------------------
@@ -420,7 +464,7 @@ run, drawn by scripts/plots/transfer.py from the conversion bench's records.
    0.177, 0.121 and 0.447 LSB once the fixture's supplies ramp up from 0 V,
    since the first conversion then starts from another sleep state (signoff
    sim of 25 December 2026, Design failures, 2.6). The code differs only
-   when the input lies near a code transition, and the gain error of 5.2
+   when the input lies near a code transition, and the gain error of 5.3
    moves the outermost input near one. Both codes agree at every corner in
    both runs.
 

@@ -165,7 +165,8 @@ dict for {name found} $results {
 }
 lappend lines $rule
 
-# Misses and whether the pending list holds them
+# Misses and whether the pending list holds them, as a row of the sign-off
+# or as crossings:ROW:CROSSING
 set pending ""
 if {[file exists signoff/pending]} {
     set handle [open signoff/pending]
@@ -177,7 +178,7 @@ if {[dict size $missed] == 0} {
     lappend lines "Every row is met at every crossing."
 }
 dict for {row names} $missed {
-    set open [regexp -line "^\\S+:spec:$row\\s" $pending]
+    set open [regexp -line "^(\\S+:spec|crossings):$row\[\\s:\]" $pending]
     set where [join $names " and "]
     if {$open} {
         lappend lines "The row $row is missed at $where, and is open in signoff/pending."
