@@ -206,36 +206,40 @@ sirca_refcap      20 pF of MIM on vref
 
 4.3 Model figures
    The table gives the block figures and the model's figures at each corner
-   from the sign-off run of 24 December 2026 (model on block runs with the
-   extracted array, seed 1). Noise is an estimate from .noise at every
-   decision.
+   from the sign-off run of the CI run of 25 December 2026 (model on block
+   runs with the extracted array and comparator, seed 1). Noise is an
+   estimate from .noise at every decision.
 
    ==========================  ==========  ==========  ==========
    Figure                      tt          ss_cold     ff_hot
    ==========================  ==========  ==========  ==========
-   Gain                        0.99904     0.99904     0.99899
-   Unit step                   1645.8 uV   1651.0 uV   1639.5 uV
-   Unsettled share             0.756 %     1.400 %     0.749 %
+   Gain                        0.99912     0.99910     0.99910
+   Unit step                   1637.4 uV   1643.3 uV   1630.1 uV
+   Unsettled share             0.660 %     1.115 %     0.693 %
    Hold droop                  0.003 LSB   0 LSB       0.236 LSB
-   Offset                      -0.006 mV   -0.006 mV   -0.006 mV
-   Offset drift                0 mV/V      0 mV/V      0 mV/V
-   Noise                       221.4 uV    162.9 uV    301.1 uV
-   Resolve time                1.447 ns    1.925 ns    1.180 ns
-   SNDR, -1 dBFS at 3.90 MHz   60.06 dB    60.50 dB    59.15 dB
-   Worst DNL                   0.297 LSB   0.289 LSB   0.433 LSB
+   Offset                      -0.104 mV   -0.055 mV   -0.165 mV
+   Offset drift                0.54 mV/V   0.49 mV/V   0.65 mV/V
+   Noise                       206.6 uV    156.2 uV    297.6 uV
+   Resolve time                1.557 ns    2.213 ns    1.225 ns
+   Kick, plate share           -4.11 %     -4.19 %     -4.00 %
+   Kick, imbalance             -0.80 uV    -0.32 uV    +0.54 uV
+   Kick, first decision        0.022 mV    0.015 mV    0.039 mV
+   SNDR, -1 dBFS at 3.90 MHz   59.36 dB    59.99 dB    58.45 dB
+   Worst DNL                   0.413 LSB   0.351 LSB   0.476 LSB
    Decisions beyond tier       0           0           0
-   Agreement, largest          1 LSB       1 LSB       2 LSB
+   Agreement, largest          1 LSB       1 LSB       1 LSB
    ==========================  ==========  ==========  ==========
 
-   The unit step is the mean weight of one unit over both sides, 3.7% below
-   the 1.709 mV of vref / 585, as the array's capacitance to ground divides
-   every step (5.3). The offset search resolves 12 uV, and without mismatch
-   the offset lies inside it at both common modes. The resolve time is the
-   median over the replayed strobes. Every row of the model meets its limit
-   at every corner, and so do the stretch rows sndr_stretch (59 dB) and
-   dnl_stretch (0.6 LSB). Agreement misses at ff_hot by 1 LSB, where the
-   transistor comparator decides against inputs of up to 1.3 mV near ground,
-   which the model's comparator does not do (Design failures, 6.2).
+   The unit step is the mean weight of one unit over both sides, 4% below
+   the 1.709 mV of vref / 585, as the capacitance of the top plates to
+   ground divides every step (5.3). The imbalance term is given a unit down
+   on P less on N. The offset search resolves 12 uV. The extracted
+   comparator's layout leaves it a systematic offset of 0.05 to 0.17 mV.
+   The resolve time is the median over the replayed strobes. Every binding
+   row of the model meets its limit at every corner, and so does the stretch
+   row dnl_stretch (0.6 LSB). The stretch row sndr_stretch (59 dB) misses at
+   ff_hot with 58.45 dB, where the comparator noise estimate is largest.
+   Agreement holds within 1 LSB at every corner (Design failures, 6.2).
 
    The plots show the model's spectrum and its DNL and INL at tt from the
    same run, drawn by scripts/plots/model_records.py from the records that
@@ -261,8 +265,8 @@ sirca_refcap      20 pF of MIM on vref
    125 C) and the fast corner (1.32 V, -40 C) with a 5% derate, and counts
    the routing, antenna and layout rule violations.
 
-   The table gives their figures from the sign-off run of 24 December 2026
-   (RTL, and the routed logic for the flow's rows). The logic bench made
+   The table gives their figures from the sign-off run of the CI run of 25
+   December 2026 (RTL, and the routed logic for the flow's rows). The logic bench made
    60,125 checks and the reset test 7,753.
 
    ================================  ==========  ==========
@@ -300,8 +304,8 @@ sirca_refcap      20 pF of MIM on vref
    their buses and ports, and via stacks above and below each side tie it
    to the dummy ring's Metal5, which is vssa, so the extraction has no
    floating substrate node. The array's own sign-off (``signoff run
-   signoff/sirca_cdac.toml``, 24 December 2026) passes DRC and LVS and
-   gives an area of 19,771 um2.
+   signoff/sirca_cdac.toml``, CI run of 25 December 2026) passes DRC and LVS
+   and gives an area of 19,771 um2.
 
    The picture shows the drawn array, made by scripts/plots/array_picture.py
    from the GDS that make layout writes.
@@ -399,8 +403,8 @@ sirca_refcap      20 pF of MIM on vref
    sirca_sampler     3,149 um2   estimate from devices
    sirca_bias        582 um2     estimate from devices
    sirca_drivers     348 um2     estimate from devices
-   sirca_logic       LOGIC_AREA  routed, stock flow (4.4)
-   Total             TOTAL_AREA
+   sirca_logic       6,924 um2   routed, stock flow (4.4)
+   Total             50,246 um2
    ================  ==========  =============================
 
    The total is the sum of the table. It leaves out the space between the
@@ -414,18 +418,19 @@ sirca_refcap      20 pF of MIM on vref
    them and names the cell that set it. The bench gives it the drawn array
    and the drawn comparator. The array has no N+ area outside an n-well, so
    the LU.b figure comes from the comparator, whose farthest N+ point lies
-   RULES_TIE from a substrate tie. The smallest space beside a wide line
-   exceeds what the kit requires by RULES_SPACE, in the array.
+   6.45 um from a substrate tie. The smallest space beside a wide line
+   exceeds what the kit requires by 0.26 um, in the array.
 
 6. Characteristics
 ------------------
 
-Whole-macro benches simulate the DAC array extracted from its layout with
-every other block as a schematic, and block benches simulate the schematic
-alone. The rows weights and weights_mismatch come from the array's own
-sign-off, ``signoff run signoff/sirca_cdac.toml``, and the others from
-``signoff run signoff/sirca.toml``. make results writes the table from the
-last runs.
+Every bench that includes the DAC array or the comparator simulates their
+extraction, capacitance only, with every other block as a schematic. The
+rows weights and weights_mismatch come from the array's own sign-off,
+``signoff run signoff/sirca_cdac.toml``, the comparator's own resolve_time
+row is in section 5.2, and the others come from ``signoff run
+signoff/sirca.toml``, all in the CI run of 25 December 2026. make results
+writes the table from the last runs.
 
 .. include:: characteristics.rst
 
@@ -441,6 +446,30 @@ The plot shows the codes of the eight DC inputs at each corner from the same
 run, drawn by scripts/plots/transfer.py from the conversion bench's records.
 
 .. image:: plots/transfer.png
+
+6.1 Gain and input range
+   The conversion bench fits a line to the eight codes and gives its slope
+   against one code an LSB of input, and the inputs at which it leaves codes
+   0 and 1023. The table gives both at each corner from the same run
+   (extracted array and comparator).
+
+   ========  ==========  =================  =================
+   Corner    Gain error  Input at code 0    Input at code 1023
+   ========  ==========  =================  =================
+   tt        +4.34 %     -0.838 V           +0.839 V
+   ss_cold   +3.94 %     -0.841 V           +0.843 V
+   ff_hot    +4.93 %     -0.833 V           +0.835 V
+   ========  ==========  =================  =================
+
+   The sampled input stands on the top plates in full, while each DAC step
+   is divided by the array and the parasitic capacitance of the top plates
+   to ground: the array's own 44.6 fF, the route, the sampler's switches and
+   the comparator's 32 um input pair. The code therefore rises about 4 %
+   faster than the input, and the usable input is about plus and minus
+   0.84 V rather than the 0.875 V of 512 LSB. The bcs corner of ff_hot has
+   the smallest MIM capacitance and so the largest gain error. The gain is
+   untrimmed, and the transfer rows judge the distance from the ideal code
+   with it.
 
 7. Thin margins
 ---------------
@@ -459,21 +488,24 @@ run, drawn by scripts/plots/transfer.py from the conversion bench's records.
    wake_error compares the first code after enable with a settled code of
    the same input, and the first code's error is printed beside it in LSB,
    taken from the comparator input at the last decisions. The first
-   conversion's input error was 0.208, 0.195 and 0.447 LSB at tt, ss_cold
-   and ff_hot in the sign-off run of 24 December 2026 (extracted array), and
-   0.177, 0.121 and 0.447 LSB once the fixture's supplies ramp up from 0 V,
-   since the first conversion then starts from another sleep state (signoff
-   sim of 25 December 2026, Design failures, 2.6). The code differs only
-   when the input lies near a code transition, and the gain error of 5.3
-   moves the outermost input near one. Both codes agree at every corner in
-   both runs.
+   conversion's input error was 0.221, 0.084 and 0.550 LSB at tt, ss_cold
+   and ff_hot in the sign-off run of the CI run of 25 December 2026
+   (extracted array and comparator). At ff_hot the first code at -771.8 mV
+   is 37 against a settled 38, 1 LSB, which the row allows. The code differs
+   only when the input lies near a code transition, and the gain error of
+   6.1 moves the outermost input near one. The first conversion starts from
+   the sleep state, so its plates leak from another level than those of a
+   settled conversion, and half an LSB of input error is what that
+   difference left there.
 
 7.3 Resolve time
-   resolve_time is 2.87 ns against 3 ns at ss_cold and 2.89 ns at the
-   crossing ss_bcs. The latch PMOS of 2.5 um by 0.15 um, which brought the
-   offset under 5 mV at ff_hot, costs resolution speed at ss_cold (Design
-   failures, 3.6). The 3 ns still leaves 1.2 ns of the 4.17 ns half period
-   for the register's setup.
+   resolve_time is 2.936 ns against 3 ns at ss_cold on the extracted
+   comparator, 2.87 ns on the schematic before it was drawn, and 3.006 ns at
+   the crossing ss_bcs, which stands in signoff/pending. The latch PMOS of
+   5 um by 0.2 um, which keep the offset under 5 mV at ss_cold and ff_hot on
+   the extraction, and the wiring of the drawn nodes cost speed at ss_cold
+   (Design failures, 3.7). The 3 ns still leaves 1.2 ns of the 4.17 ns half
+   period for the register's setup.
 
 7.4 Tracking
    track_error reached 0.0986 LSB against 0.1 LSB at the crossing ss_hot_low.
@@ -485,17 +517,20 @@ run, drawn by scripts/plots/transfer.py from the conversion bench's records.
 -----------
 
 The table gives the mismatch figures with fixed seeds from the sign-off runs
-of 24 December 2026.
+of the CI run of 25 December 2026, beside the schematic figures of the
+sign-off run of 24 December 2026 from before the comparator was drawn. The
+extraction renames the devices, so the same seeds draw new samples, and a
+sigma of 30 samples carries about 13% of sampling spread.
 
-==================================  ========  ============  ==================
-Figure                              Corner    Value         Source
-==================================  ========  ============  ==================
-Offset sigma, 30 samples            tt        3.29 mV       schematic
-Offset sigma, 30 samples            ss_cold   3.18 mV       schematic
-Offset sigma, 30 samples            ff_hot    4.00 mV       schematic
-Worst weight error, 30 samples      all       0.0584        extracted array
-Fitted-line distance, 3 samples     tt        0.607 LSB     extracted array
-==================================  ========  ============  ==================
+==================================  ========  ============  ==============  ============================
+Figure                              Corner    Value         Before drawing  Source
+==================================  ========  ============  ==============  ============================
+Offset sigma, 30 samples            tt        3.88 mV       3.29 mV         extracted comparator
+Offset sigma, 30 samples            ss_cold   4.22 mV       3.18 mV         extracted comparator
+Offset sigma, 30 samples            ff_hot    4.32 mV       4.00 mV         extracted comparator
+Worst weight error, 30 samples      all       0.0584        0.0584          extracted array
+Fitted-line distance, 3 samples     tt        0.464 LSB     0.607 LSB       extracted array and comparator
+==================================  ========  ============  ==============  ============================
 
 The offset bench finds each sample's offset by one successive-approximation
 transient, four times faster than the bisecting bench it replaced, with which
@@ -539,66 +574,72 @@ share of its tier's tolerance.
    moves linearity there by less than its 2.39 LSB margin. The reference
    runs took 644, 521 and 546 s.
 
-   In the sign-off run of 24 December 2026 the block runs of the model
-   bench took 181 to 189 s of one thread a corner, and the model's tone and
-   ramp about 20 s more. The agreement bench took 552 to 581 s a corner, of
-   which its whole-macro conversion deck took 380 to 393 s.
+   In the sign-off run of the CI run of 25 December 2026 the model bench
+   took 137 to 139 s of one thread a corner, its kick block run about 55 s
+   of it. The agreement bench took 555 to 577 s a corner, of which its
+   whole-macro conversion deck at XSPICE's own tolerance took 422 to 449 s.
 
 10.2 Continuous integration
-   .ci/run ran twice in a fresh clone on 24 December 2026 with an empty
-   HOME, at 11315f4 on eight cores and at 4c2f396 held to two cores with
-   taskset. The commits between them move shared code of the logic and
-   model benches and change documents. Both runs ended in 241 passed,
-   0 failed, with SIGNOFF OPEN for sirca (27 of 29 rows, 3 of 3 faults) and
-   SIGNOFF PASS for sirca_cdac, and both give the sign-off figures of
-   section 6. The table gives their phase times.
+   .ci/run ran once in a fresh clone on 25 December 2026 with an empty HOME
+   and a copy of shared beside it, at 834a6ab on eight cores. It ended in
+   300 passed, 0 failed, with SIGNOFF OPEN for sirca (30 of 31 rows, 3 of 3
+   faults), and SIGNOFF PASS for sirca_cdac and sirca_comparator. The
+   configurations now run side by side: sirca on six workers, and each drawn
+   block's own configuration beside it on one. The table gives the phase
+   times beside those of the eight-core run of 24 December 2026, when the
+   configurations ran one after another.
 
-   ====================  ============  ==========
-   Phase                 Eight cores   Two cores
-   ====================  ============  ==========
-   install               2 s           3 s
-   build                 2 s           2 s
-   tests                 95 s          116 s
-   signoff sirca         1493 s        4177 s
-   signoff sirca_cdac    94 s          268 s
-   Total                 1686 s        4566 s
-   ====================  ============  ==========
+   ========================  ============  ============
+   Phase                     25 December   24 December
+   ========================  ============  ============
+   install                   2 s           2 s
+   build                     1 s           2 s
+   tests                     90 s          95 s
+   signoff sirca             1579 s        1493 s
+   signoff sirca_cdac        443 s         94 s
+   signoff sirca_comparator  234 s         none
+   Total                     1672 s        1686 s
+   ========================  ============  ============
 
-   On eight cores the total is 28 minutes against the 30 minutes aimed at,
-   and on two cores 76 minutes, inside the 120 minutes at which a run is
-   cut off. Within the sign-off of sirca the rows took 992 s and 3567 s,
-   and the planted faults 501 s and 610 s. Most of the faults' time goes to
-   the settling runs of driver_undersized, which with the fault took 427 s
-   at tt and at ss_cold in the two-core run. The run folders of the rows in
-   the eight-core run span about 140 thread-minutes, the agreement bench
-   34, the offset search 31 and the conversion decks 22 of them.
+   The block sign-offs finish inside the macro's, so the total is 28 minutes
+   against the 30 minutes aimed at. Within the sign-off of sirca the rows
+   took 1242 s and the planted faults 336 s. The run folders of the rows
+   span about 119 thread-minutes, of which the agreement bench takes 28, the
+   offset search 27 and the conversion decks 15. The whole process tree
+   used 143 thread-minutes. The agreement bench's transistor deck at
+   XSPICE's own tolerance took 422 to 449 s a corner, and its tighter
+   control was paid for by running the block configurations beside the
+   macro's rather than after it, with no row or corner dropped.
 
-   The sign-off notes that the operating point of the first mismatch sample
-   of the conversion deck converged only through ngspice's transient
-   operating point, after gmin and source stepping failed. The fixture now
-   starts every source at 0 V and ramps it up, so every deck starts from the
-   unpowered macro (Design failures, 2.6). The conversion deck at tt with
-   its three mismatch samples then reaches every operating point directly
-   and gives the same codes as before (signoff sim of 25 December 2026,
-   extracted array).
+   A run held to two cores was not made in this session, since CI runs
+   once. From the 143 thread-minutes it would take about 75 minutes, with
+   half the cores kept for the macro's configuration, against the 100
+   minutes aimed at and the 120 minutes at which a run is cut off. The
+   two-core run of 24 December 2026 took 76 minutes for 140 thread-minutes
+   of rows.
 
 11. Open items
 --------------
 
 The items below are open. The first two stand in signoff/pending with their
-reasons, and the other two are findings that no row judges.
+reasons, and the others are findings that no row judges.
 
-- 1 LSB near ground resolves in 2.56 ns at ss_cold against the 2 ns of the
-  timing budget, after the attempts recorded in Design failures, sections
-  3.5 and 3.6. The crossings give 2.58 ns at ss_hot_low and 2.69 ns at
-  ss_bcs. It still resolves inside the 4.17 ns half period.
-- The model's codes differ from the transistors' by 2 LSB at ff_hot
-  against the 1 LSB of the row agreement, and by 1 LSB at tt and ss_cold,
-  after the attempts recorded in Design failures, section 6.2. The
-  transistor comparator decides against inputs of up to 1.3 mV near ground,
-  and most often for the opposite of its previous decision, which the
-  model's comparator does not do.
-- One code of eight at ff_hot differs by 1 LSB between the sign-off deck
-  and a run at XSPICE's own truncation tolerance (10.1).
-- The blocks other than the array are not drawn, and their areas in 5.3
-  are estimates.
+- 1 LSB near ground resolves in 2.88 ns at ss_cold on the extracted
+  comparator against the 2 ns of the timing budget (2.56 ns on the
+  schematic before it was drawn), after the attempts recorded in Design
+  failures, sections 3.5 to 3.7. The crossings give 2.862 ns at
+  ss_hot_low, 2.138 ns at ff_hot_low and 3.031 ns at ss_bcs. It still
+  resolves inside the 4.17 ns half period.
+- 50 mV at 0.5 V common mode resolves in 3.006 ns at the crossing ss_bcs
+  against the 3 ns of the row resolve_time, which the three corners meet
+  (9).
+- The integrating and latch nodes of the drawn comparator carry about three
+  times the wiring capacitance that their budget allows (5.2). The rows
+  pass on speed won elsewhere in the circuit.
+- The conversion and other whole-macro decks run at xtrtol 70, whose codes
+  differed by 1 LSB from XSPICE's own tolerance at one input at ff_hot
+  (10.1). The agreement deck runs at XSPICE's own tolerance.
+- The sampler, drivers, bias and reference capacitor are not drawn, and
+  their areas in 5.4 are estimates.
+- The stretch row sndr_stretch gives 58.45 dB at ff_hot against 59 dB. It
+  gates nothing.

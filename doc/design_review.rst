@@ -304,7 +304,10 @@ table lists each case in the same form as section 2.
      - Project row kick at every corner, the first-decision term of the
        model bench's kick block run, which replays plus and minus 0.6 LSB
        and 193.5 LSB. The bench also prints the imbalance term.
-     - KICK_STATUS
+     - Met. kick 0.013, 0.009 and 0.023 LSB at tt, ss_cold and
+       ff_hot, imbalance term -0.80, -0.32 and +0.54 uV a unit (model bench
+       with the extracted array and comparator, CI run of 25 December 2026).
+       Before the driver change the imbalance term was -4.3 uV a unit at tt.
    * - K2
      - The model's comparator acted on the plates 150 ps before the strobe
        and had no term for their move after it, so agreement missed by
@@ -317,7 +320,8 @@ table lists each case in the same form as section 2.
      - Row agreement at every corner. Model test kick (a quarter LSB with
        the first decision's sign gives DNL of -0.25 LSB at codes 511 and
        512, and 2 LSB per 512 units moves codes at 292.5 LSB by 1.14 LSB).
-     - AGREEMENT_STATUS
+     - Met. 1 LSB at every corner (model against the extracted array
+       and comparator, CI run of 25 December 2026).
    * - K3
      - The drawn array had no substrate contact, so its extraction held a
        node untied_substrate with 302 fF to its nets.
@@ -327,7 +331,8 @@ table lists each case in the same form as section 2.
        through 1 mohm, so the benches never saw it float.
      - The substrate check of CI, which fails on any extraction of a drawn
        block with a substrate node that is not a port, and its tests.
-     - SUBSTRATE_STATUS
+     - Met. No floating substrate node in the extraction of the array
+       or the comparator (substrate check of the CI run of 25 December 2026).
    * - K4
      - A whole-macro deck with all eight inputs at +330.8 mV, or with inputs
        within 2.5 LSB of zero, stopped at tt without an operating point, and
@@ -338,7 +343,8 @@ table lists each case in the same form as section 2.
        the operating point is the unpowered macro (Design failures, 2.6).
      - Project row operating_point at every corner, on 23 inputs from
        -0.875 to +0.875 V, and its tests.
-     - OPPOINT_STATUS
+     - Met. No input without a direct operating point at any corner
+       (extracted array and comparator, CI run of 25 December 2026), against 23 of 23 before.
    * - K5
      - The eight inputs convert at 1.032 to 1.039 codes per LSB of input,
        so the usable input is about plus and minus 0.845 V rather than
@@ -350,24 +356,41 @@ table lists each case in the same form as section 2.
        parasitic as their cause.
      - Figures gain_error_pct, input_low_v and input_high_v of the
        conversion bench at every corner, and their measurement tests.
-     - GAIN_STATUS
+     - Written in the datasheet, section 6.1. Gain error 4.34, 3.94 and
+       4.93 % at tt, ss_cold and ff_hot, input range plus and minus 0.838,
+       0.842 and 0.834 V (CI run of 25 December 2026, extracted array and comparator).
    * - L1
      - resolve_time had 0.13 ns of margin at ss_cold while the integrating
        and latch nodes carry about 100 fF each, so a few fF of layout
        parasitic use the margin.
      - Serious
-     - L1_FIX
+     - Sensitivities measured on the schematic at ss_cold (0.006 ns/fF on
+       the tail, 0.022 on an integrating node, 0.024 on a latch node) set a
+       budget of 37, 5.5 and 5 fF. The halves are drawn mirrored so that
+       each P capacitance matches its N twin within 0.31 fF. The drawn cell
+       exceeds the budget on the integrating and latch nodes, and the speed
+       came from the circuit: faster gates after the sense inverters, a
+       faster tail-gate switch, a 32 um pair (Design failures, 3.7). More
+       tail current did not help.
      - Row resolve_time of the comparator's own sign-off on its
        extraction at every corner.
-     - L1_STATUS
+     - Met at the corners. resolve_time 1.709, 2.934 and 1.251 ns
+       in the comparator's sign-off and 2.936 ns at ss_cold in the macro's
+       (CI run of 25 December 2026, extracted comparator). The crossing ss_bcs gives
+       3.006 ns and stands in signoff/pending.
    * - L2
      - With the comparator's layout key the offset rows simulate the
        extraction, whose renamed devices draw new samples, so the 4.0 mV at
        ff_hot could read above 5 mV from the redraw alone.
      - Serious
-     - L2_FIX
+     - Latch PMOS of 5 um by 0.2 um, which lower the latch's share of the
+       offset at ss_cold and ff_hot on the extraction. The schematic
+       figures from before the drawing stay beside the new ones in the
+       README and the datasheet.
      - Rows offset and offset_corners on the extracted comparator.
-     - L2_STATUS
+     - Met. offset 3.88 mV at tt, offset_corners 4.22 mV at ss_cold
+       and 4.32 mV at ff_hot on the extracted comparator (CI run of 25 December 2026),
+       against 3.29, 3.18 and 4.00 mV on the schematic before the drawing.
    * - L5
      - The kick was budgeted as offset drift in the last tier, while a move
        that follows the first decision steps the transfer by 2m at
@@ -377,4 +400,7 @@ table lists each case in the same form as section 2.
        the core block run by replays either side of the first decision's
        threshold. The model carries what remains (K2).
      - Project row kick at every corner.
-     - KICK_STATUS
+     - Met. kick 0.013, 0.009 and 0.023 LSB at tt, ss_cold and
+       ff_hot, imbalance term -0.80, -0.32 and +0.54 uV a unit (model bench
+       with the extracted array and comparator, CI run of 25 December 2026).
+       Before the driver change the imbalance term was -4.3 uV a unit at tt.

@@ -824,6 +824,9 @@ sources.
    4    Kick terms, driver PMOS four times the NMOS     1 LSB   1 LSB    1 LSB
    ===  ==============================================  ======  =======  ======
 
+   With the drawn comparator extracted as well, the sign-off run of the CI
+   run of 25 December 2026 gives 1 LSB at every corner again.
+
 6.3 Inputs with a unit read as numbers
    The model side of the agreement bench read each input with a bare %f, so
    a line such as 0.330769V converted as 0.330769 and the unit passed

@@ -56,7 +56,7 @@ def main(folder, run, output):
     error_axis.set_xlabel("Differential input (V)")
     error_axis.set_ylabel("Code less ideal (LSB)")
     error_axis.grid(True, linewidth=0.3)
-    figure.suptitle("Sirca, eight DC inputs on transistors with the extracted DAC array")
+    figure.suptitle("Sirca, eight DC inputs on transistors with the extracted array and comparator")
     figure.text(0.01, 0.005, f"scripts/plots/transfer.py from the {run}", fontsize=7)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(output, dpi=100)
