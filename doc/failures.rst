@@ -641,6 +641,13 @@ sources.
    9.9 fF a node against budgets of 5.5 and 5 fF, is where more speed would
    come from.
 
+   The crossings rerun on the extraction (make crossings, 25 December 2026)
+   give 3.006 ns for 50 mV at ss_bcs, ss at -40 C and 1.08 V with bcs
+   passives, 6 ps over the row's 3 ns, where the schematic gave 2.894 ns.
+   The wider latch PMOS and the drawn wiring cost the same 0.07 ns there as
+   at ss_cold. The case stands in signoff/pending, and the same wiring is
+   the lever for it.
+
 4. Logic
 --------
 

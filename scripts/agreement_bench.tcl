@@ -18,25 +18,18 @@ namespace eval agreement {}
 # Transistors
 # -----------------------------------------------------------------------------
 
-# The conversion deck on the run's models and cells. d_cosim lowers the case
-# of its path, so the logic model runs from a copy in the run folder. The
-# deck runs at XSPICE's own truncation tolerance: the conversion bench's
-# xtrtol of 70 moved one code at ff_hot by 1 LSB (Design failures, 2.5), and
-# a code that moves with the time step is no answer to judge the model by.
+# The conversion deck on the run's models and cells, at XSPICE's own
+# truncation tolerance: the conversion bench's xtrtol of 70 moved one code
+# at ff_hot by 1 LSB (Design failures, 2.5), and a code that moves with the
+# time step is no answer to judge the model by.
 proc agreement::transistor_codes {} {
-    set vvp [file join $blocks::root build cosim sirca_cosim.vvp]
-    set named "\"$blocks::root/build/cosim/sirca_cosim.vvp\""
-    set deck [blocks::deck_from conversion.sp]
-    if {[string first $named $deck] < 0} {
-        error "the conversion deck no longer runs the logic model build/cosim/sirca_cosim.vvp"
-    }
+    lassign [blocks::cosim_deck conversion.sp] deck files
     set loose "set xtrtol=70\n"
     if {[string first $loose $deck] < 0} {
         error "the conversion deck no longer sets xtrtol 70, which the agreement deck takes out"
     }
     set deck [string map [list $loose ""] $deck]
-    set deck [string map [list $named {"./cosim.vvp"}] $deck]
-    set folder [blocks::run conversion $deck [list $vvp cosim.vvp]]
+    set folder [blocks::run conversion $deck $files]
     return [blocks::rows $folder codes.txt 8]
 }
 

@@ -425,6 +425,32 @@ namespace eval blocks {
     variable halvings       12
 }
 
+# A dict of the items of a list by their index from 0, as the replays
+# number their conversions
+proc blocks::numbered {items} {
+    set result [dict create]
+    set index 0
+    foreach item $items {
+        dict set result $index $item
+        incr index
+    }
+    return $result
+}
+
+# A deck that runs the logic through d_cosim, as a deck and the files its
+# run folder needs. d_cosim lowers the case of its path, so the logic model
+# runs from a copy in the run folder.
+proc blocks::cosim_deck {bench {parameters {}}} {
+    variable root
+    set vvp [file join $root build cosim sirca_cosim.vvp]
+    set named "\"$root/build/cosim/sirca_cosim.vvp\""
+    set deck [deck_from $bench $parameters]
+    if {[string first $named $deck] < 0} {
+        error "$bench no longer runs the logic model build/cosim/sirca_cosim.vvp"
+    }
+    return [list [string map [list $named {"./cosim.vvp"}] $deck] [list $vvp cosim.vvp]]
+}
+
 # Every block run at the corner of the environment, one after another.
 # Returns the model's parameters and the block figures to print, as two
 # dicts.
@@ -437,27 +463,14 @@ proc blocks::parameters {} {
 
     # Core: gain, weights, settling and resolve time
     set folder [run core [core_deck $vdd]]
-    set conversions [dict create]
-    set index 0
-    foreach volts $inputs {
-        dict set conversions $index $volts
-        incr index
-    }
-    set core [measure::core_figures [measure::read_rows [file join $folder strobes.txt]] $conversions]
+    set core [measure::core_figures [measure::read_rows [file join $folder strobes.txt]] [numbered $inputs]]
     set unsettled [expr {[measure::unsettled_pct [dict get $core settling]] / 100.0}]
 
     # Core: kick of the strobe on the plates
     variable kick_inputs
     set folder [run kick [kick_deck $vdd]]
-    set conversions [dict create]
-    set sides [dict create]
-    set index 0
-    foreach volts $kick_inputs {
-        dict set conversions $index $volts
-        dict set sides $index [sides $volts]
-        incr index
-    }
-    set kick [measure::kick [measure::read_rows [file join $folder kick.txt]] $conversions $sides]
+    set sides [numbered [lmap volts $kick_inputs {sides $volts}]]
+    set kick [measure::kick [measure::read_rows [file join $folder kick.txt]] [numbered $kick_inputs] $sides]
 
     # Sampler: hold droop over a replayed conversion
     set folder [run hold [deck_from hold.sp]]

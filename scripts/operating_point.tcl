@@ -21,22 +21,14 @@ namespace eval operating_point {
     variable mark "operating point run ended"
 }
 
-# One run at one input. d_cosim lowers the case of its path, so the logic
-# model runs from a copy in the run folder. A failed operating point is an
-# outcome here, not an error, so the run's own error is caught and its log
-# read.
+# One run at one input. A failed operating point is an outcome here, not an
+# error, so the run's own error is caught and its log read.
 proc operating_point::outcome {index volts} {
     variable mark
-    set vvp [file join $blocks::root build cosim sirca_cosim.vvp]
-    set named "\"$blocks::root/build/cosim/sirca_cosim.vvp\""
-    set deck [blocks::deck_from operating_point.sp [list vin $volts]]
-    if {[string first $named $deck] < 0} {
-        error "the fixture no longer runs the logic model build/cosim/sirca_cosim.vvp"
-    }
-    set deck [string map [list $named {"./cosim.vvp"}] $deck]
+    lassign [blocks::cosim_deck operating_point.sp [list vin $volts]] deck files
     set name [format "input%02d" $index]
     set message ""
-    catch {blocks::run $name $deck [list $vvp cosim.vvp]} message
+    catch {blocks::run $name $deck $files} message
     set log [file join $::env(SIGNOFF_DIR) $name $name.log]
     if {![file readable $log]} {
         error "the $name run left no log: $message"
