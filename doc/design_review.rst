@@ -78,7 +78,8 @@ coverage. Status gives the latest figure.
      - Schematic, same run: hold_droop 0.236 LSB at ff_hot. The bench keeps the
        lower plate at its input, which is harsher than a conversion. Model,
        same run: sndr 59.15 dB at worst, agreement 1 LSB at tt and ss_cold and
-       2 LSB at ff_hot, open (Design failures, 6.2).
+       2 LSB at ff_hot, open (Design failures, 6.2). Agreement is met at
+       every corner since the kick terms (K2).
    * - R4
      - bias_en followed en directly, so en falling in c11 killed the tail
        while the sequencer ran on and could assert valid. A short glitch
@@ -255,7 +256,7 @@ form as section 2.
        2 LSB at ff_hot, open, where the transistor comparator decides
        against inputs of up to 1.3 mV near ground (Design failures, 6.2).
        Model on block runs with the extracted array, sign-off run of 24
-       December 2026.
+       December 2026. Met at every corner since K2.
    * - C8
      - The routed control logic missed setup by 0.027 ns at the slow
        corner, where the comparator's answer, due 3 ns after the strobe,
