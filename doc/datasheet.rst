@@ -602,7 +602,10 @@ share of its tier's tolerance.
    ========================  ============  ============
 
    The block sign-offs finish inside the macro's, so the total is 28 minutes
-   against the 30 minutes aimed at. Within the sign-off of sirca the rows
+   against the 30 minutes aimed at. A second run in a fresh clone at e77fbc2,
+   after the benches' scripts were tidied with no change of behaviour, ended
+   the same way with the same sign-off figures in 1750 s (tests 104 s,
+   signoff sirca 1642 s, sirca_cdac 431 s, sirca_comparator 228 s). Within the sign-off of sirca the rows
    took 1242 s and the planted faults 336 s. The run folders of the rows
    span about 119 thread-minutes, of which the agreement bench takes 28, the
    offset search 27 and the conversion decks 15. The whole process tree
@@ -611,8 +614,7 @@ share of its tier's tolerance.
    control was paid for by running the block configurations beside the
    macro's rather than after it, with no row or corner dropped.
 
-   A run held to two cores was not made in this session, since CI runs
-   once. From the 143 thread-minutes it would take about 75 minutes, with
+   A run held to two cores was not made. From the 143 thread-minutes it would take about 75 minutes, with
    half the cores kept for the macro's configuration, against the 100
    minutes aimed at and the 120 minutes at which a run is cut off. The
    two-core run of 24 December 2026 took 76 minutes for 140 thread-minutes

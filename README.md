@@ -93,8 +93,9 @@ datasheet gives each corner's figure.
 | comparator resolve_time | 50 and 125 mV on the comparator alone                     | 3 ns     | 2.934 ns  | 0.066 ns  | ss_cold | extracted comparator                        | met                         |
 
 The rows from resolve_time on are the project's own, from its design review.
-`.ci/run` in a fresh clone took 28 minutes on eight cores and ended in
-300 passed, 0 failed (datasheet, section 10.2). A run held to two cores was
+`.ci/run` in a fresh clone took 28 and 29 minutes on eight cores in two runs
+of that day and ended in 300 passed, 0 failed both times (datasheet, section
+10.2). A run held to two cores was
 not made on that day. resolve_lsb stays open after the attempts recorded in
 Design failures, sections 3.5 to 3.7, and the crossing ss_bcs, where
 resolve_time reads 3.006 ns, stands in signoff/pending beside it. The stretch
