@@ -8,7 +8,12 @@ BLOCKS  := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: all test test-measure signoff convert sim crossings layout clean
+# The layout rule script runs on the klayout module of Python, also when
+# signoff starts it from the configuration's rules bench.
+PYTHON_EXE ?= python3
+export PYTHON_EXE
+
+.PHONY: all test test-measure signoff convert sim crossings converged fresh-seeds layout clean
 
 all: cosim
 
@@ -43,25 +48,31 @@ build/layout/%.gds: layout/%.tcl
 
 test: test-logic test-measure test-model test-rules test-figures
 
+# Every file runs even after a failure, and the recipe fails at the end.
+MEASURE_TESTS := measure area blocks substrate operating_point fresh_seeds
+FIGURE_TESTS  := tests/flow/flow.test tests/logic/logic_bench.test
+
 test-measure:
-	tclsh tests/measure/measure.test
-	tclsh tests/measure/area.test
-	tclsh tests/measure/blocks.test
-	tclsh tests/measure/substrate.test
-	tclsh tests/measure/operating_point.test
+	@status=0; \
+	for test in $(MEASURE_TESTS:%=tests/measure/%.test); do \
+	  tclsh $$test || { echo "FAILED: $$test"; status=1; }; \
+	done; \
+	exit $$status
 
 # Readers of the flow's reports and of the logic bench's output
 .PHONY: test-figures
 test-figures:
-	tclsh tests/flow/flow.test
-	tclsh tests/logic/logic_bench.test
+	@status=0; \
+	for test in $(FIGURE_TESTS); do \
+	  tclsh $$test || { echo "FAILED: $$test"; status=1; }; \
+	done; \
+	exit $$status
 
-# The layout rule script runs on the klayout module of Python
-PYTHON_EXE ?= python3
 
 .PHONY: test-rules
 test-rules:
 	$(PYTHON_EXE) tests/rules/rules_test.py
+	$(PYTHON_EXE) tests/rules/wells_test.py
 
 # -----------------------------------------------------------------------------
 # Simulation and sign-off
@@ -75,14 +86,30 @@ convert: all layout
 sim: all layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Shortest block benches at the crossing corners, outside CI
+# Shortest benches at the crossing corners, outside CI, every set or those
+# named, as make crossings SETS=skew
 crossings: all layout
-	tclsh scripts/crossings.tcl
+	tclsh scripts/crossings.tcl $(SETS)
 
-# The macro, then each drawn block's own configuration
+# Conversion codes with the time-step control halved, outside CI, as make
+# converged CORNERS=ff_hot
+converged: all layout
+	tclsh scripts/converged.tcl $(CORNERS)
+
+# Comparator offset on many samples of a seed no design step used, outside
+# CI, as make fresh-seeds SEED=20261225 SAMPLES=200
+SAMPLES ?= 200
+fresh-seeds: all layout
+	@test -n "$(SEED)" || { echo "give SEED, a seed that no design step used"; exit 1; }
+	tclsh scripts/fresh_seeds.tcl $(SEED) $(SAMPLES) $(JOBS)
+
+# The macro, then each drawn block's own configuration, then the substrate
+# of every drawn block's extraction as its sign-off simulated it
 signoff: all layout
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 	for config in $(BLOCKS); do $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
+	tclsh scripts/substrate_check.tcl \
+	    $(foreach config,$(BLOCKS),build/signoff/$(basename $(notdir $(config)))/netlists/$(basename $(notdir $(config))).spice)
 
 clean:
 	rm -rf build
@@ -92,7 +119,12 @@ clean:
 # -----------------------------------------------------------------------------
 
 ANALOG_CELLS := sampler drivers comparator bias refcap cdac
-PLOT_RUN     ?= sign-off run of 24 December 2026
+
+# The run that made the figures has no default: a plot or table labelled
+# with a run that did not make it would misname its source.
+define need_run
+	@test -n "$($(1))" || { echo "give $(1), the run that made the figures, for example $(1)='sign-off run of 25 December 2026'"; exit 1; }
+endef
 
 .PHONY: area plots results
 
@@ -102,12 +134,13 @@ area:
 
 # Plots from the last sign-off run in build/signoff/sirca and the drawn array
 plots: layout
+	$(call need_run,PLOT_RUN)
 	python3 scripts/plots/transfer.py build/signoff/sirca "$(PLOT_RUN)" doc/plots/transfer.png
 	$(PYTHON_EXE) scripts/plots/array_picture.py build/layout/sirca_cdac.gds doc/plots/array.png
 	python3 scripts/plots/model_records.py build/signoff/sirca/spec/model/tt/model \
 	    "model bench at tt in the $(PLOT_RUN)" doc/plots/spectrum.png doc/plots/linearity.png
 
 # Characteristics table of the datasheet from the last sign-off runs
-RESULTS_RUN ?= sign-off runs of 24 December 2026
 results:
+	$(call need_run,RESULTS_RUN)
 	tclsh scripts/results.tcl "$(RESULTS_RUN)"

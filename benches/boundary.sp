@@ -16,11 +16,8 @@ Sirca boundary bench: inputs whose early decisions sit near a tier bound
 setcs benches = "$ROOT/benches"
 save v(xmacro.sample) v(valid) v(vinp_source) v(vinn_source)
 +    v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9)
-* Truncation tolerance 70 at reltol 1e-4 gives the time steps of ngspice's
-* own default (7 at 1e-3), where XSPICE devices would force 1. Newton keeps
-* reltol 1e-4, which the charge on the floating top plates needs.
-set xtrtol=70
-tran 50p 1.16u
+* Time-step control of the fixture
+tran $&time_step 1.16u
 let conversions = 8
 source $benches/read_codes.ngspice
 .endc

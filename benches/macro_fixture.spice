@@ -10,6 +10,18 @@
 * needs a shunt. 1 Tohm leaks 1 pA, far below an LSB over a conversion.
 .option rshunt=1e12
 
+* -----------------------------------------------------------------------------
+* Time-step control of every whole-macro deck
+* -----------------------------------------------------------------------------
+
+* Each deck runs tran $&time_step and takes trtol from here, so none can
+* drift. trtol 1 is what XSPICE forces whenever the trtol is above 1, and
+* halving both (trtol 0.5, 25 ps) moved no code of the eight inputs at tt,
+* ss_cold or ff_hot (scripts/converged.tcl). xtrtol 70 moved one by 1 LSB
+* at ff_hot (Design failures, 2.5 and 2.7).
+.option trtol=1
+.csparam time_step = 50p
+
 * Every source starts at 0 V and ramps up over tpower, well before reset ends
 * at 5 ns, so the operating point is the unpowered macro, the same for every
 * input and corner. Newton did not reach the operating point of the macro

@@ -12,10 +12,9 @@ Sirca operating point bench: the whole-macro fixture at one input
 
 .control
 save v(vdda) v(xmacro.xcore.topp) v(xmacro.xcore.topn) v(xmacro.dp) v(xmacro.dn)
-* The same time-step control as the whole-macro decks, whose transient
-* starts from this operating point. 3 ns covers the fixture's supply ramp.
-set xtrtol=70
-tran 50p 3n
+* The fixture's time-step control, as in every whole-macro deck whose
+* transient starts from this operating point. 3 ns covers the supply ramp.
+tran $&time_step 3n
 meas tran supply_end find v(vdda) at=3n
 meas tran topp_end   find v(xmacro.xcore.topp) at=3n
 meas tran topn_end   find v(xmacro.xcore.topn) at=3n

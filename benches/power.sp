@@ -11,11 +11,8 @@ Sirca power bench: the whole macro converting at 8 MS/s
 
 .control
 save vdda#branch vrefs#branch v(valid) v(vdda) v(vref_source)
-* Truncation tolerance 70 at reltol 1e-4 gives the time steps of ngspice's
-* own default (7 at 1e-3), where XSPICE devices would force 1. Newton keeps
-* reltol 1e-4, which the charge on the floating top plates needs.
-set xtrtol=70
-tran 50p 950n
+* Time-step control of the fixture
+tran $&time_step 950n
 meas tran tfirst when v(valid)=0.5 rise=2
 meas tran tlast  when v(valid)=0.5 rise=6
 meas tran analog    avg vdda#branch  from=$&tfirst to=$&tlast

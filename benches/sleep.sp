@@ -17,11 +17,8 @@ Sirca sleep bench: the whole macro asleep
 
 .control
 save vdda#branch vrefs#branch
-* Truncation tolerance 70 at reltol 1e-4 gives the time steps of ngspice's
-* own default (7 at 1e-3), where XSPICE devices would force 1. Newton keeps
-* reltol 1e-4, which the charge on the floating top plates needs.
-set xtrtol=70
-tran 50p 1267n
+* Time-step control of the fixture
+tran $&time_step 1267n
 
 * Mean branch currents of each case, for the post script
 echo "# case analog reference" > currents.txt

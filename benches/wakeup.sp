@@ -34,11 +34,8 @@ set numdgt=12
 save v(valid) v(en_source) v(xmacro.sample) v(xmacro.cmp_clk) v(xmacro.dp)
 +    v(xmacro.xcore.topp) v(xmacro.xcore.topn)
 +    v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9)
-* Truncation tolerance 70 at reltol 1e-4 gives the time steps of ngspice's
-* own default (7 at 1e-3), where XSPICE devices would force 1. Newton keeps
-* reltol 1e-4, which the charge on the floating top plates needs.
-set xtrtol=70
-tran 50p 1525n
+* Time-step control of the fixture
+tran $&time_step 1525n
 echo "# case enable first_code first settled first_decision first_residue settled_decision settled_residue" > wakeup.txt
 
 let after = 0

@@ -39,6 +39,8 @@ xbalance   balance vssa cap_cmim w=10u l=10u
 * where thresholds are high, so the tail gives 150, 185 and 220 uA at ss_cold,
 * tt and ff_hot instead of the bias current's 1 : 3.5 spread. Fast corners then
 * integrate long enough for the noise budget and ss_cold keeps its speed.
+* 0.4 um resolves 0.28 ns sooner at ss_cold, but the whole-macro deck then
+* stopped on a time reversal in the Icarus shim (Design failures, 2.8).
 xtail      tail tail_gate vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4
 
 * Wells on the tail node. L = 0.3 um has the lowest threshold at ss_cold per
@@ -76,9 +78,10 @@ xintcn     vdda integrate_n vdda vdda sg13_lv_pmos w=2.5u l=2u
 * latch PMOS mismatch reaches the input with a gain of only about 1.7 and
 * sets most of the offset, at ss_cold as well. 5 um rather than 2.5 lowers
 * the offset sigma at ff_hot by a sixth for 0.07 ns at ss_cold, and 7.5 um
-* is slower and worse at both corners. 0.17 um rather than 0.15 lowers the
-* sigma at ss_cold by an eighth and raises it at ff_hot by a tenth, which
-* leaves both corners about equally below 5 mV.
+* is slower and worse at both corners. A longer latch PMOS moves offset from
+* ss_cold to ff_hot: 0.2 um rather than 0.17 gives 4.22 and 4.32 mV at
+* ss_cold and ff_hot on the extraction against 5.07 and 3.70 mV, both
+* corners about equally below 5 mV, for 0.03 ns at ss_cold.
 xlatchpp   latch_p latch_n integrate_n tail sg13_lv_pmos w=5u l=0.2u  ng=4
 xlatchpn   latch_n latch_p integrate_p tail sg13_lv_pmos w=5u l=0.2u  ng=4
 * 1.5 um NMOS resolve 1 LSB at ss_cold 0.37 ns sooner than 0.5 um, and

@@ -343,7 +343,10 @@ table lists each case in the same form as section 2.
      - Every source of the fixture starts at 0 V and ramps up over 2 ns, so
        the operating point is the unpowered macro (Design failures, 2.6).
      - Project row operating_point at every corner, on 23 inputs from
-       -0.875 to +0.875 V, and its tests.
+       -0.875 to +0.875 V, and its tests. The row starts every source at
+       0 V and stops at 3 ns, so it is a power-up regression of the
+       fixture. It does not reach the operating point of the macro asleep
+       with floating plates, which the fixture no longer needs.
      - Met. No input without a direct operating point at any corner
        (extracted array and comparator, CI run of 25 December 2026), against 23 of 23 before.
    * - K5
@@ -405,3 +408,230 @@ table lists each case in the same form as section 2.
        ff_hot, imbalance term -0.80, -0.32 and +0.54 uV a unit (model bench
        with the extracted array and comparator, CI run of 25 December 2026).
        Before the driver change the imbalance term was -4.3 uV a unit at tt.
+
+5. Review of the third landing
+------------------------------
+
+The third landing was read netlist by netlist and script by script, the
+comparator's layout was drawn as a picture from its GDS, and the whole macro
+was converted at inputs that no bench uses (review runs of 25 December
+2026). The table lists each case in the same form as section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - The kit's extraction rules carry no n-well to substrate capacitance,
+       so the comparator lost its 32 fF tail-well estimate when it was
+       drawn. With 32 fF on the tail, resolve_time read 3.114 ns at ss_cold
+       against 2.934 ns without.
+     - Serious
+     - Each drawn well's capacitance from its area and perimeter and the
+       kit's n-well to substrate junction dsub_2kv_mod, added to the
+       extraction by the bench wells. The tail is 0.4 um long instead of
+       0.5 um, which charges the tail and its wells sooner (Design
+       failures, 3.8). A 'tool:' row in signoff/pending while the bench
+       stands in.
+     - Rows resolve_wells and resolve_wells_sign of the comparator's own
+       sign-off at every corner, the well script's tests, and a run at the
+       crossing ss_bcs.
+     - Open. resolve_wells 1.569, 2.736 and 1.139 ns at tt, ss_cold and ff_hot
+       (comparator's sign-off of the CI run of 25 December 2026 at edd334b, extracted
+       comparator with its wells), and 2.796 ns at ss_bcs (signoff sim of
+       the same day), with the 0.4 um tail. That tail stopped the
+       whole-macro deck at ss_cold on a time reversal in the Icarus shim
+       (Design failures, 2.8), so the cell is back at 0.5 um, and
+       resolve_wells misses at ss_cold with 3.031 ns and stands in
+       signoff/pending.
+   * - V2
+     - No skew corner where a ratio of P to N sets a figure. The kick block
+       run stopped on a time step too small at node vref at fs, 85 C,
+       1.32 V.
+     - Serious
+     - The replays of the block runs limit their step to 100 ps, where at
+       200 ps the steps grew while a latch regenerated until Newton failed
+       (Design failures, 6.5).
+     - Four skew crossings in make crossings, each with the kick block run,
+       the resolve bench and one conversion of the eight inputs, recorded
+       in Crossings.
+     - Run. Every row is met at the four skew crossings but resolve_lsb at
+       sf_cold and fs_cold (2.475 and 2.486 ns), which is open. Imbalance
+       term -1.67 to +0.47 uV a unit, kick at most 0.019 LSB, SNDR 58.39 to
+       59.88 dB (make crossings SETS=skew of 25 December 2026, extracted
+       array before its outer rows were widened and comparator with the
+       0.5 um tail).
+   * - V3
+     - The agreement deck ran at XSPICE's own time-step control and the
+       conversion deck at xtrtol 70, and one code moved by 1 LSB between
+       them, so nothing showed which change had closed agreement.
+     - Serious
+     - One control in the fixture that every whole-macro deck includes,
+       trtol 1 and a 50 ps step limit, which a test holds every deck to.
+       Halving both moved no code of the eight inputs at any corner. The
+       agreement bench was run with the model's kick terms zeroed as well.
+     - The test step-decks of the benches' tests, make converged outside
+       CI, and the rows transfer, linearity and agreement at every corner.
+     - Met. The eight codes at tt, ss_cold and ff_hot are the same with the
+       control halved (halved runs through the procedures of
+       scripts/converged.tcl, the others the agreement bench's transistor
+       decks, 25 December 2026, extracted array before its outer rows were
+       widened). Agreement is 1 LSB at every
+       corner with the kick terms on and off, so the deck and the drivers,
+       not the kick terms, closed it. The control costs 1.9 to 2.7 times
+       the decks' time (Design failures, 2.7).
+   * - V4
+     - The latch sizes were chosen on seeds that are among the sign-off's
+       30, whose sigma carries about 13% of sampling spread.
+     - Serious
+     - 200 samples at each corner outside CI on a seed that no design step
+       used, with the sigma's 95% interval, and a Pelgrom budget of the
+       offset by device group.
+     - Recorded runs in the datasheet, section 7.5. A sigma above 5 mV is
+       a row of signoff/pending under a project key.
+     - Met. 3.54, 3.69 and 4.01 mV at tt, ss_cold and ff_hot on 200 fresh
+       samples, upper 95% bounds 3.92, 4.09 and 4.45 mV (extracted
+       comparator, runs of 25 December 2026). Budget 4.27 and 4.76 mV at tt
+       and ff_hot, the latch PMOS the largest term.
+   * - V5
+     - The latch PMOS, the largest offset term, stood as two plain
+       four-finger blocks 2.5 um apart, and the crossovers at the axis put
+       one net on Metal4 and its twin on Metal2.
+     - Moderate
+     - The latch PMOS were drawn as two blocks of two fingers each, PN PN
+       between dummy fingers, with same-layer crossovers and shielded
+       tracks (Design failures, 3.9). On the sign-off's seeds, which the
+       redraw draws anew, the offset missed 5 mV at every corner, so the
+       cell keeps its plain blocks until the latch's size gives the offset
+       margin.
+     - Rows offset and offset_corners on the extracted comparator, and its
+       LVS and planted fault.
+     - Open. The redraw is recorded and listed in signoff/pending. The cell
+       keeps the plain blocks, whose sign-off offset is 3.72, 3.91 and
+       4.14 mV (30 seeds, 25 December 2026, extracted comparator).
+   * - V6
+     - The project's rule script and substrate check stand in for two rules
+       that the kit's DRC deck passes wrongly and for a floating substrate
+       that signoff's extraction ties to ground through 1 mohm, with no
+       'tool:' row for any of them, and the missed stretch row sndr_stretch
+       was not listed.
+     - Serious
+     - A 'tool:' row in signoff/pending for the wide-line spacing, LU.b,
+       the floating substrate and the wells, and a project row for
+       sndr_stretch with its best figure. The rule script now fails when no
+       cell holds N+ area or a wide line, and the measurement tests fail
+       make test when a case fails.
+     - signoff/pending, which CI prints, the rule tests (40 cases) and the
+       measurement tests.
+     - Listed. Four 'tool:' rows stand in signoff/pending, which CI prints.
+       sndr_stretch now reads 59.46 dB at ff_hot and is met, so its row
+       left the list. Rule tests 40 of 40 and well tests 19 of 19 passed
+       (CI run of 25 December 2026 at edd334b).
+   * - V7
+     - With two block configurations, .ci/run gave the macro's sign-off one
+       worker on a two-core machine, so its 119 thread-minutes of rows
+       would run past the 120 minutes at which a run is cut off.
+     - Serious
+     - Where the macro would keep fewer than half the cores, it keeps every
+       core and the block configurations follow it one after another.
+     - The phase times of a CI run held to two cores, in the datasheet,
+       section 10.2.
+     - Open. A run held to two cores was not made. The decks' time-step
+       control of V3 and the mid-scale bench of V8 bring the macro's rows
+       to about 344 thread-minutes (CI run of 25 December 2026 at edd334b),
+       which two cores would take past the 100 minutes aimed at.
+   * - V8
+     - Code 511 was only 0.375 to 0.5 LSB wide at every corner, since the
+       256-unit group stepped about 0.22 unit steps less than the 128, 64
+       and 64-unit groups together. The weights row judges each group
+       against its tier's tolerance of 73 LSB and could not see it.
+     - Serious
+     - The three outer rows of the array each side widen their Metal5
+       plates into the gaps under their own TopMetal1 strip, which gives back
+       the fringe capacitance that the dummy ring's strip took (Design
+       failures, 5.5). The model takes each group's weight from replays
+       near the transition it sets (6.4).
+     - Row weights_units of the array's own sign-off at every corner
+       (each group against its multiple of the mean unit step, within 0.05
+       unit step), and row midscale_dnl of the macro at every corner (the
+       edges into codes 511, 512 and 513 by bisection to 1/16 LSB on
+       transistors, within 0.3 LSB).
+     - Met. weights_units 0.0348, 0.0378 and 0.0357 unit steps at tt,
+       ss_cold and ff_hot (array's sign-off of the CI run of 25 December
+       2026 at edd334b, extracted array), 0.143, 0.124 and 0.160 before. midscale_dnl
+       0.023, 0.026 and 0.148 LSB at tt, ss_cold and ff_hot (macro's sign-off of the
+       same run, extracted array and comparator), 0.478 at tt and 0.607 at
+       ff_hot before the change.
+
+6. Review of the core plan
+--------------------------
+
+The plan's section on drawing the core whole was reviewed with the
+specification and the whole plan (25 December 2026). Its findings are folded
+into the plan and stand open until the core is drawn. The table lists each
+case in the same form as section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - A1
+     - Once the core's flat extraction is simulated, a patch to the
+       drivers' schematic alone changes nothing simulated, so settling and
+       sndr keep passing under the driver faults.
+     - Serious
+     - The driver faults patch the drivers' layout script and schematic
+       together, and each still fails its row with the core extracted.
+     - The faults driver_undersized and drivers_crossed of the macro's
+       configuration, once the drivers and the core are drawn.
+     - Open. The drivers are a schematic, so both faults still reach the
+       simulation and are caught.
+   * - A2
+     - No extraction carries the wells, and the sampler's boost wells of
+       about 10 fF each cost about 5 mV of boost at the top input, where
+       about 1 mV uses up tracking at ss, 85 C, 1.08 V.
+     - Serious
+     - Wells budgeted from their drawn geometry, and the rows they load also
+       run with that capacitance added.
+     - The comparator's wells bench (V1) now, and track_error with the
+       sampler's wells once the sampler is drawn.
+     - Open for the sampler, which is still a schematic.
+   * - A3
+     - The track bench loads the sampler with a lumped 2.41 pF while the
+       drawn side is 2.45 pF plus its wiring, which takes 0.0986 LSB to
+       about 0.12 LSB at ss, 85 C, 1.08 V.
+     - Serious
+     - The track bench loads the sampler with the drawn plates, and the
+       top-plate wiring is budgeted at 20 fF a side.
+     - Row track_error once the core is drawn.
+     - Open.
+   * - A4
+     - dp and dn move in opposite directions, so mirror-matched coupling
+       (dp to topp equal to dn to topn) steps the plate difference by
+       0.13 LSB at 0.2 fF and is not redeemed after decision 9C.
+     - Serious
+     - Each moving line's coupling to topp within 0.05 fF of its coupling
+       to topn.
+     - A wiring row of the core's configuration, read from its extraction.
+     - Open.
+   * - A5
+     - Printed wiring budgets gate nothing, and a capacitance-only
+       extraction holds no bus or vref resistance.
+     - Moderate
+     - The capacitance budgets become rows of the core's configuration,
+       and the layout script computes the resistances from drawn widths and
+       lengths for the datasheet.
+     - The core's configuration and the datasheet's resistance table.
+     - Open.

@@ -190,6 +190,82 @@ sources.
    wakeup      ff_hot    222.11 ns, 0 LSB, input 0.447 LSB   222.11 ns, 0 LSB, input 0.447 LSB
    ==========  ========  ==================================  ==================================
 
+2.7 Two time-step controls for one set of codes
+   The conversion, boundary, power, wakeup, sleep and operating point decks
+   ran at xtrtol 70, and the agreement bench took that line out of its copy
+   of the conversion deck, so the published codes and the agreement came
+   from two controls, and one code moved between them at ff_hot (2.5).
+   Every whole-macro deck now takes one control from the fixture, trtol 1,
+   the tolerance that XSPICE itself sets, and a step limit of 50 ps, and
+   the agreement bench runs the conversion deck as it stands.
+   blocks::step_control fails a deck that sets a control of its own, the
+   agreement bench checks its deck with it before the run, and the tests
+   of blocks.tcl check every deck that includes the fixture.
+
+   The control is converged. scripts/converged.tcl (make converged) runs
+   the conversion bench as it stands and again on a copy of the project
+   whose fixture halves both, trtol 0.5 and 25 ps. The table gives the
+   eight codes both ways and the time of one thread of each run (runs of
+   25 December 2026, extracted array and comparator, other work on the
+   machine). The codes as they stand come from the agreement bench's run of
+   the same deck (6.2).
+
+   =======  =================================  =================  ======  =======
+   Corner   Codes as they stand                Halved             Time    Halved
+   =======  =================================  =================  ======  =======
+   tt       40 175 309 444 579 713 847 982     the same           409 s   522 s
+   ss_cold  42 176 310 444 578 712 846 980     the same           421 s   519 s
+   ff_hot   37 173 308 443 579 714 849 985     the same           394 s   521 s
+   =======  =================================  =================  ======  =======
+
+   The control costs time, since trtol 1 sets the step by the truncation
+   error where xtrtol 70 left most steps at the 50 ps limit. The table
+   gives the time of one thread and the time points of each deck timed at
+   ss_cold before and after (`signoff sim`, 25 December 2026, extracted
+   array and comparator, other work on the machine). The conversion deck
+   was not run before the change on this machine.
+
+   ==========  ======  =======  =============  =============
+   Deck        Before  After    Points before  Points after
+   ==========  ======  =======  =============  =============
+   power       125 s   342 s    22230          51781
+   sleep       109 s   202 s    27731          39994
+   conversion          421 s                   63669
+   ==========  ======  =======  =============  =============
+
+   The boundary, wakeup and operating point decks were not timed. At 1.9
+   to 2.7 times the time, the fourteen whole-macro runs of the sign-off
+   (conversion and its three mismatch samples, boundary and wakeup at three
+   corners, power at tt and sleep at ff_hot) would add about 40 to 60
+   thread-minutes to the 119 of the rows, 7 to 10 minutes on the macro's
+   six workers. No saving that pays for it was found yet. The halved check
+   itself takes about 15 thread-minutes a corner and stays outside CI.
+
+   In the sign-off of the CI run of 25 December 2026 at edd334b the cost
+   came out larger. The mid-scale bench of 5.5, which ran 7 minutes a corner
+   at xtrtol 70, took 27 to 30 minutes a corner on this control with eight
+   threads busy, and the macro's rows spanned 344 thread-minutes against
+   119 before (datasheet, section 10.1). The control stands, since it is
+   the one shown converged, and the time is open.
+
+2.8 Time reversal in the Icarus shim at ss_cold
+   The CI run of 25 December 2026 at edd334b stopped the conversion deck at
+   ss_cold, and the agreement bench's copy of it, with "time reversal
+   (5.08897e-07->5.088853612e-07) in Icarus Shim VPI". ngspice rejected a
+   time point after d_cosim had advanced the logic, and the shim cannot go
+   back. The same deck ran through at every corner before the comparator's
+   tail was shortened. On the conversion deck at ss_cold (``signoff sim``,
+   25 December 2026), the 0.4 um tail stopped the same way with the array
+   before or after its outer rows were widened within four minutes, while
+   the 0.5 um tail, and a step limit of 40 ps or 25 ps with the 0.4 um
+   tail, ran for six minutes and more without it. A step limit of 40 ps
+   then stopped the same way at 633.9 ns. The comparator's tail is back at
+   0.5 um and the fixture's step at 50 ps, the combination that ran through
+   at every corner before, so resolve_wells misses at ss_cold again (3.8)
+   and stands in signoff/pending. The figures of the README and the
+   datasheet come from the CI run at edd334b, with the 0.4 um tail, except
+   where they say otherwise.
+
 3. Comparator
 -------------
 
@@ -648,6 +724,220 @@ sources.
    at ss_cold. The case stands in signoff/pending, and the same wiring is
    the lever for it.
 
+3.8 Resolve time with the n-wells added
+   The kit's extraction carries no n-well to substrate capacitance, so the
+   extracted comparator ran without the load of its two tail wells. The only
+   plain n-well to p-substrate junction that the kit models is dsub_2kv_mod
+   of its ESD diodes (sg13g2_esd.lib). Its area and perimeter, 224.96 um2
+   and 81.12 um, are those of the NWell drawn in the kit's cell
+   diodevdd_2kv, and its anode is the substrate. Its fit has an area term
+   only, 99.77 aF/um2 with a potential of 0.4547 V and a grading of 0.5, so
+   each well takes the larger of that reading and the same cell's
+   capacitance per length of well edge, 0.2767 fF/um. The wells are taken
+   at zero reverse voltage, their largest capacitance, since the tail node
+   rests near 0.3 V in reset, climbs towards vdda in a strobe and never
+   falls below vssa. The kit's isolation box junction ddnwpsub, a well over
+   the buried n-layer, and the p+ in n-well diode dpantenna are other
+   junctions and were not used. scripts/wells.py reads each well from the
+   GDS and names it after the bulk net of its transistors in the
+   extraction, and the bench wells of signoff/sirca_comparator.toml adds
+   them to the extraction as capacitors to vssa and runs the resolve deck.
+   Its temperature law agrees with ngspice on the kit's model to seven
+   digits at -40, 27 and 85 C.
+
+   The table gives each well of the drawn comparator as it now stands, at
+   the temperature of each corner (scripts/wells.py on the GDS of `make
+   layout`, 25 December 2026). The edge reading is the larger for every
+   well.
+
+   ====  =====  ===========  ==========  ========  ========  ========
+   Well  Net    Area         Perimeter   -40 C     27 C      85 C
+   ====  =====  ===========  ==========  ========  ========  ========
+   1     vdda   122.54 um2   48.66 um    10.63 fF  13.46 fF  16.00 fF
+   2     tail   129.99 um2   54.72 um    11.96 fF  15.14 fF  17.99 fF
+   3     tail    34.17 um2   27.02 um     5.90 fF   7.48 fF   8.88 fF
+   4     vdda    16.00 um2   16.08 um     3.51 fF   4.45 fF   5.29 fF
+   5     vdda   143.47 um2   54.54 um    11.92 fF  15.09 fF  17.93 fF
+   ====  =====  ===========  ==========  ========  ========  ========
+
+   The tail carries 17.86, 22.62 and 26.87 fF at -40, 27 and 85 C, against
+   the 32 fF that the schematic carried before the drawing. The redrawn
+   latch of 3.9, which is not in the cell, had a latch well of 50.95 um2 and
+   36.98 um, and 20.0 fF on the tail at -40 C. The comparator resolved
+   50 mV in 3.031 ns at ss_cold with its wells against 2.934 ns without
+   (`signoff sim signoff/sirca_comparator.toml wells` and `resolve`, 25
+   December 2026, extracted layout), and in 3.111 ns at ss_bcs against
+   3.006 ns (the bench's deck and netlist through its block runner at
+   ss_bcs, and make crossings). The attempts below were judged on that
+   extraction with its wells, its devices scaled by hand (ngspice runs of
+   25 December 2026, ss_cold). The bias current is that of the deck's vdda
+   supply, which feeds only the bias.
+
+   ===  ===============================  ========  ===============  ======
+   No.  Change                           50 mV     Bias current     Wrong
+   ===  ===============================  ========  ===============  ======
+   0    As drawn, with the wells         3.031 ns  8.13 uA          0
+   1    Tail 24 um                       2.941 ns  not read         0
+   2    Balance capacitor 11 by 11 um    2.911 ns  8.76 uA          0
+   3    Balance capacitor 12 by 12 um    2.811 ns  9.42 uA          0
+   4    Tail 0.4 um long                 2.736 ns  not read         0
+   ===  ===============================  ========  ===============  ======
+
+   A larger balance capacitor pulls the tail gate below vbp at each strobe
+   and lowers vbp by 15 to 29 mV on average, so it moves the bias itself. A
+   shorter tail gains the most and stands in the cell, with the latch as it
+   was drawn before 3.9. The table gives the sign-off of the drawn
+   comparator as it now stands (`signoff run signoff/sirca_comparator.toml`,
+   25 December 2026, extracted layout, SIGNOFF PASS with its planted fault
+   caught), ss_bcs from `signoff sim` of the comparator's configuration with
+   that corner added, and in the fifth column the redrawn latch of 3.9 with
+   the same tail, which is not in the cell.
+
+   ========  ================  ===============  ===============  ===========  ======
+   Corner    Before, no wells  Now, no wells    Now, wells       3.9, wells   Wrong
+   ========  ================  ===============  ===============  ===========  ======
+   tt        1.709 ns          1.494 ns         1.569 ns         1.598 ns     0
+   ss_cold   2.934 ns          2.659 ns         2.736 ns         2.784 ns     0
+   ff_hot    1.251 ns          1.071 ns         1.139 ns         1.159 ns     0
+   ss_bcs    3.006 ns          2.714 ns         2.796 ns         2.844 ns     0
+   ========  ================  ===============  ===============  ===========  ======
+
+   resolve_lsb reads 2.511 ns at ss_cold and 2.629 ns at ss_bcs without the
+   wells, against 2.881 and 3.031 ns before, and stays open. The noise estimate at ff_hot rose to 330.5 uV
+   against 298 uV before, 9.5 uV below its 340 uV, since the pair now
+   integrates for less time. The offset with 30 samples of the sign-off's
+   seeds is 3.72, 3.91 and 4.14 mV at tt, ss_cold and ff_hot, against 3.88,
+   4.22 and 4.32 mV with the 0.5 um tail (``signoff sim signoff/sirca.toml
+   resolve noise offset`` at each corner, 25 December 2026, extracted
+   comparator). The extraction keeps its devices in the same order, so the
+   seeds draw the same samples, and the change is the tail's. With the
+   redrawn latch and the same tail, power at tt was 116.1 uW against
+   117.2 uW and settling at ss_cold 3.46 % against 3.47 %. Kick and bias
+   settling were not rerun.
+
+3.9 Latch PMOS interdigitated, not in the cell
+   The latch PMOS stood as two blocks of four fingers 2.5 um apart, and each
+   crossover at the axis put one net on Metal4 and its twin on Metal2. Each
+   latch PMOS is now two blocks of two fingers that share their drain, with
+   a dummy finger at each end of the row. Each net of a crossing pair leaves
+   its track on Metal4 on its own side of the axis and reaches its other
+   track on Metal2, so its twin is its mirror image on the same layers. A
+   free track keeps the input tracks off the integrating tracks.
+
+   A mirror image that swaps p and n and a common centroid exclude each
+   other for four blocks. PNNP, common-centroid, left the p and n nets on
+   different tracks for their mirrored stubs. PN PN is its own swapped
+   mirror image, with centroids one block, 2.1 um, apart. A pair at a track
+   pitch has its crossover runs on its own two tracks, so each net of the
+   pair came nearer one neighbour. Free tracks beside those pairs, and
+   vssa tracks beside the latch pair under the reset row's clocks, keep
+   moving nets off them. The table gives each step with the wiring of the
+   integrating and latch nodes (`signoff extract
+   signoff/sirca_comparator.toml`, 25 December 2026, all couplings summed),
+   the offset of the nominal comparator at 0.01 V common mode and tt (the
+   offset deck on the extraction through its block runner), and the resolve
+   deck with the wells at ss_bcs.
+
+   ===  ==================================  ============  ============  ==========  ========  ======
+   No.  Latch and crossovers                integrate     latch         Offset      ss_bcs    Wrong
+                                            p, n          p, n          0.01 V
+   ===  ==================================  ============  ============  ==========  ========  ======
+   0    Two blocks of four, Metal4/Metal2   14.82, 14.71  9.85, 9.83    +0.44 mV    3.111 ns  0
+   1    PNNP, same-layer crossovers         16.28, 16.48  11.13, 11.26  not run     3.166 ns  4
+   2    PN PN                               16.23, 16.29  11.18, 11.21  not run     3.166 ns  4
+   3    As 2, free tracks beside the pairs  16.23, 16.26  11.10, 11.08  not run     not run   none
+   4    As 3, tail 0.4 um long              16.23, 16.26  11.10, 11.08  -1.85 mV    2.846 ns  2
+   5    As 4, vssa tracks at the latch      16.23, 16.26  11.64, 11.53  -0.36 mV    see 3.8   0
+        crossover under the reset row
+   ===  ==================================  ============  ============  ==========  ========  ======
+
+   The wrong strobes were the 1 LSB strobes at 0.01 V common mode, all
+   decided high, and attempt 4 missed resolve_wells_sign with 2 at tt and
+   ss_cold in its own sign-off. On the extraction of attempt 4, the offset
+   deck gave 0.00 mV with every twin capacitance averaged with its mirror
+   image, +0.18 mV with those of the latch nodes alone, and -1.87 and
+   -1.95 mV with those of the integrating or input nodes alone. The latch
+   nodes' couplings to the clocks differed by 0.03 fF, so the offset at low
+   common mode follows hundredths of a femtofarad on the latch nodes.
+   Attempt 5 was the best redraw. Its nominal offset at 0.01 V is -0.52,
+   -0.55 and -0.41 mV at ss_cold, ss_bcs and ff_hot, against +0.40 mV at
+   ss_bcs before the redraw.
+
+   Every coupling of a p net matches its twin's within 0.47 fF, against
+   0.31 fF before. The largest differences lie after the latch, sense_p and
+   sense_n to ready_b (0.24 and 0.71 fF) and set_p and set_n to ready_b,
+   where the sense and set nodes move only once the latch has decided. The
+   integrating nodes differ by 0.36 fF to vssa, as by 0.30 fF before. The
+   redrawn cell took 5242.9 um2 against 4975.5 um2.
+
+   The redraw renamed the extraction's devices, so the sign-off's seeds drew
+   new samples, and on them the offset sigma missed 5 mV at every corner
+   (3.10). Its Pelgrom budget is no better than the plain blocks' would be,
+   since the device sizes are the same, and its nominal offset is about as
+   large. The cell therefore keeps the plain latch blocks with the shorter
+   tail of 3.8, and the redraw stands open in signoff/pending. The offset's
+   margin is to be won by the latch's size, not its placement.
+
+3.10 Offset of the redrawn latch and its budget
+   The extraction of the redrawn comparator renames its devices, so the
+   sign-off's 30 seeds draw new samples. The table gives the offset sigma
+   before and after the redraw of 3.9 (`signoff sim signoff/sirca.toml
+   offset --samples 30`, extracted comparator, 25 December 2026), with the
+   95 % interval of each sigma from its 30 samples.
+
+   ========  ===========  =======================  ========
+   Corner    Before       After                    Limit
+   ========  ===========  =======================  ========
+   tt        3.88 mV      5.28 mV, 4.20 to 7.10    5 mV
+   ss_cold   4.22 mV      5.35 mV, 4.26 to 7.19    5 mV
+   ff_hot    4.32 mV      6.08 mV, 4.84 to 8.18    5 mV
+   ========  ===========  =======================  ========
+
+   On seeds 1 to 12 at ff_hot, run on the same extraction with its devices
+   in the same order, the tail at 0.5 um gave 5.54 mV against 5.84 mV at
+   0.4 um, so the shorter tail costs about 5 % of the sigma. The nominal
+   offset at 0.05 V is -0.25 mV at ff_hot and -0.23 mV at ss_cold.
+
+   Each group's share was measured by shifting its p-side devices on the
+   extraction, one offset run a shift at 0.05 V common mode (the offset
+   deck through its block runner on nominal models, 25 December 2026): the
+   threshold by 2 mV through a source in series with each gate, the length
+   of every finger by 2 nm, and the current factor by 0.33 % through m.
+   Each sensitivity times the kit's mismatch of that parameter, 2.2 mV um
+   and 0.33 % um over the root of the side's gate area for PMOS, 3.9 mV um
+   and 0.5 % um for NMOS, and 2 nm over the root of the finger count, gives
+   that side's term, and both sides are added in quadrature. Width
+   mismatch (4 nm) was left out. The table gives each group's part of the
+   sigma and its share of the variance.
+
+   ================  ========  ======  ========  ======
+   Group             tt        Share   ff_hot    Share
+   ================  ========  ======  ========  ======
+   Input pair        1.10 mV   7 %     1.19 mV   6 %
+   Latch PMOS        3.59 mV   71 %    3.65 mV   59 %
+   Latch NMOS        1.83 mV   18 %    2.65 mV   31 %
+   The rest          0.87 mV   4 %     0.94 mV   4 %
+   Quadrature sum    4.27 mV           4.76 mV
+   ================  ========  ======  ========  ======
+
+   The rest is the integrating capacitors, the sense inverters and the
+   reset switches of the integrating and latch nodes. The tail is common
+   to both halves, and the gates after the sense inverters act once the
+   latch has decided. The latch PMOS threshold reaches the input with a
+   gain of 1.14 at tt and 1.13 at ff_hot, and the latch NMOS threshold with
+   0.26 and 0.37, whose small area (1.5 by 0.4 um) makes it the second
+   term. Each budget lies at the low end of the interval of its 30 samples.
+   Latch NMOS of 3 um, scaled by hand on the extraction, gave 5.38 mV
+   against 5.84 mV on seeds 1 to 12 at ff_hot, and 2.819 ns against
+   2.784 ns for 50 mV at ss_cold with the wells (ngspice runs of 25 December
+   2026), before their larger drains are drawn. They are not in the cell.
+   The budget was measured on the redrawn extraction, whose devices have
+   the sizes of the cell as it stands, so it serves for both. On 200
+   samples of seed 20261225, which no design step used, the cell as it
+   stands gives 3.54, 3.69 and 4.01 mV at tt, ss_cold and ff_hot (``signoff
+   sim signoff/sirca.toml offset --samples 200 --seed 20261225`` at each
+   corner, 25 December 2026, extracted comparator), each below its budget.
+
 4. Logic
 --------
 
@@ -755,6 +1045,112 @@ sources.
    24 December 2026, extracted array). scripts/substrate_check.tcl fails
    an extracted netlist that holds a floating substrate node.
 
+5.5 The 256-unit group light against the three after it
+   A transistor scan around mid-scale showed code 511 only 0.375 to 0.5 LSB
+   wide, every code below mid-scale shifted against those above it. Near
+   zero input the first step pulls down one side's 256-unit group and the
+   next three steps the other side's 128, 64 and 64-unit groups, so the
+   codes either side of mid-scale part by twice the difference between the
+   two. The weight bench on the extracted array alone shows it, so the loss
+   is in the drawn array and not on the plates' other loads. The row
+   weights_units now judges each group against its ideal multiple of the
+   mean unit step, within 0.05 of a unit step.
+
+   The extracted netlist gave the 256-unit group's bottom plate 0.2881 fF a
+   unit of wiring capacitance to its top plate, against 0.2913 to 0.2942 fF
+   for the 128, 64 and 64-unit groups, which accounts for the bench's weights
+   within 0.004 of a unit step. A scratch extraction of the P side with each
+   unit's bottom plate a net of its own, and no tracks, gave 0.275 fF a unit
+   inside the array and 0.250 fF in the outermost rows, 0 and 38. Each unit
+   takes fringe capacitance from the TopMetal1 strips of the rows beside it,
+   and an outermost unit faces the dummy ring's strip, which is on vssa.
+   The 30 units of those rows, all in the 256-unit group, lost 0.91 fF. The
+   Metal4 tracks add 0.011 to 0.014 fF a unit, more where a row holds
+   several groups. No TopMetal1 can be added there, since the strips already
+   stand at the 1.64 um of TM1.b, so the mend widens the Metal5 plates of the
+   outer rows into the gaps under their own strip.
+
+   The table gives each attempt's errors in unit steps from the weight bench
+   at tt (``signoff sim signoff/sirca_cdac.toml weights``, 25 December 2026,
+   extracted array).
+
+   ===  ==============================================  ======  ======  ======  ======  ==========
+   No.  Change to the outer rows                        256     128     64 C3   64 C3C  256 less
+                                                                                        the three
+   ===  ==============================================  ======  ======  ======  ======  ==========
+   0    As drawn                                        -0.143  +0.018  +0.019  +0.052  -0.233
+   1    Metal5 across each gap, 1.2 um high             -0.124  +0.011  +0.015  +0.049  -0.199
+   2    Plates 0.13 um into each gap, rows 0 and 38     -0.089  -0.003  +0.009  +0.042  -0.136
+   3    As 2, and rows 1 and 37                         -0.037  -0.023  -0.002  +0.032  -0.044
+   4    As 3, and rows 2 and 36 by 0.07 um              -0.008  -0.035  -0.007  +0.026  +0.007
+   ===  ==============================================  ======  ======  ======  ======  ==========
+
+   Attempt 1 gained little, because the bridge took away the plate edges
+   under the strip, whose fringe capacitance was nearly what the bridge's
+   overlap adds. Attempts 2 to 4 keep the edges and move them 0.13 um into
+   the gap, as far as the 0.24 um of M5.e between wide plates allows.
+   Attempt 3 met the row at tt with 0.037 but left 0.044 at ff_hot. Attempt 4
+   stands in layout/sirca_cdac.tcl. Its worst group is now the 128-unit
+   group, 0.035 to 0.038 of a unit step light, and the 256-unit group
+   matches the three after it within 0.021. The table gives the row's figure at each corner before
+   and after (``signoff run signoff/sirca_cdac.toml -j 1`` after, which ends
+   in SIGNOFF PASS with drc and lvs, 25 December 2026, extracted array).
+
+   ========  =============  =============  ==================  ==================
+   Corner    weights_units  weights_units  256 less the three  256 less the three
+             before         after          before              after
+   ========  =============  =============  ==================  ==================
+   tt        0.143          0.035          -0.233              +0.007
+   ss_cold   0.124          0.038          -0.199              +0.021
+   ff_hot    0.160          0.036          -0.261              +0.002
+   ========  =============  =============  ==================  ==================
+
+   The mismatch row weights_mismatch went from 0.0584 to 0.0550 of the
+   tier tolerance at tt with its 30 samples.
+
+   The project row midscale_dnl judges what a user sees, the widths of codes
+   511 and 512 on the whole macro. Its command bench converts six inputs one
+   ideal LSB apart at the centres of codes 509 to 514 and plus and minus
+   0.55 V in one run of benches/midscale.sp, takes for each of the edges into
+   511, 512 and 513 the two neighbouring inputs whose codes hold it, and
+   halves the three brackets four times, one run a halving with the three
+   middles converted one after another. The first cut of the bench took the
+   four centres of codes 510 to 513 as the bracket ends. On the array as
+   drawn it stopped at tt, since the centre of code 511 converted to 510 and
+   the bracket of the edge into 511 held no edge. Every code below mid-scale
+   stood one code low there, so the bench now starts from six ends, which
+   hold an edge up to 1.5 LSB from its ideal place, and two edges may share
+   a bracket at first.
+
+   The widths are divided by the converter's own LSB, the span of plus and
+   minus 0.55 V over its codes. The gain error of about 4.3 % would read as
+   -0.04 LSB of DNL on every code against the ideal 1.0 V / 585, which hides
+   a code too wide and makes one too narrow look worse. The table gives the
+   bench's figures before and after the mend (``signoff sim
+   signoff/sirca.toml midscale``, 25 December 2026, extracted array and
+   comparator).
+
+   ========  =======  ==========  ==========  =========  ============
+   Array     Corner   Code 511    Code 512    Own LSB    midscale_dnl
+                      width       width
+   ========  =======  ==========  ==========  =========  ============
+   As drawn  tt       0.522 LSB   0.913 LSB   1638.3 uV  0.478 LSB
+   As drawn  ff_hot   0.393 LSB   0.917 LSB   1631.0 uV  0.607 LSB
+   Mended    tt       0.977 LSB   0.977 LSB   1640.7 uV  0.023 LSB
+   Mended    ss_cold  0.974 LSB   1.039 LSB   1645.6 uV  0.039 LSB
+   Mended    ff_hot   0.852 LSB   0.983 LSB   1631.0 uV  0.148 LSB
+   ========  =======  ==========  ==========  =========  ============
+
+   Each edge stands within 1/32 LSB of the middle of its last bracket, so a
+   width is good to 1/16 LSB. The bench takes five runs of the fixture, 7.0
+   minutes of one thread at ss_cold and 7.1 at tt. At ff_hot code 511 still
+   lacks 0.15 LSB, whose cause is not found. The mended array alone gives
+   the 256-unit group there within 0.002 unit step of the three after it.
+   The model's core block run, with the plates' other loads, gives it 0.06
+   to 0.07 unit step heavy on each side (6.4), and the kick row's
+   first-decision term is 0.024 LSB. How these add at the edges was not
+   worked out.
+
 6. Model
 --------
 
@@ -834,11 +1230,135 @@ sources.
    With the drawn comparator extracted as well, the sign-off run of the CI
    run of 25 December 2026 gives 1 LSB at every corner again.
 
+   Attempt 4 changed the kick terms, the drivers and the deck together. To
+   show which closed it, the agreement bench ran as it stands on the
+   whole-macro decks' one converged control (2.7), and its model side ran
+   again with the three kick terms zeroed in a copy of the run's parameter
+   file (`signoff sim signoff/sirca.toml agreement` at each corner, then
+   the bench's own model build on the inputs the transistor run sampled,
+   outside the sign-off, 25 December 2026, extracted array and comparator).
+
+   ===  ==============================================  ======  =======  ======
+   No.  Model parameters                                tt      ss_cold  ff_hot
+   ===  ==============================================  ======  =======  ======
+   5    As 4, converged deck                            1 LSB   1 LSB    1 LSB
+   6    As 5, kick terms zeroed                         1 LSB   1 LSB    1 LSB
+   ===  ==============================================  ======  =======  ======
+
+   The table gives the codes of both runs, transistors first.
+
+   ==========  ===========  =======  ========  ===========  =======  ========  ===========  =======  ========
+   Input       tt                              ss_cold                         ff_hot
+   ----------  ------------------------------  ------------------------------  ------------------------------
+   \           Transistors  Kick on  Kick off  Transistors  Kick on  Kick off  Transistors  Kick on  Kick off
+   ==========  ===========  =======  ========  ===========  =======  ========  ===========  =======  ========
+   -771.8 mV   40           41       40        42           42       42        37           37       38
+   -551.3 mV   175          175      175       176          176      176       173          173      173
+   -330.8 mV   309          309      309       310          310      310       308          308      308
+   -110.3 mV   444          444      444       444          444      444       443          444      444
+   +110.3 mV   579          579      579       578          579      579       579          579      579
+   +330.8 mV   713          714      714       712          713      713       714          715      715
+   +551.3 mV   847          848      848       846          847      847       849          850      849
+   +771.8 mV   982          982      982       980          981      981       985          985      985
+   ==========  ===========  =======  ========  ===========  =======  ========  ===========  =======  ========
+
+   The kick terms move three model codes by 1 LSB, one at tt and two at
+   ff_hot, one each way, and no difference. The fitted terms were a plate
+   share of -4.16, -4.33 and -4.03 %, an imbalance term of -0.78, -0.19 and
+   +0.60 uV a unit and a first term of 0.019, 0.015 and 0.038 mV at tt,
+   ss_cold and ff_hot. Agreement was closed by the deck and the drivers,
+   which changed together in attempt 4, and not by the kick terms. The
+   model keeps the terms, which its kick block run measures at every
+   corner.
+
 6.3 Inputs with a unit read as numbers
    The model side of the agreement bench read each input with a bare %f, so
    a line such as 0.330769V converted as 0.330769 and the unit passed
    unseen. Its test with a garbled inputs file caught it. A line must now
    hold one number alone, and the test passes.
+
+6.4 Weights taken from plates far from where they act
+   The core block run took every group's weight from replays of plus and
+   minus 0.55 V. There the first step pulls the P plate down from 0.775 V
+   and the N plate from 0.225 V, while near mid-scale both start at 0.5 V.
+   The plates' capacitance depends on their voltage, so the weights depend
+   on the input. With the mended array the large replays gave the P
+   256-unit group 0.532 mV lighter than the 128, 64 and 64-unit groups
+   together and the N group 0.066 mV heavier, a step at mid-scale that the
+   transistors do not show. The core run now also replays pairs 12.5 LSB
+   either side of the transition each group sets. The 256-unit group and
+   the groups after the fourth step take plus and minus 12.5 LSB, and the
+   128 and the two 64-unit groups take 12.5 LSB either side of 256, 128 and
+   64 LSB. The gain and the settling rows still come from plus and minus
+   0.55 V. The table gives the model bench's figures at tt before and after
+   (``signoff sim signoff/sirca.toml model --corner tt``, 25 December 2026,
+   model on block runs with the mended array and the drawn comparator,
+   both extracted).
+
+   ========================  ================  =========
+   Figure                    Replays of        Replays near
+                             0.55 V            each transition
+   ========================  ================  ================
+   P 256 less the three      -0.532 mV         +0.073 mV
+   N 256 less the three      +0.066 mV         +0.074 mV
+   sndr                      60.38 dB          60.43 dB
+   Model DNL                 0.303 LSB         0.368 LSB
+   kick                      0.0129 LSB        0.0129 LSB
+   Unsettled DAC error       0.660 %           0.671 %
+   Strobes unresolved        0                 1
+   Run time, one thread      155 s             275 s
+   ========================  ================  ================
+
+   With the replays near each transition the two sides agree within
+   0.04 mV, and each 256-unit group stands 0.045 unit step heavy against the
+   three after it, within the 0.05 that the row weights_units gives the
+   array alone. The unresolved strobe is a fast strobe of the replay at
+   115.5 LSB on a plate difference of 0.51 mV, and the median resolve time
+   moved by 9 ps. The ten replays take two minutes more a corner in the
+   model and agreement benches. The same bench after the change gives
+   60.75 dB at ss_cold and 59.78 dB at ff_hot, with kick at 0.009 and
+   0.024 LSB (``signoff sim`` at each corner, 25 December 2026), against
+   58.45 dB at ff_hot in the sign-off run of the CI run of 25 December 2026
+   on the array as drawn.
+=======
+6.5 Kick replay stopped at fs, 85 C, 1.32 V
+   The model bench at fs, 85 C, 1.32 V with typical passives stopped in its
+   kick replay with "Timestep too small" at 624.95 ns, naming node vref.
+   The same corner with bcs or wcs passives ran through (`signoff sim` of
+   the model bench on a configuration with these corners, 25 December 2026,
+   extracted array and comparator). At that instant the comparator was
+   regenerating the settled strobe of the ninth step at +330.8 mV, its
+   plates at 0.03 to 0.05 V common mode and its latch nodes at 0.45 and
+   0.35 V. No node was out of range, and vref had moved by 2 mV over the
+   last ten steps, so vref only named the node whose convergence test
+   failed last. The replays run at reltol 1e-3 with a step limit of 200 ps,
+   and the steps had grown from 40 to 160 ps while the latch regenerated,
+   until Newton failed at every step down to 2.5e-22 s. The table gives the
+   attempts on a copy of the failed deck, each from 600 to 640 ns or to the
+   stop.
+
+   ===  ==================================  ================  =======
+   No.  Replay                              Outcome           Time
+   ===  ==================================  ================  =======
+   0    reltol 1e-3, 200 ps                 stopped, 625 ns   46 s
+   1    reltol 1e-4, 200 ps                 ran to 640 ns     92 s
+   2    reltol 1e-3, 100 ps                 ran to 640 ns     50 s
+   3    reltol 1e-3, 100 ps, whole replay   ran to the stop   68 s
+   ===  ==================================  ================  =======
+
+   Both replays of the block runs, the core's and the kick's, now limit the
+   step to 100 ps. The whole kick replay took 68 s at the failing corner,
+   against 63 s at 200 ps with bcs passives there, where reltol 1e-4 doubles
+   the time. In the agreement runs at tt, ss_cold and ff_hot the kick
+   replay took 64 to 71 s and the core replay 33 to 37 s. The kick terms of
+   the whole replay at the failing corner are a plate share of -3.95 %, an
+   imbalance term of -1.60 uV a unit and a first term of 0.0152 mV
+   (0.0089 LSB). The skew crossings (scripts/crossings.tcl, set skew) run
+   the model bench with this replay. At the crossing fs_hot, with bcs
+   passives, the imbalance term is -1.67 uV a unit, 0.32 mV at the 193.5
+   units of a conversion at +330.8 mV, twice the 0.15 mV for which the
+   drivers' ratio was chosen (7.1). It acts as a gain error, which the
+   transfer row and the model's SNDR carry there (doc/crossings.rst).
 
 7. Drivers
 ----------

@@ -40,6 +40,7 @@ set tie_half    0.3      ;# ptap and Metal1 of the ring 0.6 um wide
 set cut_half    0.08     ;# one row of 0.16 um contacts along the ring
 set pad_half    0.3      ;# Metal2 to Metal4 pads of each via stack
 set bridge_half 0.5      ;# Metal5 from the dummy ring out to a via stack
+set trim_widths {0.13 0.13 0.07} ;# Metal5 into each gap of the outer rows, outermost first
 set axis        [expr {($columns + 0.5) * $pitch}]
 
 # Units of each group by bit, bit 11 the 256-unit group
@@ -207,6 +208,29 @@ foreach side {p n} {
             rect $side metal6 [expr {$x - $patch_half}] [expr {$y + $strip_reach}] \
                 [expr {$x + $patch_half}] [expr {$y + $pitch - $strip_reach}]
         }
+    }
+
+    # Outer rows: each unit's Metal5 reaches into the gaps under its row's
+    # strip. The outermost row faces the ring's vssa strip where every other
+    # row faces a top-plate strip, and so lost 0.025 fF a unit to topp, which
+    # left the 256-unit group 0.23 unit steps light. The three outer rows'
+    # plates make up for it, 0.13 um being as far as M5.e allows.
+    set k 0
+    foreach trim $trim_widths {
+        foreach r [list $k [expr {$rows - 1 - $k}]] {
+            set y [expr {$r * $pitch}]
+            for {set c 0} {$c < $columns - 1} {incr c} {
+                if {$group_of($r,$c) ne $group_of($r,[expr {$c + 1}])} {
+                    error "outer row $r changes group between columns $c and [expr {$c + 1}]"
+                }
+                set x [expr {$c * $pitch}]
+                rect $side metal5 [expr {$x + $plate_half - 0.1}] [expr {$y - $plate_half}] \
+                    [expr {$x + $plate_half + $trim}] [expr {$y + $plate_half}]
+                rect $side metal5 [expr {$x + $pitch - $plate_half - $trim}] [expr {$y - $plate_half}] \
+                    [expr {$x + $pitch - $plate_half + 0.1}] [expr {$y + $plate_half}]
+            }
+        }
+        incr k
     }
 
     # Dummy ring: Metal5 and TopMetal1 joined around the ring, one TopVia1 in

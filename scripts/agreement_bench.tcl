@@ -18,17 +18,11 @@ namespace eval agreement {}
 # Transistors
 # -----------------------------------------------------------------------------
 
-# The conversion deck on the run's models and cells, at XSPICE's own
-# truncation tolerance: the conversion bench's xtrtol of 70 moved one code
-# at ff_hot by 1 LSB (Design failures, 2.5), and a code that moves with the
-# time step is no answer to judge the model by.
+# The conversion deck on the run's models and cells, with the time-step
+# control of the fixture that every whole-macro deck shares
 proc agreement::transistor_codes {} {
     lassign [blocks::cosim_deck conversion.sp] deck files
-    set loose "set xtrtol=70\n"
-    if {[string first $loose $deck] < 0} {
-        error "the conversion deck no longer sets xtrtol 70, which the agreement deck takes out"
-    }
-    set deck [string map [list $loose ""] $deck]
+    blocks::step_control $deck
     set folder [blocks::run conversion $deck $files]
     return [blocks::rows $folder codes.txt 8]
 }

@@ -23,9 +23,32 @@ namespace eval blocks {
     # large residue made group 11 1.9 LSB heavy at ff_hot.
     variable read_delay -150e-12
 
-    # Replayed inputs, volts differential about 0.5 V
+    # Replayed inputs, volts differential about 0.5 V. The first and last,
+    # plus and minus 0.55 V, give the gain and the settling rows. The pairs
+    # between them lie 12.5 LSB either side of the transition that a group
+    # sets, where its weight acts, since the plates' capacitance depends on
+    # their voltage: mid-scale for the 256-unit group and the groups after
+    # the fourth step, whose residues stay small there, and 256, 128 and
+    # 64 LSB for the 128 and the two 64-unit groups.
     variable common 0.5
-    variable inputs {0.551282 -0.551282}
+    variable inputs {
+        0.551282
+        0.021368 -0.021368
+        0.458974  0.416239
+        0.240171  0.197436
+        0.130769  0.088034
+        -0.551282
+    }
+    variable weight_sources {
+        11 {1 2}  10 {3 4}  9 {5 6}  8 {7 8}
+        7 {1 2}  6 {1 2}  5 {1 2}  4 {1 2}  3 {1 2}  2 {1 2}  1 {1 2}  0 {1 2}
+    }
+    variable settling_sources {0 9}
+
+    # Step limit of every replay. At 200 ps and the replays' reltol of
+    # 1e-3 the steps grew to 160 ps while a latch regenerated, and the kick
+    # replay stopped at fs, 85 C, 1.32 V (Design failures, 6.5).
+    variable replay_step 100e-12
 
     # Ideal group sizes in LSB, 256-unit group first
     variable sizes {256 128 64 64 32 16 8 8 4 2 1 1}
@@ -138,6 +161,36 @@ proc blocks::deck_from {bench {parameters {}}} {
         {.include "$SIGNOFF_HEADER"} \
         {.include "$SIGNOFF_NETLIST"}]
     return [fill [join [concat $header $body] \n]]
+}
+
+# -----------------------------------------------------------------------------
+# Time-step control of the whole-macro decks
+# -----------------------------------------------------------------------------
+
+# A whole-macro deck, its includes written out, must take its time-step
+# control from the fixture: one trtol and one time_step there, no xtrtol,
+# and every transient at the step time_step. Returns the count of
+# transients, and fails a deck that sets its own control.
+proc blocks::step_control {text} {
+    set trtol [regexp -all -line -nocase {^\s*\.options?\s.*\mtrtol\s*=} $text]
+    set step  [regexp -all -line -nocase {^\s*\.csparam\s+time_step\s*=} $text]
+    if {$trtol != 1 || $step != 1} {
+        error "the deck sets trtol on $trtol lines and time_step on $step, not one each"
+    }
+    if {[regexp -line -nocase {^\s*set\s+xtrtol\M} $text line]} {
+        error "the deck sets its own truncation tolerance: '$line'"
+    }
+    set count 0
+    foreach line [regexp -all -inline -line -nocase {^\s*tran\s.*$} $text] {
+        if {![regexp -nocase {^\s*tran\s+\$&time_step\s} $line]} {
+            error "a transient of the deck takes its own step: '[string trim $line]'"
+        }
+        incr count
+    }
+    if {$count == 0} {
+        error "the deck runs no transient"
+    }
+    return $count
 }
 
 # -----------------------------------------------------------------------------
@@ -280,9 +333,7 @@ proc blocks::core_deck {vdd} {
     lassign [schedule $vdd $inputs] sources strobes stop
     set lines [replay_head $sources $inputs]
     lappend lines "save v(cmp_clk) v(rdy) v(xcore.topp) v(xcore.topn)"
-    # A 200 ps step leaves the time step to the truncation error, which moved
-    # no reading by more than 0.02 LSB against 20 ps and runs in half the time.
-    lappend lines [format "tran 200p %.4fn" [expr {$stop * 1e9}]]
+    lappend lines [replay_tran $stop]
     lappend lines "echo \"# conversion kind step side strobe reset ready top_p top_n\" > strobes.txt"
     set edge 1
     foreach strobe $strobes {
@@ -301,6 +352,12 @@ proc blocks::core_deck {vdd} {
     }
     lappend lines ".endc" "" ".end" ""
     return [join $lines \n]
+}
+
+# The transient of a replay to its stop time, seconds
+proc blocks::replay_tran {stop} {
+    variable replay_step
+    return [format "tran %.4gp %.4fn" [expr {$replay_step * 1e12}] [expr {$stop * 1e9}]]
 }
 
 # Template, sources and initial plates of a replay, up to the control block
@@ -339,7 +396,7 @@ proc blocks::kick_deck {vdd} {
     set comparator xcore.xcomparator
     lappend lines "save v(cmp_clk) v(xcore.topp) v(xcore.topn)" \
         "save v($comparator.integrate_p) v($comparator.integrate_n) v($comparator.latch_p) v($comparator.latch_n)"
-    lappend lines [format "tran 200p %.4fn" [expr {$stop * 1e9}]]
+    lappend lines [replay_tran $stop]
     lappend lines \
         "let difference = v(xcore.topp) - v(xcore.topn)" \
         "let integrate_mean = (v($comparator.integrate_p) + v($comparator.integrate_n)) / 2" \
@@ -463,7 +520,10 @@ proc blocks::parameters {} {
 
     # Core: gain, weights, settling and resolve time
     set folder [run core [core_deck $vdd]]
-    set core [measure::core_figures [measure::read_rows [file join $folder strobes.txt]] [numbered $inputs]]
+    variable weight_sources
+    variable settling_sources
+    set sources [dict create weights $weight_sources settling $settling_sources]
+    set core [measure::core_figures [measure::read_rows [file join $folder strobes.txt]] [numbered $inputs] $sources]
     set unsettled [expr {[measure::unsettled_pct [dict get $core settling]] / 100.0}]
 
     # Core: kick of the strobe on the plates

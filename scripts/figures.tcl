@@ -99,12 +99,17 @@ proc figures::noise {folder} {
     return [list noise_uv [format %.2f [measure::worst_noise [rows $folder noise.txt 2]]]]
 }
 
-# The worst group is printed as a bot net name, p11 for the 256-unit group.
+# The worst groups are printed as bot net names, p11 for the 256-unit group.
 proc figures::weights {folder} {
-    set result [measure::weights [rows $folder plates.txt 13]]
+    set rows [rows $folder plates.txt 13]
+    set result [measure::weights $rows]
+    set error [measure::unit_error $rows]
     puts "worst group bot[dict get $result worst_group]"
+    puts "worst unit error bot[dict get $error group]"
     return [list worst_fraction      [format %.4f [dict get $result worst_fraction]] \
                  worst_deviation_lsb [format %.4f [dict get $result worst_deviation]] \
+                 unit_error          [format %.4f [expr {abs([dict get $error error])}]] \
+                 unit_error_signed   [format %.4f [dict get $error error]] \
                  swing_p_v           [format %.5f [dict get $result swing_p]] \
                  swing_n_v           [format %.5f [dict get $result swing_n]]]
 }

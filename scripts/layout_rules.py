@@ -178,9 +178,11 @@ def space_margin(shapes):
 
     Each rule searches to its space plus SEARCH_REACH. Returns the margin,
     the rule and the place of the worst pair, or SEARCH_REACH and None when
-    no wide line has a neighbour within reach.
+    no wide line has a neighbour within reach, and whether the cell holds any
+    wide line at all.
     """
     worst = (SEARCH_REACH, None, None)
+    any_wide = False
     for name, layer, width, run, space in WIDE_RULES:
         metal = shapes[layer + ".drawing"]
         if metal.is_empty():
@@ -194,6 +196,7 @@ def space_margin(shapes):
         wide = judged.sized(-half).sized(half)
         if wide.is_empty():
             continue
+        any_wide = True
 
         # Shielding stays off: the wide region's edges lie on the metal's own
         # edges and would shield every pair of two wide lines. A pair seen
@@ -206,7 +209,7 @@ def space_margin(shapes):
             if margin < worst[0]:
                 center = pair.bbox().center()
                 worst = (margin, name, (center.x * shapes.dbu, center.y * shapes.dbu))
-    return worst
+    return worst, any_wide
 
 
 # -----------------------------------------------------------------------------
@@ -220,14 +223,14 @@ def cell_pairs(arguments):
 
 
 def measure_cells(pairs, layers):
-    """Tie distance and space margin of each cell: (name, distance, worst space)."""
+    """Tie distance and space margin of each cell: (name, distance, worst space, any wide line)."""
     measured = []
     for path, top in pairs:
         name = top if [p for p, t in pairs if t == top] == [path] else f"{top} of {path}"
         layout, cell = load_cell(path, top)
         shapes = Shapes(layout, cell, layers)
         try:
-            measured.append((name, tie_distance(shapes), space_margin(shapes)))
+            measured.append((name, tie_distance(shapes), *space_margin(shapes)))
         except RuleError as error:
             raise RuleError(f"{name}: {error}")
     return measured
@@ -238,27 +241,30 @@ def main(arguments):
     layers = kit_layers(kit_properties_path())
     measured = measure_cells(pairs, layers)
 
+    # A rule with nothing to judge in any cell is an error, never a pass:
+    # a tie distance of zero or the search reach would read as a margin.
+    if all(distance is None for _, distance, _, _ in measured):
+        raise RuleError("no cell has N+ area outside an n-well, so LU.b has nothing to judge")
+    if not any(any_wide for _, _, _, any_wide in measured):
+        raise RuleError("no cell holds a wide line, so the wide-line spacing has nothing to judge")
+
     # LU.b, the farthest of all cells; of equal figures the first name in
     # sort order is named, so the order of the arguments changes nothing
     judged = []
-    for name, distance, _ in measured:
+    for name, distance, _, _ in measured:
         if distance is None:
             print(f"rules: {name} has no N+ area outside an n-well, so it adds "
                   "nothing to the tie distance")
         else:
             judged.append((-distance, name))
-    if judged:
-        distance, name = min(judged)
-        distance = -distance
-        print(f"rules: worst tie distance is in {name}")
-    else:
-        print("rules: no cell has N+ area outside an n-well, so the tie distance is vacuous")
-        distance = 0.0
-    print(f"tie_distance_um = {distance:.3f}")
+    distance, name = min(judged)
+    print(f"rules: worst tie distance is in {name}")
+    print(f"tie_distance_um = {-distance:.3f}")
 
-    # Wide-line spacing, the smallest margin of all cells
+    # Wide-line spacing, the smallest margin of all cells. Wide lines with
+    # no neighbour within reach keep the reach as their measured margin.
     margin, name, rule, place = min((worst[0], name, worst[1] or "", worst[2] or ())
-                                    for name, _, worst in measured)
+                                    for name, _, worst, _ in measured)
     if not rule:
         print(f"rules: no wide line has a neighbour within {SEARCH_REACH:g} um "
               "of its required space in any cell, so the margin is the search reach")

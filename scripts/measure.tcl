@@ -491,6 +491,96 @@ proc measure::offset_mv {rows {width 20e-6}} {
 }
 
 # -----------------------------------------------------------------------------
+# Comparator wells
+# -----------------------------------------------------------------------------
+
+# Text that scripts/wells.py prints: a line "well INDEX NET AREA PERIMETER
+# FF" a well and "net NET FF" a net. Every net line must be the sum of its
+# wells. Returns a dict of net and capacitance in farads.
+proc measure::well_capacitance {text} {
+    set wells [dict create]
+    set nets [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            well {
+                if {[llength $words] != 6} {
+                    error "well line needs index, net, area, perimeter and capacitance: '$line'"
+                }
+                lassign $words - index net area perimeter femtofarads
+                foreach word [list $area $perimeter $femtofarads] {
+                    if {[number $word "well $index"] <= 0} {
+                        error "well $index has '$word' where a positive number belongs"
+                    }
+                }
+                if {![dict exists $wells $net]} {
+                    dict set wells $net 0.0
+                }
+                dict set wells $net [expr {[dict get $wells $net] + $femtofarads}]
+            }
+            net {
+                if {[llength $words] != 3} {
+                    error "net line needs net and capacitance: '$line'"
+                }
+                lassign $words - net femtofarads
+                dict set nets $net [number $femtofarads "net $net"]
+            }
+            default {
+                error "unread line from wells.py: '$line'"
+            }
+        }
+    }
+    if {[dict size $nets] == 0} {
+        error "wells.py printed no net"
+    }
+    if {[lsort [dict keys $nets]] ne [lsort [dict keys $wells]]} {
+        error "the nets [dict keys $nets] are not those of the wells [dict keys $wells]"
+    }
+    set result [dict create]
+    dict for {net femtofarads} $nets {
+        if {abs($femtofarads - [dict get $wells $net]) > 0.002 * [llength [dict keys $wells]] + 1e-3 * $femtofarads} {
+            error "net $net reads $femtofarads fF against [dict get $wells $net] fF over its wells"
+        }
+        dict set result $net [expr {$femtofarads * 1e-15}]
+    }
+    return $result
+}
+
+# A netlist with one capacitor a net from the dict of net and farads to the
+# ground net, inside the subcircuit of the cell, ahead of its .ends. The cell
+# and every net must be in the netlist.
+proc measure::with_wells {text cell wells ground} {
+    set lines [split $text \n]
+    set start ""
+    set end ""
+    for {set k 0} {$k < [llength $lines]} {incr k} {
+        set line [string tolower [string trim [lindex $lines $k]]]
+        if {$start eq "" && [regexp "^\\.subckt\\s+[string tolower $cell]\\s" "$line "]} {
+            set start $k
+        } elseif {$start ne "" && [regexp {^\.ends\M} $line]} {
+            set end $k
+            break
+        }
+    }
+    if {$start eq "" || $end eq ""} {
+        error "the netlist has no subcircuit $cell"
+    }
+    set body [string tolower [join [lrange $lines $start [expr {$end - 1}]] " "]]
+    set added {}
+    foreach net [concat [list $ground] [dict keys $wells]] {
+        if {![regexp "\\s[string tolower $net](\\s|\$)" $body]} {
+            error "$cell has no net $net"
+        }
+    }
+    dict for {net farads} $wells {
+        lappend added [format "cwell_%s %s %s %.6g" $net $net $ground $farads]
+    }
+    return [join [concat [lrange $lines 0 [expr {$end - 1}]] $added [lrange $lines $end end]] \n]
+}
+
+# -----------------------------------------------------------------------------
 # Comparator noise
 # -----------------------------------------------------------------------------
 
@@ -601,6 +691,156 @@ proc measure::weights {rows} {
     return $result
 }
 
+# Worst distance of a group's weight from its ideal multiple of the mean unit
+# step, the swing over 584, over every group of both sides. Mismatch gives the
+# 256-unit group a sigma of about 0.1 unit step, so a drawn error must stay
+# well below that. Returns a dict of error (signed, in unit steps) and group
+# (side and bit, p11 for the 256-unit group of P).
+proc measure::unit_error {rows} {
+    variable group_sizes
+    set result [weights $rows]
+    set count [llength $group_sizes]
+    set worst [dict create error 0.0 group ""]
+    foreach side {p n} {
+        set bit $count
+        foreach weight [dict get $result weights_$side] size $group_sizes {
+            incr bit -1
+            set error [expr {$weight - $size}]
+            if {[dict get $worst group] eq "" || abs($error) > abs([dict get $worst error])} {
+                dict set worst error $error
+                dict set worst group $side$bit
+            }
+        }
+    }
+    return $worst
+}
+
+# -----------------------------------------------------------------------------
+# Code edges at mid-scale
+# -----------------------------------------------------------------------------
+
+# The converter's own LSB in volts from two conversions far apart, rows of
+# input and code. Each code stands for its centre, so the LSB is good to one
+# code over the span, and the span must hold 256 codes or more.
+proc measure::own_lsb {rows} {
+    set pairs [pairs $rows]
+    if {[llength $pairs] != 2} {
+        error "the own LSB needs two conversions, not [llength $pairs]"
+    }
+    lassign $pairs low high
+    set codes [expr {[lindex $high 1] - [lindex $low 1]}]
+    set volts [expr {[lindex $high 0] - [lindex $low 0]}]
+    if {$volts <= 0.0 || $codes <= 0} {
+        error "the own LSB needs a higher code for the higher input: '$low' and '$high'"
+    }
+    if {$codes < 256} {
+        error "the own LSB needs 256 codes between its conversions, not $codes"
+    }
+    return [expr {$volts / $codes}]
+}
+
+# Brackets of the edges into the given codes, from rows of input and code
+# of bracket ends in rising order. The edge into code k lies between the
+# neighbouring ends whose codes are below k and k or more. Returns a dict of
+# edge and its low and high input. An edge that no pair of ends holds, or
+# that two pairs hold, is an error.
+proc measure::edge_brackets {rows edges} {
+    set pairs [pairs $rows]
+    if {[llength $pairs] < 2} {
+        error "brackets need two ends or more, not [llength $pairs]"
+    }
+    for {set index 1} {$index < [llength $pairs]} {incr index} {
+        if {[lindex $pairs $index 0] <= [lindex $pairs [expr {$index - 1}] 0]} {
+            error "the bracket ends do not rise: [lindex $pairs [expr {$index - 1}] 0] then [lindex $pairs $index 0] V"
+        }
+    }
+    set brackets [dict create]
+    foreach edge $edges {
+        set found {}
+        for {set index 1} {$index < [llength $pairs]} {incr index} {
+            lassign [lindex $pairs [expr {$index - 1}]] low low_code
+            lassign [lindex $pairs $index] high high_code
+            if {$low_code < $edge && $high_code >= $edge} {
+                lappend found [list $low $high]
+            }
+        }
+        if {[llength $found] != 1} {
+            set codes [lmap pair $pairs {lindex $pair 1}]
+            error "[llength $found] pairs of bracket ends hold the edge into $edge, not one: codes $codes"
+        }
+        dict set brackets $edge [lindex $found 0]
+    }
+    return $brackets
+}
+
+# Inputs that halve each bracket, in the order of the edges
+proc measure::bracket_middles {brackets} {
+    set middles {}
+    dict for {edge bracket} $brackets {
+        lassign $bracket low high
+        lappend middles [expr {($low + $high) / 2.0}]
+    }
+    return $middles
+}
+
+# One bisection step: rows of input and code, one a bracket in the order
+# of the edges, each inside its bracket. A code of k or more moves the high
+# end of the edge into k, any other code the low end.
+proc measure::bisect {brackets rows} {
+    set pairs [pairs $rows]
+    if {[llength $pairs] != [dict size $brackets]} {
+        error "[dict size $brackets] brackets need as many conversions, not [llength $pairs]"
+    }
+    set result [dict create]
+    foreach {edge bracket} $brackets pair $pairs {
+        lassign $bracket low high
+        lassign $pair volts code
+        if {$volts <= $low || $volts >= $high} {
+            error "the conversion at $volts V lies outside the bracket of the edge into $edge, $low to $high V"
+        }
+        if {$code >= $edge} {
+            dict set result $edge [list $low $volts]
+        } else {
+            dict set result $edge [list $volts $high]
+        }
+    }
+    return $result
+}
+
+# Widths and DNL of the codes between consecutive edges, each edge taken at
+# the middle of its bracket, against the given LSB. Returns a dict of edges
+# (volts), widths (LSB, one a code from the lowest edge's code up), worst
+# (the largest DNL magnitude), code and dnl (its code and signed DNL).
+proc measure::edge_dnl {brackets lsb} {
+    if {$lsb <= 0.0} {
+        error "the LSB must be positive, not $lsb"
+    }
+    if {[dict size $brackets] < 2} {
+        error "code widths need two edges or more, not [dict size $brackets]"
+    }
+    set edges [bracket_middles $brackets]
+    set codes [dict keys $brackets]
+    set result [dict create edges $edges widths {} worst -1.0]
+    for {set k 0} {$k < [llength $edges] - 1} {incr k} {
+        set code [lindex $codes $k]
+        if {[lindex $codes [expr {$k + 1}]] != $code + 1} {
+            error "the edges into $code and [lindex $codes [expr {$k + 1}]] are not one code apart"
+        }
+        set width [expr {([lindex $edges [expr {$k + 1}]] - [lindex $edges $k]) / $lsb}]
+        if {$width <= 0.0} {
+            error "the edge into [expr {$code + 1}] lies at or below the edge into $code"
+        }
+        dict lappend result widths $width
+        set dnl [expr {$width - 1.0}]
+        if {abs($dnl) > [dict get $result worst]} {
+            dict set result worst [expr {abs($dnl)}]
+            dict set result code $code
+            dict set result dnl $dnl
+        }
+    }
+    return $result
+}
+
 # -----------------------------------------------------------------------------
 # Model parameters from block runs
 # -----------------------------------------------------------------------------
@@ -610,11 +850,14 @@ proc measure::weights {rows} {
 # reset and first ready times in seconds, and both plates read just before the
 # strobe. Inputs gives the differential input of each conversion in volts.
 # Every group must switch once on each side over the conversions, each step
-# with a fast and a settled strobe. Returns a dict of gain, weights_p and
-# weights_n (volts, group 11 first), settling rows in the form that
-# unsettled_pct reads, resolve (the median strobe-to-ready time of the strobes
-# that resolved, in seconds) and unresolved (their count).
-proc measure::core_figures {rows inputs} {
+# with a fast and a settled strobe. Sources may narrow that: its key weights
+# gives, for a group, the conversions whose switches of it count, and its key
+# settling the conversions whose steps give the settling rows. Returns a dict
+# of gain (from the first and last conversion), weights_p and weights_n
+# (volts, group 11 first), settling rows in the form that unsettled_pct
+# reads, resolve (the median strobe-to-ready time of the strobes that
+# resolved, in seconds) and unresolved (their count).
+proc measure::core_figures {rows inputs {sources {}}} {
     set groups 12
     set times {}
     set unresolved 0
@@ -677,11 +920,45 @@ proc measure::core_figures {rows inputs} {
     }
     set gain [expr {($plates($high,first,0) - $plates($low,first,0)) / $span}]
 
+    # Conversions that each group's weight and the settling rows come from
+    foreach key [dict keys $sources] {
+        if {$key ni {weights settling}} {
+            error "core sources have key '$key'"
+        }
+    }
+    set settled_from $conversions
+    if {[dict exists $sources settling]} {
+        set settled_from [dict get $sources settling]
+    }
+    for {set group 0} {$group < $groups} {incr group} {
+        set weighed_from($group) $conversions
+    }
+    if {[dict exists $sources weights]} {
+        dict for {group chosen} [dict get $sources weights] {
+            if {![info exists weighed_from($group)]} {
+                error "core sources name group '$group'"
+            }
+            set weighed_from($group) $chosen
+        }
+    }
+    set named $settled_from
+    foreach group [array names weighed_from] {
+        lappend named {*}$weighed_from($group)
+    }
+    foreach conversion $named {
+        if {$conversion ni $conversions} {
+            error "core sources name conversion '$conversion', which has no input"
+        }
+    }
+
     # Settled steps: a P group lowers the differential, an N group raises it
     set figures [dict create gain $gain]
     set settling {}
     foreach conversion $conversions {
-        lappend settling "$conversion slow 0 $plates($conversion,first,0)"
+        set settles [expr {$conversion in $settled_from}]
+        if {$settles} {
+            lappend settling "$conversion slow 0 $plates($conversion,first,0)"
+        }
         set before $plates($conversion,first,0)
         for {set step 1} {$step <= $groups} {incr step} {
             foreach kind {fast settled} {
@@ -692,12 +969,16 @@ proc measure::core_figures {rows inputs} {
             set after $plates($conversion,settled,$step)
             set group [expr {$groups - $step}]
             set side $switched($conversion,$step)
-            if {[info exists weight($side,$group)]} {
-                error "group $side$group switches in two conversions"
+            if {$conversion in $weighed_from($group)} {
+                if {[info exists weight($side,$group)]} {
+                    error "group $side$group switches in two conversions"
+                }
+                set weight($side,$group) [expr {$side eq "p" ? $before - $after : $after - $before}]
             }
-            set weight($side,$group) [expr {$side eq "p" ? $before - $after : $after - $before}]
-            lappend settling "$conversion slow $step $after"
-            lappend settling "$conversion fast $step $plates($conversion,fast,$step)"
+            if {$settles} {
+                lappend settling "$conversion slow $step $after"
+                lappend settling "$conversion fast $step $plates($conversion,fast,$step)"
+            }
             set before $after
         }
     }

@@ -27,10 +27,12 @@ set sources {
     sleep            "extracted array and comparator"
     boundary         "extracted array and comparator"
     operating_point  "extracted array and comparator"
+    midscale         "extracted array and comparator"
     weights          "extracted array"
     offset           "extracted comparator"
     startup          "extracted comparator"
     resolve          "extracted comparator"
+    wells            "extracted comparator and wells"
     noise            "extracted comparator"
     hold             schematic
     track            schematic

@@ -61,4 +61,6 @@ test broken-5 "file without a subcircuit fails" -body {
     estimate_text "* nothing here\n"
 } -returnCodes error -match glob -result {*defines no subcircuit}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

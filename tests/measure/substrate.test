@@ -106,4 +106,6 @@ test command-4 "no arguments fails" -body {
     lindex [run] 0
 } -result 1
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

@@ -29,6 +29,8 @@ TOPMETAL2 = (134, 0)
 TOLERANCE     = 0.005     # um
 VACUOUS_TIE   = "no N+ area outside an n-well"
 VACUOUS_SPACE = "no wide line has a neighbour"
+NO_N_PLUS_ERROR = "no cell has N+ area outside an n-well"
+NO_WIDE_ERROR   = "no cell holds a wide line"
 MAGIC_RC      = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech",
                              "magic", "ihp-sg13g2.magicrc")
 
@@ -150,6 +152,16 @@ def short_run():
     return drawing.box(METAL1, 1.2, 4.2, 1.4, 5.0)
 
 
+def with_tie(drawing):
+    """An N+ area 2 um from its tie, away from everything else."""
+    return drawing.n_plus(-50, -50, -49, -49).tie(-48, -50, -47, -49)
+
+
+def with_lone_wide(drawing):
+    """A wide Metal1 line with no neighbour within reach."""
+    return drawing.box(METAL1, 300, 0, 301, 5)
+
+
 def exactly_wide():
     drawing = Drawing().box(METAL1, 0, 0, 0.3, 5)
     return drawing.box(METAL1, 0.5, 0, 0.8, 5)
@@ -166,24 +178,30 @@ def instances():
 
 # name, drawing, tie distance, space margin, plain line
 CASES = [
-    ("clean",                clean,                      7.000,   0.080, None),
-    ("tie-far",              tie_far,                   25.000,   2.000, VACUOUS_SPACE),
-    ("tie-diagonal",         tie_diagonal,              18.385,   2.000, None),
-    ("tie-worst-last",       lambda: tie_two(False),    25.000,   2.000, None),
-    ("tie-worst-first",      lambda: tie_two(True),     25.000,   2.000, None),
-    ("tie-nwell-not-judged", tie_nwell,                  5.000,   2.000, None),
-    ("tie-in-nwell-no-tie",  tie_in_nwell,              10.000,   2.000, None),
-    ("tie-vacuous",          metal_only,                 0.000,   2.000, VACUOUS_TIE),
-    ("metal1-close",         metal1_close,               0.000,  -0.020, VACUOUS_TIE),
-    ("metal3-open",          metal3_open,                0.000,   0.060, None),
-    ("metal2-ten",           metal2_ten,                 0.000,  -0.100, None),
-    ("topmetal2",            topmetal2,                  0.000,  -0.500, None),
-    ("topmetal2-inductor",   topmetal2_inductor,         0.000,   2.000, VACUOUS_SPACE),
-    ("space-worst-first",    lambda: space_two(True),    0.000,  -0.050, None),
-    ("space-worst-last",     lambda: space_two(False),   0.000,  -0.050, None),
-    ("short-run",            short_run,                  0.000,   2.000, VACUOUS_SPACE),
-    ("exactly-wide",         exactly_wide,               0.000,   2.000, VACUOUS_SPACE),
-    ("instances",            instances,                  0.000,  -0.040, None),
+    ("clean",                clean,                                     7.000,   0.080, None),
+    ("tie-far",              lambda: with_lone_wide(tie_far()),        25.000,   2.000, VACUOUS_SPACE),
+    ("tie-diagonal",         lambda: with_lone_wide(tie_diagonal()),   18.385,   2.000, None),
+    ("tie-worst-last",       lambda: with_lone_wide(tie_two(False)),   25.000,   2.000, None),
+    ("tie-worst-first",      lambda: with_lone_wide(tie_two(True)),    25.000,   2.000, None),
+    ("tie-nwell-not-judged", lambda: with_lone_wide(tie_nwell()),       5.000,   2.000, None),
+    ("tie-in-nwell-no-tie",  lambda: with_lone_wide(tie_in_nwell()),   10.000,   2.000, None),
+    ("metal1-close",         lambda: with_tie(metal1_close()),          2.000,  -0.020, None),
+    ("metal3-open",          lambda: with_tie(metal3_open()),           2.000,   0.060, None),
+    ("metal2-ten",           lambda: with_tie(metal2_ten()),            2.000,  -0.100, None),
+    ("topmetal2",            lambda: with_tie(topmetal2()),             2.000,  -0.500, None),
+    ("space-worst-first",    lambda: with_tie(space_two(True)),         2.000,  -0.050, None),
+    ("space-worst-last",     lambda: with_tie(space_two(False)),        2.000,  -0.050, None),
+    ("short-run",            lambda: with_tie(short_run()),             2.000,   2.000, VACUOUS_SPACE),
+    ("lone-wide",            lambda: with_tie(metal_only()),            2.000,   2.000, VACUOUS_SPACE),
+    ("instances",            lambda: with_tie(instances()),             2.000,  -0.040, None),
+]
+
+# Layouts where a rule has nothing to judge, which must fail: name, drawing, message
+NOTHING_TO_JUDGE = [
+    ("no-n-plus",            metal_only,                                NO_N_PLUS_ERROR),
+    ("no-wide-line",         tie_far,                                   NO_WIDE_ERROR),
+    ("exactly-wide",         lambda: with_tie(exactly_wide()),          NO_WIDE_ERROR),
+    ("topmetal2-inductor",   lambda: with_tie(topmetal2_inductor()),    NO_WIDE_ERROR),
 ]
 
 
@@ -243,13 +261,18 @@ def check_magic_units(folder):
     path = os.path.join(folder, "three_units.gds")
     if drawn.returncode != 0 or not os.path.isfile(path):
         return f"magic wrote no layout (exit {drawn.returncode})"
-    found, result, problem = measure(path, "three_units")
-    if problem:
-        return problem
+    tie_cell = CELLS["tie_cell"]().write(folder, "tie_cell")
+    result = run([path, "three_units", tie_cell, "tie_cell"])
+    if result.returncode != 0:
+        return f"exit {result.returncode}: {result.stderr.strip()}"
+    try:
+        found = figures(result.stdout)
+    except ValueError as error:
+        return f"unreadable output: {error}"
     if abs(found.get("space_margin_um", 99.0) - -0.020) > TOLERANCE:
         return f"space_margin_um {found.get('space_margin_um')} against -0.02"
-    if found.get("tie_distance_um") != 0.0 or VACUOUS_TIE not in result.stdout:
-        return "tie distance not reported as vacuous"
+    if "three_units has " + VACUOUS_TIE not in result.stdout:
+        return "the units' lack of N+ area is not reported"
     return ""
 
 
@@ -258,11 +281,11 @@ def check_magic_units(folder):
 # -----------------------------------------------------------------------------
 # Cases of CASES under top names of their own, with tie distance and space margin
 CELLS = {
-    "tie_cell":   lambda: tie_far().named("tie_cell"),               # 25.000, no pair
+    "tie_cell":   lambda: with_lone_wide(tie_far()).named("tie_cell"),  # 25.000, no pair
     "clean_cell": lambda: clean().named("clean_cell"),               #  7.000, 0.080
     "space_cell": lambda: metal1_close().named("space_cell"),        #  none, -0.020
     "bare_cell":  lambda: metal_only().named("bare_cell"),           #  none, no pair
-    "same_cell":  lambda: tie_far().named("same_cell"),              # 25.000, no pair
+    "same_cell":  lambda: with_lone_wide(tie_far()).named("same_cell"),  # 25.000, no pair
 }
 
 NO_N_PLUS = {"space_cell", "bare_cell"}
@@ -321,12 +344,8 @@ def check_array(folder):
     array = os.path.join(array_folder, "sirca_cdac.gds")
     if drawn.returncode != 0 or not os.path.isfile(array):
         return f"magic wrote no array (exit {drawn.returncode})"
-    alone, result, problem = measure(array, "sirca_cdac")
-    if problem:
-        return problem
-    if " M5.e in sirca_cdac " not in result.stdout or VACUOUS_TIE not in result.stdout:
-        return "the array alone is not judged on M5.e with no N+ area"
     case = CELLS["tie_cell"]().write(folder, "tie_cell")
+    margins = []
     for arguments in ([array, "sirca_cdac", case, "tie_cell"], [case, "tie_cell", array, "sirca_cdac"]):
         result = run(arguments)
         try:
@@ -337,10 +356,13 @@ def check_array(folder):
             return f"exit {result.returncode}: {result.stderr.strip()}"
         if abs(found.get("tie_distance_um", 99.0) - 25.0) > TOLERANCE:
             return f"tie_distance_um {found.get('tie_distance_um')} against 25"
-        if found.get("space_margin_um") != alone["space_margin_um"]:
-            return f"space_margin_um {found.get('space_margin_um')} against {alone['space_margin_um']} alone"
+        if " M5.e in sirca_cdac " not in result.stdout:
+            return "the array is not judged on M5.e"
         if "sirca_cdac has " + VACUOUS_TIE not in result.stdout:
             return "the array's N+ line is missing"
+        margins.append(found.get("space_margin_um"))
+    if margins[0] != margins[1] or not margins[0] < 2.0:
+        return f"space margins {margins} differ between orders or read the search reach"
     return ""
 
 
@@ -385,6 +407,16 @@ def main():
         report("no-tie",         check_failure([no_tie, TOP], "no substrate tie"))
         report("wrong-kit",      check_failure([good, TOP], "layer map", wrong_kit))
         report("no-arguments",   check_failure([], "usage"))
+        for name, builder, message in NOTHING_TO_JUDGE:
+            report(name, check_failure([builder().write(folder, name), TOP], message))
+        bare = CELLS["bare_cell"]().write(folder, "bare_cell")
+        space = CELLS["space_cell"]().write(folder, "space_cell")
+        report("no-n-plus-in-two-cells",
+               check_failure([bare, "bare_cell", space, "space_cell"], NO_N_PLUS_ERROR))
+        no_wide = tie_far().named("no_wide_cell").write(folder, "no_wide_cell")
+        bare_tie = with_tie(Drawing()).named("bare_tie_cell").write(folder, "bare_tie_cell")
+        report("no-wide-line-in-two-cells",
+               check_failure([no_wide, "no_wide_cell", bare_tie, "bare_tie_cell"], NO_WIDE_ERROR))
 
         # Several cells
         for name, cells, distance, distance_cell, margin, margin_cell in SEVERAL:
