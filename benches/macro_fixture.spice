@@ -14,12 +14,13 @@
 * Time-step control of every whole-macro deck
 * -----------------------------------------------------------------------------
 
-* Each deck runs tran $&time_step and takes trtol from here, so none can
-* drift. trtol 1 is what XSPICE forces whenever the trtol is above 1, and
-* halving both (trtol 0.5, 25 ps) moved no code of the eight inputs at tt,
-* ss_cold or ff_hot (scripts/converged.tcl). xtrtol 70 moved one by 1 LSB
-* at ff_hot (Design failures, 2.5 and 2.7).
-.option trtol=1
+* Each deck runs tran $&time_step and takes its truncation tolerance from
+* here, so none can drift. XSPICE forces trtol to 1 whenever a deck holds a
+* digital device, so the tolerance is set through xtrtol. At reltol 1e-4,
+* xtrtol 8 is close to ngspice's default control at its default reltol,
+* and halving both (xtrtol 4, 25 ps) moved no code of the eight inputs at
+* tt, ss_cold or ff_hot (scripts/converged.tcl, Design failures, 2.9).
+.option xtrtol=8
 .csparam time_step = 50p
 
 * Every source starts at 0 V and ramps up over tpower, well before reset ends

@@ -266,6 +266,39 @@ sources.
    datasheet come from the CI run at edd334b, with the 0.4 um tail, except
    where they say otherwise.
 
+2.9 Sign-off past the cut-off on two cores
+   The run folders of the CI run at edd334b span 344 thread-minutes for the
+   macro's rows, which two cores would take about three hours over, past the
+   120 minutes at which a run is cut off. At trtol 1 and reltol 1e-4 the
+   truncation control is seventy times tighter than ngspice's default, and
+   a profile of the conversion deck at tt (perf, 25 December 2026) put 70%
+   of the time in the PSP model's evaluation. Of the 323 transistors of a
+   whole-macro deck, 108 were the 27 kit buffers that drive the blocks from
+   the logic's bridge.
+
+   Two changes pay for it. The fixture sets xtrtol 8, which at reltol 1e-4 is
+   close to ngspice's default control at its default reltol, and each
+   driven line runs from an inverting bridge through the kit inverter that
+   is the output stage of its buffer, so the blocks see the same output
+   stage and 54 transistors go. The table gives the eight codes of the
+   conversion deck before, after and with the new control halved (xtrtol 4
+   and 25 ps), and the seconds of one thread of each run (`signoff sim`,
+   25 December 2026, extracted array and comparator, eight runs side by
+   side, the run before at tt with four).
+
+   =======  =================================  ==========  ==========  ======  =====  ======
+   Corner   Codes                              After       Halved      Before  After  Halved
+   =======  =================================  ==========  ==========  ======  =====  ======
+   tt       40 175 310 444 578 713 847 982     the same    the same    602 s   245 s  360 s
+   ss_cold  42 176 310 444 578 712 846 980     the same    the same    516 s   229 s  346 s
+   ff_hot   37 173 309 444 579 714 849 985     the same    the same    480 s   241 s  360 s
+   =======  =================================  ==========  ==========  ======  =====  ======
+
+   No code moved, so the new control is converged in the sense of 2.7 and
+   takes less than half the time. The iteration counts of the first 350 ns
+   at tt fell from 70952 at trtol 1 to 43177 at xtrtol 8, and the inverters
+   cut the time of an iteration by about a fifth.
+
 3. Comparator
 -------------
 

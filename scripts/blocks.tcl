@@ -168,17 +168,17 @@ proc blocks::deck_from {bench {parameters {}}} {
 # -----------------------------------------------------------------------------
 
 # A whole-macro deck, its includes written out, must take its time-step
-# control from the fixture: one trtol and one time_step there, no xtrtol,
+# control from the fixture: one xtrtol and one time_step there, no trtol,
 # and every transient at the step time_step. Returns the count of
 # transients, and fails a deck that sets its own control.
 proc blocks::step_control {text} {
-    set trtol [regexp -all -line -nocase {^\s*\.options?\s.*\mtrtol\s*=} $text]
-    set step  [regexp -all -line -nocase {^\s*\.csparam\s+time_step\s*=} $text]
-    if {$trtol != 1 || $step != 1} {
-        error "the deck sets trtol on $trtol lines and time_step on $step, not one each"
+    set xtrtol [regexp -all -line -nocase {^\s*\.options?\s.*\mxtrtol\s*=} $text]
+    set step   [regexp -all -line -nocase {^\s*\.csparam\s+time_step\s*=} $text]
+    if {$xtrtol != 1 || $step != 1} {
+        error "the deck sets xtrtol on $xtrtol lines and time_step on $step, not one each"
     }
-    if {[regexp -line -nocase {^\s*set\s+xtrtol\M} $text line]} {
-        error "the deck sets its own truncation tolerance: '$line'"
+    if {[regexp -line -nocase {^\s*(\.options?\s.*\mtrtol\s*=.*|set\s+x?trtol\M.*)$} $text line]} {
+        error "the deck sets its own truncation tolerance: '[string trim $line]'"
     }
     set count 0
     foreach line [regexp -all -inline -line -nocase {^\s*tran\s.*$} $text] {

@@ -5,7 +5,7 @@
 # Runs outside CI, as tclsh scripts/converged.tcl [CORNER ...] (make
 # converged), tt, ss_cold and ff_hot by default. At each corner runs the
 # conversion bench as it stands and again from a copy of the project whose
-# fixture halves the time-step control (trtol and the step), and prints one
+# fixture halves the time-step control (xtrtol and the step), and prints one
 # line a corner with both sets of eight codes and the count that moved.
 # Exits non-zero when a code moved or a run did not finish.
 
@@ -18,7 +18,7 @@ set fixture benches/macro_fixture.spice
 
 # The fixture's control and its halves, each line held exactly once
 set halved {
-    ".option trtol=1"          ".option trtol=0.5"
+    ".option xtrtol=8"         ".option xtrtol=4"
     ".csparam time_step = 50p" ".csparam time_step = 25p"
 }
 

@@ -89,7 +89,7 @@ test environment-missing "the bench needs the variables of signoff" -setup {
 # Time-step control of the whole-macro decks
 # -----------------------------------------------------------------------------
 
-set fixture ".option rshunt=1e12\n.option trtol=1\n.csparam time_step = 50p\n"
+set fixture ".option rshunt=1e12\n.option xtrtol=8\n.csparam time_step = 50p\n"
 
 test step-fixture "a deck on the fixture's control passes" -body {
     blocks::step_control "$fixture.control\ntran \$&time_step 1.16u\n.endc\n"
@@ -103,13 +103,17 @@ test step-xtrtol "a deck with xtrtol fails" -body {
     blocks::step_control "$fixture.control\nset xtrtol=70\ntran \$&time_step 1u\n.endc\n"
 } -returnCodes error -match glob -result {*own truncation tolerance*}
 
-test step-second-trtol "a second trtol fails" -body {
+test step-second-xtrtol "a second xtrtol fails" -body {
+    blocks::step_control "$fixture.option xtrtol=70\n.control\ntran \$&time_step 1u\n.endc\n"
+} -returnCodes error -result {the deck sets xtrtol on 2 lines and time_step on 1, not one each}
+
+test step-trtol "a deck with trtol of its own fails" -body {
     blocks::step_control "$fixture.option trtol=7\n.control\ntran \$&time_step 1u\n.endc\n"
-} -returnCodes error -result {the deck sets trtol on 2 lines and time_step on 1, not one each}
+} -returnCodes error -result {the deck sets its own truncation tolerance: '.option trtol=7'}
 
 test step-no-fixture "a deck without the fixture's control fails" -body {
     blocks::step_control ".control\ntran 50p 1u\n.endc\n"
-} -returnCodes error -result {the deck sets trtol on 0 lines and time_step on 0, not one each}
+} -returnCodes error -result {the deck sets xtrtol on 0 lines and time_step on 0, not one each}
 
 test step-no-transient "a deck without a transient fails" -body {
     blocks::step_control "$fixture.control\n.endc\n"
