@@ -16,11 +16,11 @@
 
 * Each deck runs tran $&time_step and takes its truncation tolerance from
 * here, so none can drift. XSPICE forces trtol to 1 whenever a deck holds a
-* digital device, so the tolerance is set through xtrtol. At reltol 1e-4,
-* xtrtol 8 is close to ngspice's default control at its default reltol,
-* and halving both (xtrtol 4, 25 ps) moved no code of the eight inputs at
-* tt, ss_cold or ff_hot (scripts/converged.tcl, Design failures, 2.9).
-.option xtrtol=8
+* digital device, so the tolerance is set through xtrtol. Halving both
+* (xtrtol 16, 25 ps) moved no code of the eight inputs at tt, ss_cold or
+* ff_hot, and neither did xtrtol 8 or 4 (scripts/converged.tcl, Design
+* failures, 2.9).
+.option xtrtol=32
 .csparam time_step = 50p
 
 * Every source starts at 0 V and ramps up over tpower, well before reset ends
@@ -77,13 +77,14 @@ rinn vinn_source vinn 50
 * Clock, enable and reset
 * -----------------------------------------------------------------------------
 
-* The clock is gated in a kit AND gate, as a microcontroller stops it, between
-* tstop and tgo. en rises at ten, ton, ton2 and ton3 and falls at toff,
-* toff2 and toff3. A deck runs one transient, since d_cosim does not come
-* back after a reset.
+* The clock is gated between tstop and tgo, as a microcontroller stops it, by
+* its product with a gate signal, which cuts a pulse short as an AND gate
+* would. en rises at ten, ton, ton2 and ton3 and falls at toff, toff2 and
+* toff3. A deck runs one transient, since d_cosim does not come back after a
+* reset.
 vclock       clock_source  0 pulse(0 {vdd} 0 {tedge} {tedge} {tper/2-tedge} {tper})
 vclock_on    clock_on      0 pwl(0 0 {tpower} {vdd} {tstop} {vdd} {tstop+tedge} 0 {tgo} 0 {tgo+tedge} {vdd})
-xclock_gate  clock_gated   clock_source clock_on vddd 0 sg13g2_and2_1
+bclock_gate  clock_gated   0 v = v(clock_source) * v(clock_on) / {vdd}
 rclock       clock_gated   clk 50
 ven_source   en_source     0 pwl(0 0 {ten} 0 {ten+tedge} {vdd} {toff} {vdd} {toff+tedge} 0
 +                                 {ton} 0 {ton+tedge} {vdd} {toff2} {vdd} {toff2+tedge} 0

@@ -1,24 +1,23 @@
 Sirca mid-scale bench: codes either side of mid-scale through the whole macro
 * =============================================================================
-* midscale.sp  Eight DC inputs at mid-scale and at plus and minus 0.55 V
+* midscale.sp  DC inputs at mid-scale and at plus and minus 0.55 V
 * =============================================================================
 
 .include "$ROOT/benches/macro_fixture.spice"
 
-* Centres of codes 509 to 514 of the ideal 1.0 V / 585 LSB, the ends of the
-* brackets one code wide that hold the edges into codes 511, 512 and 513,
-* then the conversion bench's inputs of plus and minus 0.55 V, which give
-* the converter's own LSB. Six ends let each edge stand up to 1.5 LSB from
-* its ideal place. The command of the bench midscale moves the first three
-* to bisect the edges and drops the rest.
-.param input1 = -0.004274
-.param input2 = -0.002564
-.param input3 = -0.000855
-.param input4 =  0.000855
-.param input5 =  0.002564
-.param input6 =  0.004274
-.param input7 = -0.551282
-.param input8 =  0.551282
+* The ideal edges into codes 511, 512 and 513 of the ideal 1.0 V / 585 LSB,
+* the middles of the brackets between the ideal centres of codes 510 to 513,
+* then the conversion bench's inputs of plus and minus 0.55 V, which give the
+* converter's own LSB. The command of the bench midscale sets the inputs of
+* each halving and how many of them the run converts.
+.param input1 = -0.001709
+.param input2 =  0.000000
+.param input3 =  0.001709
+.param input4 = -0.551282
+.param input5 =  0.551282
+.param input6 =  0
+.param input7 =  0
+.param input8 =  0
 .param vin1 = {input1} vin2 = {input2} vin3 = {input3} vin4 = {input4}
 .param vin5 = {input5} vin6 = {input6} vin7 = {input7} vin8 = {input8}
 

@@ -36,37 +36,40 @@ rinp vinp_source vinp 50
 rinn vinn_source vinn 50
 
 * -----------------------------------------------------------------------------
-* Logic outputs through kit buffers on vddd
+* Logic outputs through kit inverters on vddd
 * -----------------------------------------------------------------------------
 
-xsample sample  sample_source vddd 0 sg13g2_buf_2
+* Each line is driven by the kit inverter that is the output stage of the
+* logic's buffer, from the complement that scripts/blocks.tcl writes.
+
+xsample sample  sample_source vddd 0 sg13g2_inv_2
 rclock  clock_source clock_in 100
 xclock  cmp_clk clock_in      vddd 0 sg13g2_buf_4
 
-xbp11 ctl_p11 sp11 vddd 0 sg13g2_buf_2
-xbp10 ctl_p10 sp10 vddd 0 sg13g2_buf_2
-xbp9  ctl_p9  sp9  vddd 0 sg13g2_buf_2
-xbp8  ctl_p8  sp8  vddd 0 sg13g2_buf_2
-xbp7  ctl_p7  sp7  vddd 0 sg13g2_buf_2
-xbp6  ctl_p6  sp6  vddd 0 sg13g2_buf_2
-xbp5  ctl_p5  sp5  vddd 0 sg13g2_buf_2
-xbp4  ctl_p4  sp4  vddd 0 sg13g2_buf_2
-xbp3  ctl_p3  sp3  vddd 0 sg13g2_buf_2
-xbp2  ctl_p2  sp2  vddd 0 sg13g2_buf_2
-xbp1  ctl_p1  sp1  vddd 0 sg13g2_buf_2
-xbp0  ctl_p0  sp0  vddd 0 sg13g2_buf_2
-xbn11 ctl_n11 sn11 vddd 0 sg13g2_buf_2
-xbn10 ctl_n10 sn10 vddd 0 sg13g2_buf_2
-xbn9  ctl_n9  sn9  vddd 0 sg13g2_buf_2
-xbn8  ctl_n8  sn8  vddd 0 sg13g2_buf_2
-xbn7  ctl_n7  sn7  vddd 0 sg13g2_buf_2
-xbn6  ctl_n6  sn6  vddd 0 sg13g2_buf_2
-xbn5  ctl_n5  sn5  vddd 0 sg13g2_buf_2
-xbn4  ctl_n4  sn4  vddd 0 sg13g2_buf_2
-xbn3  ctl_n3  sn3  vddd 0 sg13g2_buf_2
-xbn2  ctl_n2  sn2  vddd 0 sg13g2_buf_2
-xbn1  ctl_n1  sn1  vddd 0 sg13g2_buf_2
-xbn0  ctl_n0  sn0  vddd 0 sg13g2_buf_2
+xbp11 ctl_p11 sp11 vddd 0 sg13g2_inv_2
+xbp10 ctl_p10 sp10 vddd 0 sg13g2_inv_2
+xbp9  ctl_p9  sp9  vddd 0 sg13g2_inv_2
+xbp8  ctl_p8  sp8  vddd 0 sg13g2_inv_2
+xbp7  ctl_p7  sp7  vddd 0 sg13g2_inv_2
+xbp6  ctl_p6  sp6  vddd 0 sg13g2_inv_2
+xbp5  ctl_p5  sp5  vddd 0 sg13g2_inv_2
+xbp4  ctl_p4  sp4  vddd 0 sg13g2_inv_2
+xbp3  ctl_p3  sp3  vddd 0 sg13g2_inv_2
+xbp2  ctl_p2  sp2  vddd 0 sg13g2_inv_2
+xbp1  ctl_p1  sp1  vddd 0 sg13g2_inv_2
+xbp0  ctl_p0  sp0  vddd 0 sg13g2_inv_2
+xbn11 ctl_n11 sn11 vddd 0 sg13g2_inv_2
+xbn10 ctl_n10 sn10 vddd 0 sg13g2_inv_2
+xbn9  ctl_n9  sn9  vddd 0 sg13g2_inv_2
+xbn8  ctl_n8  sn8  vddd 0 sg13g2_inv_2
+xbn7  ctl_n7  sn7  vddd 0 sg13g2_inv_2
+xbn6  ctl_n6  sn6  vddd 0 sg13g2_inv_2
+xbn5  ctl_n5  sn5  vddd 0 sg13g2_inv_2
+xbn4  ctl_n4  sn4  vddd 0 sg13g2_inv_2
+xbn3  ctl_n3  sn3  vddd 0 sg13g2_inv_2
+xbn2  ctl_n2  sn2  vddd 0 sg13g2_inv_2
+xbn1  ctl_n1  sn1  vddd 0 sg13g2_inv_2
+xbn0  ctl_n0  sn0  vddd 0 sg13g2_inv_2
 
 * -----------------------------------------------------------------------------
 * Core and the logic's loads

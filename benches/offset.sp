@@ -71,7 +71,9 @@ xfixture clock_source enable_source source_p source_n dp dn rdy vbp
 
 .control
 save v(xfixture.cmp_clk) v(dp) v(rdy) v(source_p) v(source_n)
-tran 10p $&tstop 0 10p
+* A 20 ps step limit gives the offsets of 10 ps within 0.05 mV a sample
+* in 60% of the time (Design failures, 2.9).
+tran 20p $&tstop 0 20p
 let difference = v(source_p) - v(source_n)
 echo "# strobe input decision ready" > offset.txt
 let strobe = 1

@@ -32,55 +32,57 @@ rref  vref_source vref 50
 * Control path
 * -----------------------------------------------------------------------------
 
-vsp11 sp11 0 pulse(0 {vdd*s1}     {t0+1*tper+tcq} {tedge} {tedge} 1u 2u)
-vsn11 sn11 0 pulse(0 {vdd*(1-s1)} {t0+1*tper+tcq} {tedge} {tedge} 1u 2u)
-vsp10 sp10 0 pulse(0 {vdd*s2}     {t0+2*tper+tcq} {tedge} {tedge} 1u 2u)
-vsn10 sn10 0 pulse(0 {vdd*(1-s2)} {t0+2*tper+tcq} {tedge} {tedge} 1u 2u)
-vsp9  sp9  0 pulse(0 {vdd*s3}     {t0+3*tper+tcq} {tedge} {tedge} 1u 2u)
-vsn9  sn9  0 pulse(0 {vdd*(1-s3)} {t0+3*tper+tcq} {tedge} {tedge} 1u 2u)
-vsp8  sp8  0 pulse(0 {vdd*s4}     {t0+4*tper+tcq} {tedge} {tedge} 1u 2u)
-vsn8  sn8  0 pulse(0 {vdd*(1-s4)} {t0+4*tper+tcq} {tedge} {tedge} 1u 2u)
-vsp7  sp7  0 pulse(0 {vdd*s5}     {t0+5*tper+tcq} {tedge} {tedge} 1u 2u)
-vsn7  sn7  0 pulse(0 {vdd*(1-s5)} {t0+5*tper+tcq} {tedge} {tedge} 1u 2u)
-vsp6  sp6  0 pulse(0 {vdd*s6}     {t0+6*tper+tcq} {tedge} {tedge} 1u 2u)
-vsn6  sn6  0 pulse(0 {vdd*(1-s6)} {t0+6*tper+tcq} {tedge} {tedge} 1u 2u)
-vsp5  sp5  0 pulse(0 {vdd*s7}     {t0+7*tper+tcq} {tedge} {tedge} 1u 2u)
-vsn5  sn5  0 pulse(0 {vdd*(1-s7)} {t0+7*tper+tcq} {tedge} {tedge} 1u 2u)
-vsp4  sp4  0 pulse(0 {vdd*s8}     {t0+8*tper+tcq} {tedge} {tedge} 1u 2u)
-vsn4  sn4  0 pulse(0 {vdd*(1-s8)} {t0+8*tper+tcq} {tedge} {tedge} 1u 2u)
-vsp3  sp3  0 pulse(0 {vdd*s9}     {t0+9*tper+tcq} {tedge} {tedge} 1u 2u)
-vsn3  sn3  0 pulse(0 {vdd*(1-s9)} {t0+9*tper+tcq} {tedge} {tedge} 1u 2u)
-vsp2  sp2  0 pulse(0 {vdd*s10}     {t0+10*tper+tcq} {tedge} {tedge} 1u 2u)
-vsn2  sn2  0 pulse(0 {vdd*(1-s10)} {t0+10*tper+tcq} {tedge} {tedge} 1u 2u)
-vsp1  sp1  0 pulse(0 {vdd*s11}     {t0+11*tper+tcq} {tedge} {tedge} 1u 2u)
-vsn1  sn1  0 pulse(0 {vdd*(1-s11)} {t0+11*tper+tcq} {tedge} {tedge} 1u 2u)
-vsp0  sp0  0 pulse(0 {vdd*s12}     {t0+12*tper+tcq} {tedge} {tedge} 1u 2u)
-vsn0  sn0  0 pulse(0 {vdd*(1-s12)} {t0+12*tper+tcq} {tedge} {tedge} 1u 2u)
+* Each control line is driven by the kit inverter that is the output stage of
+* the logic's buffer, from the complement of its decision.
+vsp11 sp11 0 pulse({vdd} {vdd*(1-s1)}   {t0+1*tper+tcq}  {tedge} {tedge} 1u 2u)
+vsn11 sn11 0 pulse({vdd} {vdd*s1}       {t0+1*tper+tcq}  {tedge} {tedge} 1u 2u)
+vsp10 sp10 0 pulse({vdd} {vdd*(1-s2)}   {t0+2*tper+tcq}  {tedge} {tedge} 1u 2u)
+vsn10 sn10 0 pulse({vdd} {vdd*s2}       {t0+2*tper+tcq}  {tedge} {tedge} 1u 2u)
+vsp9  sp9  0 pulse({vdd} {vdd*(1-s3)}   {t0+3*tper+tcq}  {tedge} {tedge} 1u 2u)
+vsn9  sn9  0 pulse({vdd} {vdd*s3}       {t0+3*tper+tcq}  {tedge} {tedge} 1u 2u)
+vsp8  sp8  0 pulse({vdd} {vdd*(1-s4)}   {t0+4*tper+tcq}  {tedge} {tedge} 1u 2u)
+vsn8  sn8  0 pulse({vdd} {vdd*s4}       {t0+4*tper+tcq}  {tedge} {tedge} 1u 2u)
+vsp7  sp7  0 pulse({vdd} {vdd*(1-s5)}   {t0+5*tper+tcq}  {tedge} {tedge} 1u 2u)
+vsn7  sn7  0 pulse({vdd} {vdd*s5}       {t0+5*tper+tcq}  {tedge} {tedge} 1u 2u)
+vsp6  sp6  0 pulse({vdd} {vdd*(1-s6)}   {t0+6*tper+tcq}  {tedge} {tedge} 1u 2u)
+vsn6  sn6  0 pulse({vdd} {vdd*s6}       {t0+6*tper+tcq}  {tedge} {tedge} 1u 2u)
+vsp5  sp5  0 pulse({vdd} {vdd*(1-s7)}   {t0+7*tper+tcq}  {tedge} {tedge} 1u 2u)
+vsn5  sn5  0 pulse({vdd} {vdd*s7}       {t0+7*tper+tcq}  {tedge} {tedge} 1u 2u)
+vsp4  sp4  0 pulse({vdd} {vdd*(1-s8)}   {t0+8*tper+tcq}  {tedge} {tedge} 1u 2u)
+vsn4  sn4  0 pulse({vdd} {vdd*s8}       {t0+8*tper+tcq}  {tedge} {tedge} 1u 2u)
+vsp3  sp3  0 pulse({vdd} {vdd*(1-s9)}   {t0+9*tper+tcq}  {tedge} {tedge} 1u 2u)
+vsn3  sn3  0 pulse({vdd} {vdd*s9}       {t0+9*tper+tcq}  {tedge} {tedge} 1u 2u)
+vsp2  sp2  0 pulse({vdd} {vdd*(1-s10)}  {t0+10*tper+tcq} {tedge} {tedge} 1u 2u)
+vsn2  sn2  0 pulse({vdd} {vdd*s10}      {t0+10*tper+tcq} {tedge} {tedge} 1u 2u)
+vsp1  sp1  0 pulse({vdd} {vdd*(1-s11)}  {t0+11*tper+tcq} {tedge} {tedge} 1u 2u)
+vsn1  sn1  0 pulse({vdd} {vdd*s11}      {t0+11*tper+tcq} {tedge} {tedge} 1u 2u)
+vsp0  sp0  0 pulse({vdd} {vdd*(1-s12)}  {t0+12*tper+tcq} {tedge} {tedge} 1u 2u)
+vsn0  sn0  0 pulse({vdd} {vdd*s12}      {t0+12*tper+tcq} {tedge} {tedge} 1u 2u)
 
-xbp11 ctl_p11 sp11 vddd 0 sg13g2_buf_2
-xbn11 ctl_n11 sn11 vddd 0 sg13g2_buf_2
-xbp10 ctl_p10 sp10 vddd 0 sg13g2_buf_2
-xbn10 ctl_n10 sn10 vddd 0 sg13g2_buf_2
-xbp9  ctl_p9  sp9  vddd 0 sg13g2_buf_2
-xbn9  ctl_n9  sn9  vddd 0 sg13g2_buf_2
-xbp8  ctl_p8  sp8  vddd 0 sg13g2_buf_2
-xbn8  ctl_n8  sn8  vddd 0 sg13g2_buf_2
-xbp7  ctl_p7  sp7  vddd 0 sg13g2_buf_2
-xbn7  ctl_n7  sn7  vddd 0 sg13g2_buf_2
-xbp6  ctl_p6  sp6  vddd 0 sg13g2_buf_2
-xbn6  ctl_n6  sn6  vddd 0 sg13g2_buf_2
-xbp5  ctl_p5  sp5  vddd 0 sg13g2_buf_2
-xbn5  ctl_n5  sn5  vddd 0 sg13g2_buf_2
-xbp4  ctl_p4  sp4  vddd 0 sg13g2_buf_2
-xbn4  ctl_n4  sn4  vddd 0 sg13g2_buf_2
-xbp3  ctl_p3  sp3  vddd 0 sg13g2_buf_2
-xbn3  ctl_n3  sn3  vddd 0 sg13g2_buf_2
-xbp2  ctl_p2  sp2  vddd 0 sg13g2_buf_2
-xbn2  ctl_n2  sn2  vddd 0 sg13g2_buf_2
-xbp1  ctl_p1  sp1  vddd 0 sg13g2_buf_2
-xbn1  ctl_n1  sn1  vddd 0 sg13g2_buf_2
-xbp0  ctl_p0  sp0  vddd 0 sg13g2_buf_2
-xbn0  ctl_n0  sn0  vddd 0 sg13g2_buf_2
+xbp11 ctl_p11 sp11 vddd 0 sg13g2_inv_2
+xbn11 ctl_n11 sn11 vddd 0 sg13g2_inv_2
+xbp10 ctl_p10 sp10 vddd 0 sg13g2_inv_2
+xbn10 ctl_n10 sn10 vddd 0 sg13g2_inv_2
+xbp9  ctl_p9  sp9  vddd 0 sg13g2_inv_2
+xbn9  ctl_n9  sn9  vddd 0 sg13g2_inv_2
+xbp8  ctl_p8  sp8  vddd 0 sg13g2_inv_2
+xbn8  ctl_n8  sn8  vddd 0 sg13g2_inv_2
+xbp7  ctl_p7  sp7  vddd 0 sg13g2_inv_2
+xbn7  ctl_n7  sn7  vddd 0 sg13g2_inv_2
+xbp6  ctl_p6  sp6  vddd 0 sg13g2_inv_2
+xbn6  ctl_n6  sn6  vddd 0 sg13g2_inv_2
+xbp5  ctl_p5  sp5  vddd 0 sg13g2_inv_2
+xbn5  ctl_n5  sn5  vddd 0 sg13g2_inv_2
+xbp4  ctl_p4  sp4  vddd 0 sg13g2_inv_2
+xbn4  ctl_n4  sn4  vddd 0 sg13g2_inv_2
+xbp3  ctl_p3  sp3  vddd 0 sg13g2_inv_2
+xbn3  ctl_n3  sn3  vddd 0 sg13g2_inv_2
+xbp2  ctl_p2  sp2  vddd 0 sg13g2_inv_2
+xbn2  ctl_n2  sn2  vddd 0 sg13g2_inv_2
+xbp1  ctl_p1  sp1  vddd 0 sg13g2_inv_2
+xbn1  ctl_n1  sn1  vddd 0 sg13g2_inv_2
+xbp0  ctl_p0  sp0  vddd 0 sg13g2_inv_2
+xbn0  ctl_n0  sn0  vddd 0 sg13g2_inv_2
 
 * -----------------------------------------------------------------------------
 * Array

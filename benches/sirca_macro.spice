@@ -30,17 +30,16 @@ alogic [clk_d en_d rst_n_d dp_d dn_d rdy_d]
 * -----------------------------------------------------------------------------
 
 * The clock bridge adds 0.3 ns for the clock tree and clock-to-output of the
-* synthesised registers, which d_cosim does not have.
+* synthesised registers, which d_cosim does not have. The bridges read clk,
+* en and rst_n at the pins, where an input buffer would only delay all three
+* alike, and read the comparator's outputs through kit buffers, its load.
 .model clock_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=300p fall_delay=300p
 .model logic_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p  fall_delay=10p
-xpadclk   clk_b   clk    vddd vssd sg13g2_buf_2
-xpaden    en_b    en     vddd vssd sg13g2_buf_1
-xpadrst   rst_n_b rst_n  vddd vssd sg13g2_buf_1
 xsense_dp dp_b    dp     vddd vssd sg13g2_buf_1
 xsense_dn dn_b    dn     vddd vssd sg13g2_buf_1
 xsense_rd rdy_b   rdy    vddd vssd sg13g2_buf_1
-aclk   [clk_b] [clk_d] clock_in
-ainput [en_b rst_n_b dp_b dn_b rdy_b] [en_d rst_n_d dp_d dn_d rdy_d] logic_in
+aclk   [clk] [clk_d] clock_in
+ainput [en rst_n dp_b dn_b rdy_b] [en_d rst_n_d dp_d dn_d rdy_d] logic_in
 
 * -----------------------------------------------------------------------------
 * Outputs of the logic

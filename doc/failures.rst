@@ -273,31 +273,50 @@ sources.
    truncation control is seventy times tighter than ngspice's default, and
    a profile of the conversion deck at tt (perf, 25 December 2026) put 70%
    of the time in the PSP model's evaluation. Of the 323 transistors of a
-   whole-macro deck, 108 were the 27 kit buffers that drive the blocks from
-   the logic's bridge.
+   whole-macro deck, 132 were kit buffers of the bench around the core, 108
+   of them the 27 that drive the blocks from the logic's bridge.
 
-   Two changes pay for it. The fixture sets xtrtol 8, which at reltol 1e-4 is
-   close to ngspice's default control at its default reltol, and each
-   driven line runs from an inverting bridge through the kit inverter that
-   is the output stage of its buffer, so the blocks see the same output
-   stage and 54 transistors go. The table gives the eight codes of the
-   conversion deck before, after and with the new control halved (xtrtol 4
-   and 25 ps), and the seconds of one thread of each run (`signoff sim`,
-   25 December 2026, extracted array and comparator, eight runs side by
-   side, the run before at tt with four).
+   Four changes to the whole-macro decks pay for most of it. The fixture sets
+   xtrtol 32, which at reltol 1e-4 is still twice as tight as ngspice's
+   default control at its default reltol. Each driven line runs from an
+   inverting bridge through the kit inverter that is the output stage of its
+   buffer, so the blocks see the same output stage and 54 transistors go.
+   The bridges read clk, en and rst_n at the pins without the three input
+   buffers, and the fixture gates the clock by a product instead of a kit AND
+   gate, which removes 18 more. The comparator's outputs keep their kit
+   buffers as their load. The table gives the eight codes of the conversion
+   deck before, after, and with the control halved (xtrtol 16 and 25 ps), and
+   the seconds of one thread of each run (`signoff sim`, 25 December 2026,
+   extracted array and comparator, with other runs side by side, four before
+   at tt and up to eleven after).
 
-   =======  =================================  ==========  ==========  ======  =====  ======
-   Corner   Codes                              After       Halved      Before  After  Halved
-   =======  =================================  ==========  ==========  ======  =====  ======
-   tt       40 175 310 444 578 713 847 982     the same    the same    602 s   245 s  360 s
-   ss_cold  42 176 310 444 578 712 846 980     the same    the same    516 s   229 s  346 s
-   ff_hot   37 173 309 444 579 714 849 985     the same    the same    480 s   241 s  360 s
-   =======  =================================  ==========  ==========  ======  =====  ======
+   =======  =================================  ========  ========  ======  =====  ======
+   Corner   Codes before                       After     Halved    Before  After  Halved
+   =======  =================================  ========  ========  ======  =====  ======
+   tt       40 175 310 444 578 713 847 982     the same  the same  602 s   136 s  229 s
+   ss_cold  42 176 310 444 578 712 846 980     the same  the same  516 s   131 s  225 s
+   ff_hot   37 173 309 444 579 714 849 985     the same  the same  480 s   135 s  223 s
+   =======  =================================  ========  ========  ======  =====  ======
 
-   No code moved, so the new control is converged in the sense of 2.7 and
-   takes less than half the time. The iteration counts of the first 350 ns
-   at tt fell from 70952 at trtol 1 to 43177 at xtrtol 8, and the inverters
-   cut the time of an iteration by about a fifth.
+   No code moved, so the control is converged in the sense of 2.7. On the
+   way, xtrtol 16 and 8 with 50 ps and xtrtol 8 and 4 with 25 ps gave the
+   same codes at all three corners. Over the first 350 ns at tt the Newton
+   iterations fell from 70952 at trtol 1 to 38474 at xtrtol 16, and the
+   inverters cut the time of an iteration by about a fifth.
+
+   The benches around them take their share. The settling deck and the model's
+   core and kick replays drive their control lines through the same kit
+   inverters from the complement of each line. The settling row at tt read
+   2.6283 % against 2.6616 % in 189 s against 288 s, and the agreement bench
+   with the new block runs read 1, 0 and 1 LSB at tt, ss_cold and ff_hot as
+   before. The offset deck's step limit went from 10 to 20 ps. On eight
+   samples at ff_hot the sigma read 2.112 mV against 2.089 mV, no sample
+   moved by more than 0.043 mV, the nominal offset at tt stayed 0.3433 mV,
+   and a run took 13 s against 22 s. The mid-scale bench bisects from the
+   ideal brackets one code wide instead of first converting six bracket
+   ends, and converts an end only where no middle has judged it, so a corner
+   takes four runs of 14 conversions against five of 20. It read the same
+   DNL as before, 0.0233, 0.0388 and 0.1484 LSB at tt, ss_cold and ff_hot.
 
 3. Comparator
 -------------

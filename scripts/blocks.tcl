@@ -301,18 +301,29 @@ proc blocks::schedule {vdd {inputs {}}} {
     }
     set stop [expr {$lead + ($conversion * $cycles_per_conversion + 1) * $period}]
 
+    # The sample and control sources drive kit inverters, so they carry the
+    # complement of each line.
     set first [lindex $inputs 0]
     set sources [list \
         [pwl vinp   vinp_source   [expr {$common + $first / 2}] $vinp] \
         [pwl vinn   vinn_source   [expr {$common - $first / 2}] $vinn] \
-        [pwl vsample sample_source 0 $sample] \
+        [pwl vsample sample_source $vdd [complement $vdd $sample]] \
         [pwl vclock  clock_source  0 $clock]]
     foreach side {p n} {
         for {set group 11} {$group >= 0} {incr group -1} {
-            lappend sources [pwl vs$side$group s$side$group 0 $controls($side$group)]
+            lappend sources [pwl vs$side$group s$side$group $vdd [complement $vdd $controls($side$group)]]
         }
     }
     return [list $sources $strobes $stop]
+}
+
+# A list of time and level pairs with each level taken from vdd
+proc blocks::complement {vdd changes} {
+    set result {}
+    foreach {time level} $changes {
+        lappend result $time [expr {$vdd - $level}]
+    }
+    return $result
 }
 
 # The comparator clock of one decision cycle: high for its second half

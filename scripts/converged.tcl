@@ -18,7 +18,7 @@ set fixture benches/macro_fixture.spice
 
 # The fixture's control and its halves, each line held exactly once
 set halved {
-    ".option xtrtol=8"         ".option xtrtol=4"
+    ".option xtrtol=32"        ".option xtrtol=16"
     ".csparam time_step = 50p" ".csparam time_step = 25p"
 }
 

@@ -739,38 +739,65 @@ proc measure::own_lsb {rows} {
     return [expr {$volts / $codes}]
 }
 
-# Brackets of the edges into the given codes, from rows of input and code
-# of bracket ends in rising order. The edge into code k lies between the
-# neighbouring ends whose codes are below k and k or more. Returns a dict of
-# edge and its low and high input. An edge that no pair of ends holds, or
-# that two pairs hold, is an error.
-proc measure::edge_brackets {rows edges} {
-    set pairs [pairs $rows]
-    if {[llength $pairs] < 2} {
-        error "brackets need two ends or more, not [llength $pairs]"
-    }
-    for {set index 1} {$index < [llength $pairs]} {incr index} {
-        if {[lindex $pairs $index 0] <= [lindex $pairs [expr {$index - 1}] 0]} {
-            error "the bracket ends do not rise: [lindex $pairs [expr {$index - 1}] 0] then [lindex $pairs $index 0] V"
-        }
+# Brackets one code wide of the edges into the given codes, for an LSB in
+# volts: the edge into code k between the ideal centres of codes k - 1 and
+# k, the edge into 512 lying at zero. Returns a dict of edge and its low and
+# high input. No conversion has judged the ends yet.
+proc measure::ideal_brackets {edges lsb} {
+    if {$lsb <= 0.0} {
+        error "the LSB must be positive, not $lsb"
     }
     set brackets [dict create]
     foreach edge $edges {
-        set found {}
-        for {set index 1} {$index < [llength $pairs]} {incr index} {
-            lassign [lindex $pairs [expr {$index - 1}]] low low_code
-            lassign [lindex $pairs $index] high high_code
-            if {$low_code < $edge && $high_code >= $edge} {
-                lappend found [list $low $high]
-            }
+        if {![string is integer -strict $edge] || $edge < 1 || $edge > 1023} {
+            error "an edge is a code of 1 to 1023, not '$edge'"
         }
-        if {[llength $found] != 1} {
-            set codes [lmap pair $pairs {lindex $pair 1}]
-            error "[llength $found] pairs of bracket ends hold the edge into $edge, not one: codes $codes"
-        }
-        dict set brackets $edge [lindex $found 0]
+        set high [expr {($edge - 511.5) * $lsb}]
+        dict set brackets $edge [list [expr {$high - $lsb}] $high]
     }
     return $brackets
+}
+
+# Ends of the brackets that none of the converted inputs (volts) has judged,
+# as rows of edge, end (low or high) and input
+proc measure::unjudged_ends {brackets converted} {
+    set ends {}
+    dict for {edge bracket} $brackets {
+        foreach end {low high} volts $bracket {
+            set judged 0
+            foreach input $converted {
+                if {abs([number $input "input"] - $volts) < 1e-9} {
+                    set judged 1
+                }
+            }
+            if {!$judged} {
+                lappend ends [list $edge $end $volts]
+            }
+        }
+    }
+    return $ends
+}
+
+# Judges bracket ends from their conversions, rows of input and code in the
+# order of the ends: the low end of the edge into k must convert below k and
+# the high end to k or more, or the edge lies outside its bracket. Returns
+# the count of ends judged.
+proc measure::confirm_ends {ends rows} {
+    set pairs [pairs $rows]
+    if {[llength $pairs] != [llength $ends]} {
+        error "[llength $ends] bracket ends need as many conversions, not [llength $pairs]"
+    }
+    foreach end $ends pair $pairs {
+        lassign $end edge side volts
+        lassign $pair input code
+        if {abs($input - $volts) > 1e-7} {
+            error "the conversion at $input V is not the bracket end at $volts V"
+        }
+        if {($side eq "low" && $code >= $edge) || ($side eq "high" && $code < $edge)} {
+            error "the edge into $edge lies outside its bracket: the $side end at $volts V converts to $code"
+        }
+    }
+    return [llength $ends]
 }
 
 # Inputs that halve each bracket, in the order of the edges

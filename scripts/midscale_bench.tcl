@@ -2,33 +2,36 @@
 # midscale_bench.tcl  Code edges at mid-scale by bisection on transistors
 # =============================================================================
 
-# The command of the bench midscale. Converts six bracket ends one LSB apart
-# and the two inputs of the own LSB in one run of benches/midscale.sp, takes
-# for each edge the two neighbouring ends whose codes hold it, then halves the
-# brackets of the edges into codes 511, 512 and 513 four times, one run a
-# halving with the three middles converted one after another. Prints each
-# edge, the widths and DNL of codes 511 and 512 against the converter's own
-# LSB, and dnl_lsb, the worse magnitude. Anything that fails exits non-zero.
+# The command of the bench midscale. Halves the brackets one code wide
+# between the ideal centres of codes 510 to 513, which hold the edges into
+# codes 511, 512 and 513, four times, one run a halving with the three
+# middles converted one after another. The first run also converts the two
+# inputs of the own LSB. Ends of the last brackets that no middle judged are
+# converted in one more run, and an edge outside its bracket fails. Prints
+# each edge, the widths and DNL of codes 511 and 512 against the converter's
+# own LSB, and dnl_lsb, the worse magnitude. Anything that fails exits
+# non-zero.
 
 source [file join [file dirname [info script]] blocks.tcl]
 
 namespace eval midscale {
     variable edges    {511 512 513}
     variable halvings 4           ;# one ideal LSB down to 1/16
+    variable own      {-0.551282 0.551282}
 
-    # The deck's control lines for eight conversions, and for three
+    # The deck's control lines for eight conversions
     variable eight_stop "tran \$&time_step 1.16u"
-    variable three_stop "tran \$&time_step 0.535u"
     variable eight      "let conversions = 8"
-    variable three      "let conversions = 3"
 }
 
-# The deck with the given inputs, converting the first count of them
+# The deck with the given inputs, converting the first count of them and
+# stopping 35 ns after the last one's code, as the eight-conversion deck does
 proc midscale::deck {inputs count} {
     variable eight_stop
-    variable three_stop
     variable eight
-    variable three
+    if {$count < 1 || $count > 8 || $count > [llength $inputs]} {
+        error "the deck converts one to eight of its inputs, not $count of [llength $inputs]"
+    }
     set parameters {}
     set index 0
     foreach volts $inputs {
@@ -41,11 +44,8 @@ proc midscale::deck {inputs count} {
             error "benches/midscale.sp no longer holds '$line'"
         }
     }
-    if {$count == 3} {
-        set deck [string map [list $eight_stop $three_stop $eight $three] $deck]
-    } elseif {$count != 8} {
-        error "the deck converts eight or three inputs, not $count"
-    }
+    set stop [format "tran \$&time_step %.3fu" [expr {0.16 + 0.125 * $count}]]
+    set deck [string map [list $eight_stop $stop $eight "let conversions = $count"] $deck]
     return [list $deck $files]
 }
 
@@ -69,15 +69,32 @@ proc midscale::convert {name inputs count} {
 proc midscale_bench {} {
     blocks::environment
     set lsb [expr {1.0 / 585.0}]
-    set ends [lmap k {-2.5 -1.5 -0.5 0.5 1.5 2.5} {expr {$k * $lsb}}]
-    set rows [midscale::convert brackets [concat $ends {-0.551282 0.551282}] 8]
-    set brackets [measure::edge_brackets [lrange $rows 0 5] $midscale::edges]
-    set own [measure::own_lsb [lrange $rows 6 7]]
+    set brackets [measure::ideal_brackets $midscale::edges $lsb]
+    set converted {}
+    set own {}
 
     for {set step 1} {$step <= $midscale::halvings} {incr step} {
         set middles [measure::bracket_middles $brackets]
-        set brackets [measure::bisect $brackets [midscale::convert halving$step $middles 3]]
+        set inputs $middles
+        if {$step == 1} {
+            lappend inputs {*}$midscale::own
+        }
+        set rows [midscale::convert halving$step $inputs [llength $inputs]]
+        if {$step == 1} {
+            set own [measure::own_lsb [lrange $rows 3 4]]
+        }
+        # Ends move to the inputs that the runs sampled, as bisect takes them.
+        set brackets [measure::bisect $brackets [lrange $rows 0 2]]
+        lappend converted {*}[lmap row [lrange $rows 0 2] {lindex $row 0}]
     }
+
+    # Ends that every middle left on one side
+    set ends [measure::unjudged_ends $brackets $converted]
+    if {[llength $ends] > 0} {
+        set inputs [lmap end $ends {lindex $end 2}]
+        measure::confirm_ends $ends [midscale::convert ends $inputs [llength $inputs]]
+    }
+    puts "unjudged_ends = [llength $ends]"
 
     # The own LSB takes the gain error out of both widths alike.
     set result [measure::edge_dnl $brackets $own]

@@ -43,6 +43,18 @@ test schedule-sources "two inputs, sample, clock and 24 controls" -body {
     llength $sources
 } -result 28
 
+test complement-levels "each level of a driven line is taken from vdd" -body {
+    blocks::complement 1.2 {1e-9 1.2 2e-9 0}
+} -result {1e-9 0.0 2e-9 1.2}
+
+test complement-sources "the sample source, low while the line tracks, starts and ends high" -body {
+    lassign [blocks::schedule 1.2 {0.551282 -0.551282}] sources strobes stop
+    set vsample [lsearch -inline $sources {vsample *}]
+    set first [lindex [regexp -inline {pwl\(0 (\S+)} $vsample] 1]
+    set last [lindex [regexp -inline {(\S+)\)$} $vsample] 1]
+    list $first $last
+} -result {1.200000 1.200000}
+
 test schedule-stop "the run stops a cycle after two conversions of 27 cycles" -body {
     lassign [blocks::schedule 1.2 {0.551282 -0.551282}] sources strobes stop
     format %.2f [expr {$stop * 1e9}]
@@ -89,7 +101,7 @@ test environment-missing "the bench needs the variables of signoff" -setup {
 # Time-step control of the whole-macro decks
 # -----------------------------------------------------------------------------
 
-set fixture ".option rshunt=1e12\n.option xtrtol=8\n.csparam time_step = 50p\n"
+set fixture ".option rshunt=1e12\n.option xtrtol=32\n.csparam time_step = 50p\n"
 
 test step-fixture "a deck on the fixture's control passes" -body {
     blocks::step_control "$fixture.control\ntran \$&time_step 1.16u\n.endc\n"
