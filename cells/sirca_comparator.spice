@@ -35,13 +35,12 @@ xbalance   balance vssa cap_cmim w=10u l=10u
 * Tail and input pair
 * -----------------------------------------------------------------------------
 
-* L = 0.5 um against the 0.13 um bias diode: the longer device gains current
-* where thresholds are high, so the tail gives 150, 185 and 220 uA at ss_cold,
-* tt and ff_hot instead of the bias current's 1 : 3.5 spread. Fast corners then
-* integrate long enough for the noise budget and ss_cold keeps its speed.
-* 0.4 um resolves 0.28 ns sooner at ss_cold, but the whole-macro deck then
-* stopped on a time reversal in the Icarus shim (Design failures, 2.8).
-xtail      tail tail_gate vdda vdda sg13_lv_pmos w=20u l=0.5u ng=4
+* L = 0.4 um against the 0.13 um bias diode: the longer device gains current
+* where thresholds are high, which narrows the bias current's 1 : 3.5 spread
+* over the corners, so fast corners integrate long enough for the noise
+* budget. 0.4 rather than 0.5 um resolves 50 mV 0.28 ns sooner at ss_cold,
+* which holds 3 ns there with the n-wells added (Design failures, 2.8, 3.8).
+xtail      tail tail_gate vdda vdda sg13_lv_pmos w=20u l=0.4u ng=4
 
 * Wells on the tail node. L = 0.3 um has the lowest threshold at ss_cold per
 * unit of gate capacitance, which sets the speed at 0.5 V common mode. At

@@ -62,7 +62,7 @@ set devices {
     latchpp   p 1.25 0.2  4 integrate_n  latch_p      latch_n
     latchpn   p 1.25 0.2  4 integrate_p  latch_n      latch_p
     intcp     p 2.5  2    1 vdda         vdda         integrate_p
-    tail      p 5    0.5  4 tail         vdda         tail_gate
+    tail      p 5    0.4  4 tail         vdda         tail_gate
     intcn     p 2.5  2    1 vdda         vdda         integrate_n
     clockp    p 1    0.13 1 clock_b      vdda         cmp_clk
     gateoff   p 2    0.13 1 tail_gate    vdda         cmp_clk
