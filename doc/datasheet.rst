@@ -116,7 +116,7 @@ sirca_sampler     Two bootstrapped NMOS switches of 9 um with 2 pF boost MIM
 sirca_cdac        2 x 585 MIM units of 1.6 um square in groups 256 128 64 64 32
                   16 8 8 4 2 1 1, drawn common-centroid with a ring of dummies
 sirca_drivers     24 inverters supplied from vref, NMOS 0.3 um to 4 um by group
-sirca_comparator  PMOS-input StrongARM with a switched tail of 20 um by 0.5 um,
+sirca_comparator  PMOS-input StrongARM with a switched tail of 20 um by 0.4 um,
                   an input pair of 32 um by 0.3 um, latch PMOS of 5 um by 0.2 um,
                   latch NMOS of 1.5 um by 0.4 um and a NOR latch
 sirca_bias        Power-gated beta multiplier on rppd with a start-up circuit
@@ -618,13 +618,17 @@ share of its tier's tolerance.
 9. Corner crossings
 -------------------
 
-The skew set ran on the decks' present time-step control, before the outer
-rows of the array were widened (Design failures, 5.5) and with the
-comparator's 0.5 um tail, which the cell has as it stands. With a 0.4 um
-tail the comparator resolved 50 mV in 2.714 ns at ss_bcs, 2.796 ns with its
-n-wells added (``signoff sim`` of the comparator's configuration at that
-corner, 25 December 2026, extracted comparator), but that tail stopped the
-conversion deck at ss_cold (Design failures, 2.8).
+Both sets ran on 25 December 2026 on the cell as it stands, with the
+comparator's 0.4 um tail, the widened outer rows of the array and the decks'
+present time-step control (Design failures, 2.9). The comparator resolves
+50 mV in 2.716 ns at ss_bcs, where the 0.5 um tail took 3.006 ns, and in
+2.796 ns there with its n-wells added (``signoff sim`` of the comparator's
+configuration at that corner, 25 December 2026, extracted comparator). The
+noise estimate misses 340 uV at ff_wcs with 345.1 uV, which the 0.5 um tail
+met with 313.6 uV, and the miss stands in signoff/pending (Design failures,
+3.11). At fs_hot the kick's imbalance term is -1.77 uV a unit, twice what
+the drivers' ratio was chosen for. It acts as a gain error, which the
+transfer rows and the model's SNDR carry.
 
 .. include:: crossings.rst
 

@@ -261,10 +261,17 @@ sources.
    tail, ran for six minutes and more without it. A step limit of 40 ps
    then stopped the same way at 633.9 ns. The comparator's tail is back at
    0.5 um and the fixture's step at 50 ps, the combination that ran through
-   at every corner before, so resolve_wells misses at ss_cold again (3.8)
-   and stands in signoff/pending. The figures of the README and the
-   datasheet come from the CI run at edd334b, with the 0.4 um tail, except
-   where they say otherwise.
+   at every corner before, so resolve_wells missed at ss_cold again (3.8).
+
+   On the control of 2.9 (xtrtol 32, 50 ps, the bench's input buffers
+   gone) the 0.4 um tail ran every whole-macro deck at ss_cold through
+   without a time reversal (``signoff sim`` of the conversion, agreement,
+   boundary, wakeup and mid-scale benches, 25 December 2026, extracted array
+   and comparator). The conversion gave the codes of the 0.5 um tail, the
+   agreement 1 LSB, boundary_linearity 0.376 LSB, midscale_dnl 0.0911 LSB
+   and wake_error 1 LSB, and the wells bench read 2.7357 ns at ss_cold. The
+   cell takes the 0.4 um tail again. The shim's weakness stands, and a deck
+   that stops on it fails its rows, which is never a pass.
 
 2.9 Sign-off past the cut-off on two cores
    The run folders of the CI run at edd334b span 344 thread-minutes for the
@@ -989,6 +996,19 @@ sources.
    stands gives 3.54, 3.69 and 4.01 mV at tt, ss_cold and ff_hot (``signoff
    sim signoff/sirca.toml offset --samples 200 --seed 20261225`` at each
    corner, 25 December 2026, extracted comparator), each below its budget.
+
+3.11 Noise at the crossing ff_wcs with the 0.4 um tail
+   With the comparator's tail at 0.4 um (2.8), make crossings of 25
+   December 2026 read the noise estimate at ff, 85 C, 1.32 V and wcs
+   passives as 345.12 uV against 340 uV, where the 0.5 um tail read
+   313.63 uV, and 274.67 uV at ff_hot_low. The shorter tail gives more
+   current at the fast corners, so the pair integrates for less time and
+   its noise bandwidth grows, while the wcs passives load the tail and the
+   integrating nodes more than bcs do. The sign-off's corner ff_hot keeps
+   its margin. No attempt on it was made yet. A tail that limits its
+   current at the fast corners only, or a small capacitor on the
+   integrating nodes that costs little at ss_cold, are the next steps. The
+   miss stands in signoff/pending under its crossing key.
 
 4. Logic
 --------
