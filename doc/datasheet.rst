@@ -378,9 +378,7 @@ sirca_refcap      20 pF of MIM on vref
    within 0.31 fF, where 5 fF more on one side turned every 1 LSB strobe at
    ss_cold before the halves were mirrored.
 
-   The kit's extraction carries no n-well to substrate capacitance, and the
-   table below was made with the 0.4 um tail that the cell has since left
-   (7.3). The
+   The kit's extraction carries no n-well to substrate capacitance. The
    bench wells of the comparator's configuration reads each n-well of the
    drawn cell from its GDS (scripts/wells.py), takes its capacitance from
    its area and perimeter and the kit's n-well to substrate junction
@@ -390,9 +388,10 @@ sirca_refcap      20 pF of MIM on vref
    charges the tail and its wells sooner at the strobe than 0.5 um (Design
    failures, 3.8). The table gives the
    resolve time of 50 mV with and without the wells from the comparator's
-   own sign-off of the CI run of 25 December 2026 at edd334b, and at the crossing ss_bcs from ``signoff sim``
-   of the comparator's configuration at that corner (25 December 2026,
-   extracted comparator).
+   own sign-off of the CI run held to two cores of 25 December 2026 at
+   c23c6a2, the same as at edd334b, and at the crossing ss_bcs from
+   ``signoff sim`` of the comparator's configuration at that corner (25
+   December 2026, extracted comparator).
 
    ========  ===========  ===========  ==========
    Corner    No wells     Wells        Limit
@@ -468,8 +467,9 @@ sirca_refcap      20 pF of MIM on vref
    them and names the cell that set it. The bench gives it the drawn array
    and the drawn comparator. The array has no N+ area outside an n-well, so
    the LU.b figure comes from the comparator, whose farthest N+ point lies
-   6.45 um from a substrate tie. The smallest space beside a wide line
-   exceeds what the kit requires by 0.26 um, in the array.
+   6.45 um from a substrate tie. The smallest space beside a wide line is
+   the kit's own, a margin of 0 um, in the array, where the widened plates
+   of the outer rows stand (5.1).
 
 6. Characteristics
 ------------------
@@ -479,8 +479,9 @@ extraction, capacitance only, with every other block as a schematic. The
 rows weights and weights_mismatch come from the array's own sign-off,
 ``signoff run signoff/sirca_cdac.toml``, the comparator's own resolve_time
 row is in section 5.2, and the others come from ``signoff run
-signoff/sirca.toml``, all in the CI run of 25 December 2026. make results
-writes the table from the last runs.
+signoff/sirca.toml``, in the CI run held to two cores of 25 December 2026
+at c23c6a2, and the array's rows in the CI run on eight cores of that day at
+edb003e (10.2, 10.3). make results writes the table from the last runs.
 
 .. include:: characteristics.rst
 
@@ -549,18 +550,18 @@ run, drawn by scripts/plots/transfer.py from the conversion bench's records.
    difference left there.
 
 7.3 Resolve time
-   The figures below come from the CI run at edd334b with the comparator's
-   0.4 um tail. The cell is back at 0.5 um, where resolve_time was 2.934 ns
-   at ss_cold and 3.031 ns with the wells, since the shorter tail stopped
-   the conversion deck on a time reversal (Design failures, 2.8). With the
-   0.4 um tail resolve_time is 2.656 ns against 3 ns at ss_cold on the extracted
-   comparator, 2.736 ns with its n-wells added (5.2), and 2.714 ns at the
-   crossing ss_bcs, 2.796 ns with the wells. The tail of 0.4 um rather than
-   0.5 um charges the tail node and its wells sooner at the strobe, and won
-   0.28 ns at ss_cold (Design failures, 3.8). The 3 ns still leaves 1.2 ns
-   of the 4.17 ns half period for the register's setup. The noise estimate
-   at ff_hot rose to 330.5 uV against 340 uV, since the pair integrates for
-   less time.
+   resolve_time is 2.656 ns against 3 ns at ss_cold on the extracted
+   comparator, 2.736 ns with its n-wells added (5.2), and 2.716 ns at the
+   crossing ss_bcs, 2.796 ns with the wells (CI run held to two cores of 25
+   December 2026 at c23c6a2, and make crossings of that day). The tail of
+   0.4 um rather than 0.5 um charges the tail node and its wells sooner at
+   the strobe, and won 0.28 ns at ss_cold (Design failures, 3.8). It had
+   stopped the conversion deck at ss_cold on a time reversal in the Icarus
+   shim, which the decks' present control runs through (Design failures,
+   2.8). The 3 ns still leaves 1.2 ns of the 4.17 ns half period for the
+   register's setup. The noise estimate at ff_hot is 330.5 uV against
+   340 uV, since the pair integrates for less time, and it misses at the
+   crossing ff_wcs (9).
 
 7.4 Tracking
    track_error reached 0.0986 LSB against 0.1 LSB at the crossing ss_hot_low.
@@ -585,7 +586,9 @@ run, drawn by scripts/plots/transfer.py from the conversion bench's records.
    ff_hot    4.01 mV    3.66 to 4.45 mV        4.14 mV
    ========  =========  =====================  ==================
 
-   Each upper bound is below 5 mV. A Pelgrom budget from each device
+   These runs stepped at 10 ps, the offset deck's earlier limit, and on the
+   present 20 ps the sign-off's 30 seeds read 3.76, 3.93 and 4.18 mV (CI
+   run held to two cores at c23c6a2). Each upper bound is below 5 mV. A Pelgrom budget from each device
    group's measured sensitivity and the kit's mismatch data gives 4.27 mV at
    tt and 4.76 mV at ff_hot, of which the latch PMOS take 71% and 59% of the
    variance and the latch NMOS 18% and 31% (Design failures, 3.10). The
@@ -595,7 +598,8 @@ run, drawn by scripts/plots/transfer.py from the conversion bench's records.
 -----------
 
 The table gives the mismatch figures with fixed seeds from the sign-off runs
-of the CI run of 25 December 2026, beside the schematic figures of the
+of the CI run held to two cores of 25 December 2026 at c23c6a2, the array's
+from the CI run on eight cores at edb003e, beside the schematic figures of the
 sign-off run of 24 December 2026 from before the comparator was drawn. The
 extraction renames the devices, so the same seeds draw new samples, and a
 sigma of 30 samples carries about 13% of sampling spread.
@@ -603,11 +607,11 @@ sigma of 30 samples carries about 13% of sampling spread.
 ==================================  ========  ============  ==============  ============================
 Figure                              Corner    Value         Before drawing  Source
 ==================================  ========  ============  ==============  ============================
-Offset sigma, 30 samples            tt        3.88 mV       3.29 mV         extracted comparator
-Offset sigma, 30 samples            ss_cold   4.22 mV       3.18 mV         extracted comparator
-Offset sigma, 30 samples            ff_hot    4.32 mV       4.00 mV         extracted comparator
-Worst weight error, 30 samples      all       0.0584        0.0584          extracted array
-Fitted-line distance, 3 samples     tt        0.464 LSB     0.607 LSB       extracted array and comparator
+Offset sigma, 30 samples            tt        3.76 mV       3.29 mV         extracted comparator
+Offset sigma, 30 samples            ss_cold   3.93 mV       3.18 mV         extracted comparator
+Offset sigma, 30 samples            ff_hot    4.18 mV       4.00 mV         extracted comparator
+Worst weight error, 30 samples      all       0.055         0.0584          extracted array
+Fitted-line distance, 3 samples     tt        0.607 LSB     0.607 LSB       extracted array and comparator
 ==================================  ========  ============  ==============  ============================
 
 The offset bench finds each sample's offset by one successive-approximation
@@ -637,86 +641,95 @@ transfer rows and the model's SNDR carry.
 
 10.1 Decks
    Every whole-macro deck takes its time-step control from the fixture,
-   trtol 1, the tolerance that XSPICE sets, and a 50 ps step limit, and a
-   test of the benches holds each deck to it. The decks ran at xtrtol 70
-   before, which moved one code of the eight inputs by 1 LSB at ff_hot
-   against XSPICE's tolerance. Halving the present control moved no code at
-   tt, ss_cold or ff_hot (Design failures, 2.7). The control doubles the
-   decks' time. The table gives one thread of each whole-macro bench at
-   ss_cold with eight threads busy, in the sign-off of the CI run of 25
-   December 2026 at edd334b, beside the sign-off of the earlier CI run of
-   that day at xtrtol 70 where it was timed. The agreement bench holds
-   the block runs of the model bench and a conversion deck.
+   xtrtol 32 and a 50 ps step limit, and a test of the benches holds each
+   deck to it. XSPICE forces trtol to 1 in a deck with digital devices, so
+   the tolerance is set through xtrtol. At reltol 1e-4 this control is
+   still twice as tight as ngspice's default at its default reltol, and
+   halving both moved no code of the eight inputs at tt, ss_cold or ff_hot
+   (Design failures, 2.9). The bench drives the blocks from the logic's
+   bridge through the kit inverters that are the output stages of its
+   buffers, and reads clk, en and rst_n at the pins. The table gives one
+   thread of each whole-macro bench at ss_cold in the sign-off of the CI
+   run held to two cores at c23c6a2, beside the sign-off of the CI run at
+   edd334b on trtol 1, which ran with eight threads busy. The agreement
+   bench holds the block runs of the model bench and a conversion deck.
 
-   ================  ========  ==============  ============
-   Bench             Corner    xtrtol 70       trtol 1
-   ================  ========  ==============  ============
-   conversion        ss_cold   374 s           615 s
-   boundary          ss_cold   335 s           592 s
-   wakeup            ss_cold   not timed       546 s
-   midscale          ss_cold   not run         1777 s
-   model             ss_cold   137 to 139 s    374 s
-   agreement         ss_cold   555 to 577 s    966 s
-   ================  ========  ==============  ============
+   ================  ========  ============  ============
+   Bench             Corner    trtol 1       xtrtol 32
+   ================  ========  ============  ============
+   conversion        ss_cold   615 s         166 s
+   boundary          ss_cold   592 s         165 s
+   wakeup            ss_cold   546 s         147 s
+   midscale          ss_cold   1777 s        271 s
+   model             ss_cold   374 s         304 s
+   agreement         ss_cold   966 s         401 s
+   ================  ========  ============  ============
 
-   The earlier model and agreement figures are the range over the three
-   corners, the only form in which they were kept.
-
-   The model bench also gained the replays near each group's transition
-   (4.2). Nothing in this run pays for the control's time. The run folders
-   of the macro's rows span 344 thread-minutes against 119 in the earlier
-   run, of which the mid-scale bench takes 85, the conversion decks with
-   their mismatch samples 61, the agreement bench 48 and the offset search
-   38. The decks' control and the mid-scale bench's five runs a corner are
-   where the time is to be won back.
+   The mid-scale bench now bisects from the ideal brackets and takes four
+   runs of 14 conversions a corner against five of 20, and the offset deck
+   steps at 20 ps. The run folders of the macro's rows span 131 thread-minutes
+   against 344 at edd334b, of which the offset search takes 22, the agreement
+   bench 22, the model bench 16, the conversion decks with their mismatch
+   samples 16 and the mid-scale bench 14. The planted faults add 14 minutes
+   on two cores.
 
 10.2 Continuous integration
-   .ci/run ran once in a fresh clone on 25 December 2026 with an empty HOME
-   and a copy of shared beside it, at edd334b on eight cores. It ended in
-   385 passed, 1 failed, with SIGNOFF FAIL for sirca and SIGNOFF PASS for
-   sirca_cdac and sirca_comparator. The conversion deck at ss_cold and the
-   agreement bench's copy of it stopped on a time reversal in the Icarus
-   shim (Design failures, 2.8), which the comparator's 0.4 um tail brought
-   on, and the cell is back at 0.5 um. Every other row was met or open as listed,
-   and the three planted faults were caught. The configurations ran side by
-   side, sirca on six workers and each drawn block's own configuration
-   beside it on one. The
-   table gives the phase times beside those of the earlier run of that day
-   at 834a6ab.
+   .ci/run ran in a fresh clone on 25 December 2026 with an empty HOME and a
+   copy of shared beside it, at c23c6a2, held to two cores with taskset. The
+   macro's configuration took every core and the block configurations
+   followed it. The macro ended in SIGNOFF OPEN with resolve_lsb open as
+   listed and its three planted faults caught, and the comparator in
+   SIGNOFF PASS. The array's configuration stopped on SIGNOFF ERROR, since
+   an earlier run of .ci/run, stopped by hand in a clone of the same path,
+   had left files in its run folder, and the substrate check that reads its
+   extraction failed with it, so the run ended in 394 passed, 2 failed. The
+   table gives its phase times beside those of the CI run at edd334b on eight
+   cores.
 
-   ========================  ============  ============
-   Phase                     edd334b       834a6ab
-   ========================  ============  ============
-   install                   2 s   2 s
-   build                     2 s     1 s
-   tests                     131 s     90 s
-   signoff sirca             4869 s     1579 s
-   signoff sirca_cdac        617 s      443 s
-   signoff sirca_comparator  615 s      234 s
-   Total                     5004 s     1672 s
-   ========================  ============  ============
+   ========================  ==================  ============
+   Phase                     c23c6a2, 2 cores    edd334b, 8
+   ========================  ==================  ============
+   install                   6 s                 2 s
+   build                     5 s                 2 s
+   tests                     154 s               131 s
+   signoff sirca             4812 s              4869 s
+   signoff sirca_cdac        1 s, stopped        617 s
+   signoff sirca_comparator  411 s               615 s
+   Total                     5389 s              5004 s
+   ========================  ==================  ============
 
-   The run took 83 minutes against the 30 aimed at. The run folders of
-   the macro's rows span 344 thread-minutes (10.1). On a machine of few
-   cores .ci/run now gives the macro's configuration every core and runs
-   the block configurations after it, where it gave the macro a single
-   worker on two cores before. A run held to two cores was not made. From
-   the rows' 344 thread-minutes alone it would take about three hours,
-   past the 120 minutes at which a run is cut off, so the rows' time must
-   come down before the drawn blocks add theirs.
+   The run held to two cores took 90 minutes. The array's configuration ran
+   through in 599 s on one core in the run of 10.3, so on two cores the
+   run would take about 97 minutes, against the 100 minutes aimed at
+   and the 120 at which a run is cut off.
+
+10.3 On eight cores
+   .ci/run ran again in a fresh clone at edb003e, which differs from c23c6a2
+   in documents and in project rows of signoff/pending alone, on eight cores
+   with an empty HOME. It took 35 minutes against the 30 aimed at and ended
+   in 396 passed, 0 failed, with SIGNOFF OPEN for sirca, every failure on the
+   list in signoff/pending, and SIGNOFF PASS for sirca_cdac and
+   sirca_comparator, whose sign-offs ran beside the macro's on one core each
+   in 599 s and 563 s. The macro's sign-off took 1961 s on six workers, of
+   which its three planted faults, all caught, took 543 s. Every figure of
+   the macro's and the comparator's sign-offs equals that of the run held
+   to two cores.
 
 11. Open items
 --------------
 
-The items below are open. The first two stand in signoff/pending with their
-reasons, and the four checks that stand in for the kit and for signoff are
-listed there with reasons that start with 'tool:'. The others are findings
-that no row judges.
+The items below are open. The first three stand in signoff/pending with
+their reasons, and the four checks that stand in for the kit and for signoff
+are listed there with reasons that start with 'tool:'. The others are
+findings that no row judges.
 
 - 1 LSB near ground resolves in 2.511 ns at ss_cold on the extracted
   comparator against the 2 ns of the timing budget, after the attempts
-  recorded in Design failures, sections 3.5 to 3.8, and in 2.629 ns at the
+  recorded in Design failures, sections 3.5 to 3.8, and in 2.631 ns at the
   crossing ss_bcs. It still resolves inside the 4.17 ns half period.
+- The noise estimate misses 340 uV at the crossing ff_wcs with 345.1 uV,
+  since the 0.4 um tail integrates for less time at fast corners (Design
+  failures, 3.11).
 - The latch PMOS interdigitated with end dummies and same-layer crossovers
   are drawn but not in the cell. On the sign-off's seeds, which a redraw
   draws anew, their offset missed 5 mV at every corner, and the Pelgrom
@@ -729,11 +742,7 @@ that no row judges.
 - The integrating and latch nodes of the drawn comparator carry about three
   times the wiring capacitance that their budget allows (5.2). The rows
   pass on speed won elsewhere in the circuit.
-- The whole-macro decks run on one time-step control that halving does not
-  move, at about twice their earlier time, and CI took 83 minutes on
-  eight cores against the 30 aimed at. A run held to two cores was not made
-  (10.2).
-- At the skew crossing fs_hot the kick's imbalance term is -1.67 uV a unit,
+- At the skew crossing fs_hot the kick's imbalance term is -1.77 uV a unit,
   twice what the drivers' ratio was chosen for. It acts as a gain error,
   which the transfer rows and the model's SNDR carry (9).
 - The sampler, drivers, bias and reference capacitor are not drawn, and

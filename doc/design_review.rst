@@ -442,14 +442,16 @@ was converted at inputs that no bench uses (review runs of 25 December
      - Rows resolve_wells and resolve_wells_sign of the comparator's own
        sign-off at every corner, the well script's tests, and a run at the
        crossing ss_bcs.
-     - Open. resolve_wells 1.569, 2.736 and 1.139 ns at tt, ss_cold and ff_hot
-       (comparator's sign-off of the CI run of 25 December 2026 at edd334b, extracted
-       comparator with its wells), and 2.796 ns at ss_bcs (signoff sim of
-       the same day), with the 0.4 um tail. That tail stopped the
-       whole-macro deck at ss_cold on a time reversal in the Icarus shim
-       (Design failures, 2.8), so the cell is back at 0.5 um, and
-       resolve_wells misses at ss_cold with 3.031 ns and stands in
-       signoff/pending.
+     - Met. resolve_wells 1.569, 2.736 and 1.139 ns at tt, ss_cold and
+       ff_hot (comparator's sign-off of the CI run held to two cores of 25
+       December 2026 at c23c6a2, extracted comparator with its wells), and
+       2.796 ns at ss_bcs (signoff sim of the same day), with the 0.4 um
+       tail. That tail had stopped the whole-macro deck at ss_cold on a time
+       reversal in the Icarus shim, and runs every deck through on the
+       decks' present control (Design failures, 2.8 and 2.9). The 'tool:'
+       row comparator:wells stands while the bench stands in. The shorter
+       tail raises the noise estimate at the crossing ff_wcs past 340 uV,
+       which stands in signoff/pending (Design failures, 3.11).
    * - V2
      - No skew corner where a ratio of P to N sets a figure. The kick block
        run stopped on a time step too small at node vref at fs, 85 C,
@@ -462,30 +464,30 @@ was converted at inputs that no bench uses (review runs of 25 December
        the resolve bench and one conversion of the eight inputs, recorded
        in Crossings.
      - Run. Every row is met at the four skew crossings but resolve_lsb at
-       sf_cold and fs_cold (2.475 and 2.486 ns), which is open. Imbalance
-       term -1.67 to +0.47 uV a unit, kick at most 0.019 LSB, SNDR 58.39 to
-       59.88 dB (make crossings SETS=skew of 25 December 2026, extracted
-       array before its outer rows were widened and comparator with the
-       0.5 um tail).
+       sf_cold and fs_cold (2.115 and 2.141 ns), which is open. Imbalance
+       term -1.77 to +0.98 uV a unit, kick at most 0.0202 LSB, SNDR 59.59 to
+       60.79 dB (make crossings of 25 December 2026 on the cell as it
+       stands, with the 0.4 um tail and the decks' present control).
    * - V3
      - The agreement deck ran at XSPICE's own time-step control and the
        conversion deck at xtrtol 70, and one code moved by 1 LSB between
        them, so nothing showed which change had closed agreement.
      - Serious
      - One control in the fixture that every whole-macro deck includes,
-       trtol 1 and a 50 ps step limit, which a test holds every deck to.
-       Halving both moved no code of the eight inputs at any corner. The
-       agreement bench was run with the model's kick terms zeroed as well.
+       which a test holds every deck to. It was trtol 1 and a 50 ps step
+       limit, and is now xtrtol 32 and 50 ps, which pays for the time
+       (Design failures, 2.7 and 2.9). The agreement bench was run with the
+       model's kick terms zeroed as well.
      - The test step-decks of the benches' tests, make converged outside
        CI, and the rows transfer, linearity and agreement at every corner.
-     - Met. The eight codes at tt, ss_cold and ff_hot are the same with the
-       control halved (halved runs through the procedures of
-       scripts/converged.tcl, the others the agreement bench's transistor
-       decks, 25 December 2026, extracted array before its outer rows were
-       widened). Agreement is 1 LSB at every
-       corner with the kick terms on and off, so the deck and the drivers,
-       not the kick terms, closed it. The control costs 1.9 to 2.7 times
-       the decks' time (Design failures, 2.7).
+     - Met. The eight codes at tt, ss_cold and ff_hot are the same at
+       trtol 1, at xtrtol 32 and with xtrtol 32 halved to xtrtol 16 and
+       25 ps (signoff sim of the conversion bench, 25 December 2026,
+       extracted array and comparator). Agreement is 1, 0 and 1 LSB at tt,
+       ss_cold and ff_hot (CI run held to two cores at c23c6a2), and was
+       1 LSB at every corner with the kick terms on and off, so the deck and
+       the drivers, not the kick terms, closed it. The new control takes a
+       quarter to a third of the time of trtol 1 a deck.
    * - V4
      - The latch sizes were chosen on seeds that are among the sign-off's
        30, whose sigma carries about 13% of sampling spread.
@@ -513,8 +515,9 @@ was converted at inputs that no bench uses (review runs of 25 December
      - Rows offset and offset_corners on the extracted comparator, and its
        LVS and planted fault.
      - Open. The redraw is recorded and listed in signoff/pending. The cell
-       keeps the plain blocks, whose sign-off offset is 3.72, 3.91 and
-       4.14 mV (30 seeds, 25 December 2026, extracted comparator).
+       keeps the plain blocks, whose sign-off offset is 3.76, 3.93 and
+       4.18 mV (30 seeds, CI run held to two cores of 25 December 2026 at
+       c23c6a2, extracted comparator).
    * - V6
      - The project's rule script and substrate check stand in for two rules
        that the kit's DRC deck passes wrongly and for a floating substrate
@@ -532,20 +535,25 @@ was converted at inputs that no bench uses (review runs of 25 December
      - Listed. Four 'tool:' rows stand in signoff/pending, which CI prints.
        sndr_stretch now reads 59.46 dB at ff_hot and is met, so its row
        left the list. Rule tests 40 of 40 and well tests 19 of 19 passed
-       (CI run of 25 December 2026 at edd334b).
+       (CI run held to two cores of 25 December 2026 at c23c6a2).
    * - V7
      - With two block configurations, .ci/run gave the macro's sign-off one
        worker on a two-core machine, so its 119 thread-minutes of rows
        would run past the 120 minutes at which a run is cut off.
      - Serious
      - Where the macro would keep fewer than half the cores, it keeps every
-       core and the block configurations follow it one after another.
+       core and the block configurations follow it one after another. The
+       decks' control, the bench's buffers, the offset step and the
+       mid-scale bench bring the macro's rows from 344 to 131
+       thread-minutes (Design failures, 2.9).
      - The phase times of a CI run held to two cores, in the datasheet,
        section 10.2.
-     - Open. A run held to two cores was not made. The decks' time-step
-       control of V3 and the mid-scale bench of V8 bring the macro's rows
-       to about 344 thread-minutes (CI run of 25 December 2026 at edd334b),
-       which two cores would take past the 100 minutes aimed at.
+     - Run. Held to two cores at c23c6a2, .ci/run took 90 minutes, the
+       macro's sign-off 80 of them. The array's configuration stopped on
+       files that a run stopped by hand had left in the same path, and
+       takes 599 s on one core (CI run on eight cores at edb003e), so a
+       clean run on two cores takes about 97 minutes against the 100 aimed
+       at.
    * - V8
      - Code 511 was only 0.375 to 0.5 LSB wide at every corner, since the
        256-unit group stepped about 0.22 unit steps less than the 128, 64
@@ -563,11 +571,12 @@ was converted at inputs that no bench uses (review runs of 25 December
        edges into codes 511, 512 and 513 by bisection to 1/16 LSB on
        transistors, within 0.3 LSB).
      - Met. weights_units 0.0348, 0.0378 and 0.0357 unit steps at tt,
-       ss_cold and ff_hot (array's sign-off of the CI run of 25 December
-       2026 at edd334b, extracted array), 0.143, 0.124 and 0.160 before. midscale_dnl
-       0.023, 0.026 and 0.148 LSB at tt, ss_cold and ff_hot (macro's sign-off of the
-       same run, extracted array and comparator), 0.478 at tt and 0.607 at
-       ff_hot before the change.
+       ss_cold and ff_hot (array's sign-off of the CI run on eight cores of
+       25 December 2026 at edb003e, extracted array), 0.143, 0.124 and
+       0.160 before. midscale_dnl 0.0233, 0.0911 and 0.1484 LSB at tt,
+       ss_cold and ff_hot (macro's sign-off of the CI run held to two cores
+       at c23c6a2, extracted array and comparator, 0.4 um tail), 0.478 at
+       tt and 0.607 at ff_hot before the change.
 
 6. Review of the core plan
 --------------------------

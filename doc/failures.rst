@@ -325,6 +325,10 @@ sources.
    takes four runs of 14 conversions against five of 20. It read the same
    DNL as before, 0.0233, 0.0388 and 0.1484 LSB at tt, ss_cold and ff_hot.
 
+   .ci/run held to two cores at c23c6a2 then took 90 minutes, 80 of them in
+   the macro's sign-off, whose rows span 131 thread-minutes against 344
+   (datasheet, section 10).
+
 3. Comparator
 -------------
 

@@ -44,78 +44,84 @@ The analog leaf cells sit between the reference, the input and the logic.
 ## 2 Results
 
 The table gives the worst figure over the corners tt, ss_cold and ff_hot of
-the sign-off runs of the CI run of 25 December 2026 at edd334b: `signoff run
-signoff/sirca.toml`, and for the rows named after a block that block's own
-sign-off, `signoff run signoff/sirca_cdac.toml` or `signoff run
-signoff/sirca_comparator.toml`. Before gives the worst figure of the earlier
-CI run of that day, before the array's outer rows were widened, the
-comparator's tail was shortened and the decks took their present time-step
-control. Margin is the distance from the worst figure to the limit. Source
-says what was simulated. Every bench that includes the DAC array or the
-comparator runs their extraction from the drawn layout (capacitance only),
-with the other blocks as schematics. The specification's offset row names
-the schematic, and the offset rows here run on the extracted comparator,
-the harsher case. The datasheet gives each corner's figure.
+the sign-off runs of the CI run held to two cores of 25 December 2026 at
+c23c6a2: `signoff run signoff/sirca.toml`, and for the rows named after a
+block that block's own sign-off, `signoff run signoff/sirca_cdac.toml` or
+`signoff run signoff/sirca_comparator.toml`. The array's rows come from the
+CI run on eight cores of that day at edb003e.
+Before gives the worst figure of the CI run at edd334b, before the decks took
+their present time-step control and the bench's buffers their output stages
+alone (Design failures, 2.9). Margin is the distance from the worst figure to
+the limit. Source says what was simulated. Every bench that includes the DAC
+array or the comparator runs their extraction from the drawn layout
+(capacitance only), with the other blocks as schematics. The specification's
+offset row names the schematic, and the offset rows here run on the extracted
+comparator, the harsher case. The datasheet gives each corner's figure.
 
-| Row                           | Figure                                                    | Limit     | Worst      | Before    | Margin     | Corner  | Source                                | Status       |
-|-------------------------------|-----------------------------------------------------------|-----------|------------|-----------|------------|---------|---------------------------------------|--------------|
-| transfer_tt                   | Code error of eight DC inputs, typical                    | 48 LSB    | 20 LSB     | 20 LSB    | 28 LSB     | tt      | extracted array and comparator        | met          |
-| transfer                      | Code error of eight DC inputs                             | 48 LSB    | 23 LSB     | 23 LSB    | 25 LSB     | ff_hot  | extracted array and comparator        | no figure at ss_cold |
-| linearity_tt                  | Distance from fitted line, typical                        | 2 LSB     | 0.607 LSB  | 0.453 LSB | 1.39 LSB   | tt      | extracted array and comparator        | met          |
-| linearity                     | Distance from fitted line                                 | 3 LSB     | 0.714 LSB  | 0.583 LSB | 2.29 LSB   | ff_hot  | extracted array and comparator        | no figure at ss_cold |
-| settling                      | Unsettled DAC error at the strobe                         | 5 %       | 3.48 %     | 3.47 %    | 1.52 %     | ss_cold | extracted array and comparator        | met          |
-| offset                        | Comparator offset sigma at 0.05 V, 30 samples             | 5 mV      | 3.72 mV    | 3.88 mV   | 1.28 mV    | tt      | extracted comparator                  | met          |
-| power                         | Analog supply and reference at 8 MS/s                     | 250 uW    | 116.1 uW   | 117.2 uW  | 133.9 uW   | tt      | extracted array and comparator        | met          |
-| wake_time                     | Enable to first code                                      | 250 ns    | 222.2 ns   | 222.3 ns  | 27.8 ns    | ss_cold | extracted array and comparator        | met          |
-| wake_error                    | First code against settled code                           | 1 LSB     | 1 LSB      | 1 LSB     | 0 LSB      | ss_cold | extracted array and comparator        | met          |
-| sleep                         | Power-down current                                        | 2 uA      | 0.246 uA   | 0.246 uA  | 1.75 uA    | ff_hot  | extracted array and comparator        | met          |
-| startup                       | Bias settling from sleep and from discharged              | 100 ns    | 29.6 ns    | 29.6 ns   | 70.5 ns    | ss_cold | extracted comparator                  | met          |
-| sndr                          | Model SNDR, -1 dBFS at 3.9 MHz                            | 56 dB min | 59.5 dB    | 58.45 dB  | 3.46 dB    | ff_hot  | model, extracted array and comparator | met          |
-| agreement                     | Model against transistors, eight DC inputs                | 1 LSB     | 1 LSB      | 1 LSB     | 0 LSB      | tt, ff_hot | model, extracted array and comparator | no figure at ss_cold |
-| logic_bench                   | Failed checks around the model                            | 0         | 0          | 0         | 0          | RTL     | RTL                                   | met          |
-| logic_reset                   | Unknown outputs after reset                               | 0         | 0          | 0         | 0          | RTL     | RTL                                   | met          |
-| flow_setup                    | Setup slack of the routed logic                           | 0 ns min  | 0.168 ns   | 0.168 ns  | 0.168 ns   | slow    | routed logic                          | met          |
-| flow_hold                     | Hold slack of the routed logic                            | 0 ns min  | 0.08 ns    | 0.080 ns  | 0.08 ns    | fast    | routed logic                          | met          |
-| flow_route                    | Routing, antenna and rule violations                      | 0         | 0          | 0         | 0          | final   | routed logic                          | met          |
-| resolve_time                  | Comparator resolves 50 and 125 mV                         | 3 ns      | 2.66 ns    | 2.936 ns  | 0.344 ns   | ss_cold | extracted comparator                  | met          |
-| resolve_sign                  | Wrong comparator decisions                                | 0         | 0          | 0         | 0          | all     | extracted comparator                  | met          |
-| resolve_lsb                   | Comparator resolves 1 LSB near ground                     | 2 ns      | 2.51 ns    | 2.881 ns  | -0.511 ns  | ss_cold | extracted comparator                  | missed, open |
-| track_error                   | Sampler tracking error 5 ns after a full step             | 0.1 LSB   | 0.0494 LSB | 0.049 LSB | 0.0506 LSB | ss_cold | schematic                             | met          |
-| hold_droop                    | Held differential change over 70 ns                       | 0.25 LSB  | 0.236 LSB  | 0.236 LSB | 0.0143 LSB | ff_hot  | schematic                             | met          |
-| boundary_linearity            | Inputs near the tier bounds, from fitted line             | 3 LSB     | 0.704 LSB  | 0.627 LSB | 2.3 LSB    | ff_hot  | extracted array and comparator        | met          |
-| offset_corners                | Comparator offset sigma, 30 samples at ss_cold and ff_hot | 5 mV      | 4.14 mV    | 4.32 mV   | 0.861 mV   | ff_hot  | extracted comparator                  | met          |
-| linearity_mismatch            | Distance from fitted line, 3 mismatch samples             | 3 LSB     | 0.31 LSB   | 0.464 LSB | 2.69 LSB   | tt      | extracted array and comparator        | met          |
-| comparator_noise              | Comparator noise estimate from .noise                     | 340 uV    | 330.5 uV   | 298 uV    | 9.5 uV     | ff_hot  | extracted comparator                  | met          |
-| kick                          | Plate move with the first decision's sign                 | 0.15 LSB  | 0.0224 LSB | 0.023 LSB | 0.128 LSB  | ff_hot  | model, extracted array and comparator | met          |
-| midscale_dnl                  | Worse DNL of codes 511 and 512, by bisection              | 0.3 LSB   | 0.148 LSB  | none      | 0.152 LSB  | ff_hot  | extracted array and comparator        | met          |
-| operating_point               | Power-ups of 23 inputs without a direct operating point   | 0         | 0          | 0         | 0          | all     | extracted array and comparator        | met          |
-| rules_substrate_tie           | Farthest N+ point from a substrate tie (LU.b)             | 20 um     | 6.45 um    | 6.45 um   | 13.6 um    | layout  | drawn array and comparator            | met          |
-| rules_wide_space              | Space beside wide lines less the kit's space              | 0 um min  | 0 um       | 0.26 um   | 0 um       | layout  | drawn array and comparator            | met          |
-| weights                       | Worst group weight error, share of tier tolerance         | 0.1       | 0.0198     | 0.0234    | 0.0802     | ff_hot  | extracted array                       | met          |
-| weights_units                 | Worst group weight from its multiple of the unit step     | 0.05      | 0.0378     | none      | 0.0122     | ss_cold | extracted array                       | met          |
-| weights_mismatch              | The same with 30 mismatch samples                         | 0.1       | 0.055      | 0.0584    | 0.045      | tt      | extracted array                       | met          |
-| comparator resolve_time       | 50 and 125 mV on the comparator alone                     | 3 ns      | 2.66 ns    | 2.934 ns  | 0.341 ns   | ss_cold | extracted comparator                  | met          |
-| comparator resolve_wells      | 50 and 125 mV with the n-wells added                      | 3 ns      | 2.74 ns    | none      | 0.264 ns   | ss_cold | extracted comparator and wells        | met          |
-| comparator resolve_wells_sign | Wrong decisions with the n-wells added                    | 0         | 0          | none      | 0          | all     | extracted comparator and wells        | met          |
+| Row                           | Figure                                                    | Limit     | Worst      | Before     | Margin     | Corner          | Source                                | Status       |
+|-------------------------------|-----------------------------------------------------------|-----------|------------|------------|------------|-----------------|---------------------------------------|--------------|
+| transfer_tt                   | Code error of eight DC inputs, typical                    | 48 LSB    | 20 LSB     | 20 LSB     | 28 LSB     | tt              | extracted array and comparator        | met          |
+| transfer                      | Code error of eight DC inputs                             | 48 LSB    | 23 LSB     | 23 LSB     | 25 LSB     | ff_hot          | extracted array and comparator        | met          |
+| linearity_tt                  | Distance from fitted line, typical                        | 2 LSB     | 0.607 LSB  | 0.607 LSB  | 1.39 LSB   | tt              | extracted array and comparator        | met          |
+| linearity                     | Distance from fitted line                                 | 3 LSB     | 0.714 LSB  | 0.714 LSB  | 2.29 LSB   | ff_hot          | extracted array and comparator        | met          |
+| settling                      | Unsettled DAC error at the strobe                         | 5 %       | 3.42 %     | 3.48 %     | 1.58 %     | ss_cold         | extracted array and comparator        | met          |
+| offset                        | Comparator offset sigma at 0.05 V, 30 samples             | 5 mV      | 3.76 mV    | 3.72 mV    | 1.24 mV    | tt              | extracted comparator                  | met          |
+| power                         | Analog supply and reference at 8 MS/s                     | 250 uW    | 116.1 uW   | 116.1 uW   | 133.9 uW   | tt              | extracted array and comparator        | met          |
+| wake_time                     | Enable to first code                                      | 250 ns    | 222.0 ns   | 222.2 ns   | 28 ns      | all             | extracted array and comparator        | met          |
+| wake_error                    | First code against settled code                           | 1 LSB     | 1 LSB      | 1 LSB      | 0 LSB      | ff_hot, ss_cold | extracted array and comparator        | met          |
+| sleep                         | Power-down current                                        | 2 uA      | 0.246 uA   | 0.246 uA   | 1.75 uA    | ff_hot          | extracted array and comparator        | met          |
+| startup                       | Bias settling from sleep and from discharged              | 100 ns    | 29.6 ns    | 29.6 ns    | 70.5 ns    | ss_cold         | extracted comparator                  | met          |
+| sndr                          | Model SNDR, -1 dBFS at 3.9 MHz                            | 56 dB min | 59.5 dB    | 59.5 dB    | 3.46 dB    | ff_hot          | model, extracted array and comparator | met          |
+| agreement                     | Model against transistors, eight DC inputs                | 1 LSB     | 1 LSB      | 1 LSB      | 0 LSB      | all             | model, extracted array and comparator | met          |
+| logic_bench                   | Failed checks around the model                            | 0         | 0          | 0          | 0          | RTL             | RTL                                   | met          |
+| logic_reset                   | Unknown outputs after reset                               | 0         | 0          | 0          | 0          | RTL             | RTL                                   | met          |
+| flow_setup                    | Setup slack of the routed logic                           | 0 ns min  | 0.168 ns   | 0.168 ns   | 0.168 ns   | slow            | routed logic                          | met          |
+| flow_hold                     | Hold slack of the routed logic                            | 0 ns min  | 0.08 ns    | 0.08 ns    | 0.08 ns    | fast            | routed logic                          | met          |
+| flow_route                    | Routing, antenna and rule violations                      | 0         | 0          | 0          | 0          | final           | routed logic                          | met          |
+| resolve_time                  | Comparator resolves 50 and 125 mV                         | 3 ns      | 2.66 ns    | 2.66 ns    | 0.344 ns   | ss_cold         | extracted comparator                  | met          |
+| resolve_sign                  | Wrong comparator decisions                                | 0         | 0          | 0          | 0          | all             | extracted comparator                  | met          |
+| resolve_lsb                   | Comparator resolves 1 LSB near ground                     | 2 ns      | 2.51 ns    | 2.51 ns    | -0.511 ns  | ss_cold         | extracted comparator                  | missed, open |
+| track_error                   | Sampler tracking error 5 ns after a full step             | 0.1 LSB   | 0.0494 LSB | 0.0494 LSB | 0.0506 LSB | ss_cold         | schematic                             | met          |
+| hold_droop                    | Held differential change over 70 ns                       | 0.25 LSB  | 0.236 LSB  | 0.236 LSB  | 0.0143 LSB | ff_hot          | schematic                             | met          |
+| boundary_linearity            | Inputs near the tier bounds, from fitted line             | 3 LSB     | 0.704 LSB  | 0.704 LSB  | 2.3 LSB    | ff_hot          | extracted array and comparator        | met          |
+| offset_corners                | Comparator offset sigma, 30 samples at ss_cold and ff_hot | 5 mV      | 4.18 mV    | 4.14 mV    | 0.82 mV    | ff_hot          | extracted comparator                  | met          |
+| linearity_mismatch            | Distance from fitted line, 3 mismatch samples             | 3 LSB     | 0.607 LSB  | 0.31 LSB   | 2.39 LSB   | tt              | extracted array and comparator        | met          |
+| comparator_noise              | Comparator noise estimate from .noise                     | 340 uV    | 330.5 uV   | 330.5 uV   | 9.5 uV     | ff_hot          | extracted comparator                  | met          |
+| kick                          | Plate move with the first decision's sign                 | 0.15 LSB  | 0.0223 LSB | 0.0224 LSB | 0.128 LSB  | ff_hot          | model, extracted array and comparator | met          |
+| midscale_dnl                  | Worse DNL of codes 511 and 512, by bisection              | 0.3 LSB   | 0.148 LSB  | 0.148 LSB  | 0.152 LSB  | ff_hot          | extracted array and comparator        | met          |
+| operating_point               | Power-ups of 23 inputs without a direct operating point   | 0         | 0          | 0          | 0          | all             | extracted array and comparator        | met          |
+| rules_substrate_tie           | Farthest N+ point from a substrate tie (LU.b)             | 20 um     | 6.45 um    | 6.45 um    | 13.6 um    | layout          | drawn array and comparator            | met          |
+| rules_wide_space              | Space beside wide lines less the kit's space              | 0 um min  | 0 um       | 0 um       | 0 um       | layout          | drawn array and comparator            | met          |
+| weights                       | Worst group weight error, share of tier tolerance         | 0.1       | 0.0198     | 0.0198     | 0.0802     | ff_hot          | extracted array                       | met          |
+| weights_units                 | Worst group weight from its multiple of the unit step     | 0.05      | 0.0378     | 0.0378     | 0.0122     | ss_cold         | extracted array                       | met          |
+| weights_mismatch              | The same with 30 mismatch samples                         | 0.1       | 0.055      | 0.055      | 0.045      | tt              | extracted array                       | met          |
+| comparator resolve_time       | 50 and 125 mV on the comparator alone                     | 3 ns      | 2.66 ns    | 2.66 ns    | 0.341 ns   | ss_cold         | extracted comparator                  | met          |
+| comparator resolve_wells      | 50 and 125 mV with the n-wells added                      | 3 ns      | 2.74 ns    | 2.74 ns    | 0.264 ns   | ss_cold         | extracted comparator and wells        | met          |
+| comparator resolve_wells_sign | Wrong decisions with the n-wells added                    | 0         | 0          | 0          | 0          | all             | extracted comparator and wells        | met          |
 
 The rows from resolve_time on are the project's own, from its design review.
-`.ci/run` in a fresh clone at edd334b took 83 minutes on eight cores,
-against the 30 minutes aimed at, since the decks' time-step control and the
-mid-scale bench doubled the rows' time. It ended in 385 passed, 1 failed:
-the conversion deck at ss_cold, and the agreement bench's copy of it,
-stopped on a time reversal in the Icarus shim, so transfer, linearity and
-agreement have no figure at ss_cold. The 0.4 um tail of the comparator brought
-that on, so the cell is back at 0.5 um, with which every deck ran through
-before. resolve_wells then misses at ss_cold with 3.031 ns and stands in
-signoff/pending, and the comparator's figures in the table are those of the
-0.4 um tail (Design failures, 2.8). Rows with no "Before" are new. A run held to two cores was not made. resolve_lsb
-stays open after the attempts recorded in Design failures, sections 3.5 to
-3.8. The stretch rows are met. The model rows come from the model on block
-runs with the extracted array and comparator, the logic rows from RTL
-around the model, and the flow rows from the control logic routed in the
-kit's stock OpenROAD flow. Only a sign-off whose last line is SIGNOFF PASS
-is signed off. The macro's run ends in SIGNOFF OPEN, with every failure on
-the list in signoff/pending, and both block sign-offs end in SIGNOFF PASS.
+`.ci/run` ran twice in fresh clones with an empty HOME. Held to two cores
+(taskset) at c23c6a2 it took 90 minutes, the macro's sign-off 80 of them.
+There the array's configuration stopped on files that a run stopped by hand
+had left in the same path, and it takes 599 s on one core, so a clean run on
+two cores would take about 97 minutes, against the 100 aimed at and the 120
+at which a run is cut off. On eight cores at edb003e, which differs only in
+documents and in project rows of signoff/pending, it took 35 minutes and
+ended in 396 passed, 0 failed. The run folders of the macro's rows span 131
+thread-minutes against 344 at edd334b, since the
+whole-macro decks run at xtrtol 32 through the kit inverters that are the
+output stages of the bench's buffers, the offset deck steps at 20 ps and the
+mid-scale bench bisects from the ideal brackets (Design failures, 2.9). On
+that control the comparator's 0.4 um tail runs every deck through at ss_cold
+(2.8), so resolve_wells holds 3 ns there. resolve_lsb stays open after the
+attempts recorded in Design failures, sections 3.5 to 3.8. Outside CI, the
+noise estimate misses 340 uV at the crossing ff_wcs and stands in
+signoff/pending (Design failures, 3.11). The stretch rows are met. The model rows come from the model on block runs with the extracted
+array and comparator, the logic rows from RTL around the model, and the flow
+rows from the control logic routed in the kit's stock OpenROAD flow. Only a
+sign-off whose last line is SIGNOFF PASS is signed off. The macro's run ends
+in SIGNOFF OPEN, with every failure on the list in signoff/pending, and both
+block sign-offs end in SIGNOFF PASS.
 
 ## 3 Use
 
