@@ -324,6 +324,10 @@ sources.
    ends, and converts an end only where no middle has judged it, so a corner
    takes four runs of 14 conversions against five of 20. It read the same
    DNL as before, 0.0233, 0.0388 and 0.1484 LSB at tt, ss_cold and ff_hot.
+   Its first cut matched the bracket ends, which move to the inputs the runs
+   sampled, against the middles as given, which differ in the seventh digit,
+   so every end read as unjudged and each corner ran a fifth run. The bench
+   now keeps the sampled inputs, and no corner needs the fifth run.
 
    .ci/run held to two cores at c23c6a2 then took 90 minutes, 80 of them in
    the macro's sign-off, whose rows span 131 thread-minutes against 344
