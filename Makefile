@@ -13,7 +13,7 @@ JOBS    ?= $(shell nproc)
 PYTHON_EXE ?= python3
 export PYTHON_EXE
 
-.PHONY: all test test-measure signoff convert sim crossings converged fresh-seeds layout clean
+.PHONY: all test test-measure signoff convert sim crossings converged offset-seeds fresh-seeds layout clean
 
 all: cosim
 
@@ -49,7 +49,7 @@ build/layout/%.gds: layout/%.tcl
 test: test-logic test-measure test-model test-rules test-figures
 
 # Every file runs even after a failure, and the recipe fails at the end.
-MEASURE_TESTS := measure area blocks substrate operating_point fresh_seeds
+MEASURE_TESTS := measure area blocks substrate operating_point offset_seeds
 FIGURE_TESTS  := tests/flow/flow.test tests/logic/logic_bench.test
 
 test-measure:
@@ -96,12 +96,20 @@ crossings: all layout
 converged: all layout
 	tclsh scripts/converged.tcl $(CORNERS)
 
-# Comparator offset on many samples of a seed no design step used, outside
-# CI, as make fresh-seeds SEED=20261225 SAMPLES=200
+# Comparator offset sigma on the sign-off's samples 1 to 330 at every
+# corner, outside CI, failing where a corner misses the specification's
+# 5 mV. OFFSET_BENCH=offset_extracted runs the drawn comparator.
+OFFSET_BENCH   ?= offset
+OFFSET_SAMPLES ?= 330
+offset-seeds: all layout
+	tclsh scripts/offset_seeds.tcl 0 $(OFFSET_SAMPLES) $(JOBS) $(OFFSET_BENCH)
+
+# The same on many samples of a seed no design step used, outside CI, as
+# make fresh-seeds SEED=20261225 SAMPLES=200
 SAMPLES ?= 200
 fresh-seeds: all layout
 	@test -n "$(SEED)" || { echo "give SEED, a seed that no design step used"; exit 1; }
-	tclsh scripts/fresh_seeds.tcl $(SEED) $(SAMPLES) $(JOBS)
+	tclsh scripts/offset_seeds.tcl $(SEED) $(SAMPLES) $(JOBS) $(OFFSET_BENCH)
 
 # The macro, then each drawn block's own configuration, then the substrate
 # of every drawn block's extraction as its sign-off simulated it

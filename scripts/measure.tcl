@@ -548,25 +548,37 @@ proc measure::well_capacitance {text} {
     return $result
 }
 
-# A netlist with one capacitor a net from the dict of net and farads to the
-# ground net, inside the subcircuit of the cell, ahead of its .ends. The cell
-# and every net must be in the netlist.
-proc measure::with_wells {text cell wells ground} {
-    set lines [split $text \n]
+# Line numbers of the first and last line of a subcircuit, or an error
+proc measure::subcircuit_span {lines cell} {
     set start ""
-    set end ""
     for {set k 0} {$k < [llength $lines]} {incr k} {
         set line [string tolower [string trim [lindex $lines $k]]]
         if {$start eq "" && [regexp "^\\.subckt\\s+[string tolower $cell]\\s" "$line "]} {
             set start $k
         } elseif {$start ne "" && [regexp {^\.ends\M} $line]} {
-            set end $k
-            break
+            return [list $start $k]
         }
     }
-    if {$start eq "" || $end eq ""} {
-        error "the netlist has no subcircuit $cell"
+    error "the netlist has no subcircuit $cell"
+}
+
+# Port names of a subcircuit, continuation lines joined, lower case
+proc measure::subcircuit_ports {lines cell} {
+    lassign [subcircuit_span $lines $cell] start end
+    set head [lindex $lines $start]
+    for {set k [expr {$start + 1}]} {$k < $end && [string match +* [lindex $lines $k]]} {incr k} {
+        append head " " [string range [lindex $lines $k] 1 end]
     }
+    set words [lrange [regexp -all -inline {\S+} [string tolower $head]] 2 end]
+    return [lsearch -all -inline -not -glob $words *=*]
+}
+
+# A netlist with one capacitor a net from the dict of net and farads to the
+# ground net, inside the subcircuit of the cell, ahead of its .ends. The cell
+# and every net must be in the netlist.
+proc measure::with_wells {text cell wells ground} {
+    set lines [split $text \n]
+    lassign [subcircuit_span $lines $cell] start end
     set body [string tolower [join [lrange $lines $start [expr {$end - 1}]] " "]]
     set added {}
     foreach net [concat [list $ground] [dict keys $wells]] {
@@ -578,6 +590,23 @@ proc measure::with_wells {text cell wells ground} {
         lappend added [format "cwell_%s %s %s %.6g" $net $net $ground $farads]
     }
     return [join [concat [lrange $lines 0 [expr {$end - 1}]] $added [lrange $lines $end end]] \n]
+}
+
+# A netlist with the subcircuit of the cell replaced by the one that the
+# definition text holds, which must have the same ports in the same order.
+proc measure::with_cell {text cell definition} {
+    set lines [split $text \n]
+    set own [split $definition \n]
+    lassign [subcircuit_span $lines $cell] start end
+    lassign [subcircuit_span $own $cell] own_start own_end
+    set ports [subcircuit_ports $lines $cell]
+    set own_ports [subcircuit_ports $own $cell]
+    if {$ports ne $own_ports} {
+        error "$cell has ports '$own_ports' in the definition and '$ports' in the netlist"
+    }
+    return [join [concat [lrange $lines 0 [expr {$start - 1}]] \
+                         [lrange $own $own_start $own_end] \
+                         [lrange $lines [expr {$end + 1}] end]] \n]
 }
 
 # -----------------------------------------------------------------------------

@@ -29,7 +29,8 @@ set sources {
     operating_point  "extracted array and comparator"
     midscale         "extracted array and comparator"
     weights          "extracted array"
-    offset           "extracted comparator"
+    offset           schematic
+    offset_extracted "extracted comparator"
     startup          "extracted comparator"
     resolve          "extracted comparator"
     wells            "extracted comparator and wells"

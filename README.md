@@ -138,11 +138,14 @@ make test
 `make signoff` runs the whole sign-off, and `make sim BENCH=settling
 CORNER=ss_cold` runs one bench at one corner. `make layout` runs each drawn
 cell's Magic script in layout/ into build/layout, which the sign-off needs.
-`.ci/run` does what CI does. Three runs stand outside CI. `make crossings`
+`.ci/run` does what CI does. Four runs stand outside CI. `make crossings`
 runs the shortest benches at the crossing corners, `make converged`
 converts the eight inputs again with the decks' time-step control halved,
-and `make fresh-seeds SEED=N` gives the comparator's offset on 200 samples
-of a seed that no design step used.
+`make offset-seeds` gives the comparator's offset sigma on the schematic
+over samples 1 to 330 at each corner and fails where one misses 5 mV, and
+`make fresh-seeds SEED=N` gives it on 200 samples of a seed that no design
+step used. `OFFSET_BENCH=offset_extracted` runs either on the extracted
+comparator.
 
 ## 4 Tools
 
