@@ -1018,6 +1018,71 @@ sources.
    integrating nodes that costs little at ss_cold, are the next steps. The
    miss stands in signoff/pending under its crossing key.
 
+3.12 Offset of the schematic without its wiring
+   The specification's offset row names the schematic. Once the comparator
+   was drawn, the rows offset and offset_corners ran on its extraction,
+   which the design review had taken as the harsher case, and its schematic
+   carried no wire loads. Run on its schematic, the offset bench read 4.950,
+   5.151 and 6.004 mV at tt, ss_cold and ff_hot on samples 1 to 330, and
+   6.00 mV at ff_hot on the sign-off's samples 1 to 30, where the extraction
+   read 3.800, 3.909 and 4.319 mV and 4.18 mV (``make offset-seeds``, with
+   ``OFFSET_BENCH=offset_extracted`` for the extraction, 26 December 2026).
+
+   The latch PMOS set most of the offset (3.10). The capacitance of the
+   integrating and latch nodes sets how long the pair integrates before the
+   latch parts, and with it the gain ahead of the latch's mismatch. The
+   drawn cell carries 14.8 fF of wiring on each integrating node and 9.8 fF
+   on each latch node, which the bare schematic lacked.
+
+   Three steps led to the fix. The extraction's couplings, written into
+   the schematic as cparasitic elements, were refused by the LVS of the
+   comparator's sign-off, which takes them as elements that can't be drawn.
+   With them the resolve bench took 3.04 ns for 50 mV at ss_cold, against
+   2.66 ns on the extraction, since the kit's MOS model, at its default
+   pre_layout=1, widens the overlap capacitance to stand for the wiring
+   that the loads then carried a second time. At ss_cold a strobe within
+   microvolts of the trip point was still unresolved at the register edge
+   in 28 of the 330 searches, and two of them read as crossed decisions.
+   Those loads with pre_layout=0 took 2.58 ns. The offset bench now puts
+   the schematic in place of the extraction with every capacitor of the
+   extraction as its wire load and pre_layout=0 on each MOS, as the
+   extraction's devices have it, while the cell file keeps its devices
+   alone for LVS. The table gives the resolve deck at ss_cold on each
+   netlist (``signoff sim signoff/sirca.toml resolve --corner ss_cold``
+   with and without ``--schematic``, and that run's deck on the edited
+   netlists in ngspice, 26 December 2026).
+
+   ====================================================  ========  ========
+   Netlist                                               50 mV     1 LSB
+   ====================================================  ========  ========
+   Schematic without wiring                              2.249 ns  2.199 ns
+   Schematic, cparasitic loads, pre_layout=1             3.041 ns  2.985 ns
+   Schematic, cparasitic loads, pre_layout=0             2.580 ns  2.415 ns
+   Schematic, the extraction's capacitors, pre_layout=0  2.511 ns  2.336 ns
+   Extraction                                            2.656 ns  2.511 ns
+   Extraction without its capacitors                     1.953 ns  1.824 ns
+   ====================================================  ========  ========
+
+   The schematic with the drawn wiring still resolves 0.15 ns sooner than
+   the extraction. The kit's model gives a multi-finger device less fringe
+   capacitance than its fingers apart, which the extraction lists one by
+   one. A latch PMOS of four fingers showed 6.28 fF of gate capacitance as
+   one device and 7.04 fF as four (ngspice at ss_cold, 26 December 2026).
+   The table gives the offset sigma on samples 1 to 330 (``make
+   offset-seeds`` of 26 December 2026).
+
+   ========  ===================  =====================  ==========
+   Corner    Schematic, no wires  Schematic with wiring  Extraction
+   ========  ===================  =====================  ==========
+   tt        4.950 mV             3.567 mV               3.800 mV
+   ss_cold   5.151 mV             3.273 mV               3.909 mV
+   ff_hot    6.004 mV             4.424 mV               4.319 mV
+   ========  ===================  =====================  ==========
+
+   No strobe of the 990 searches on the schematic with the drawn wiring was
+   unresolved. The extraction renames the devices, so its samples are
+   other draws than the schematic's.
+
 4. Logic
 --------
 

@@ -609,6 +609,57 @@ proc measure::with_cell {text cell definition} {
                          [lrange $lines [expr {$end + 1}] end]] \n]
 }
 
+# A cell's schematic subcircuit back-annotated with its extraction: every
+# capacitor of the extraction goes in ahead of the schematic's .ends, and
+# every kit MOS of the schematic takes pre_layout=0, as the extraction's do,
+# since the default of 1 widens the overlap capacitance to stand for the
+# wiring that the capacitors now carry. Each capacitor must join nets of the
+# schematic, and the extraction must hold devices and capacitors only.
+proc measure::back_annotated {schematic extraction cell} {
+    set own [split $schematic \n]
+    lassign [subcircuit_span $own $cell] start end
+    set body {}
+    set nets [subcircuit_ports $own $cell]
+    set devices 0
+    foreach line [lrange $own [expr {$start + 1}] [expr {$end - 1}]] {
+        if {[regexp -nocase {^x} $line]} {
+            set words [regexp -all -inline {\S+} $line]
+            lappend nets {*}[string tolower [lrange $words 1 4]]
+            if {[regexp -nocase {^sg13_lv_[np]mos$} [lindex $words 5]]} {
+                if {[regexp -nocase {\mpre_layout\s*=} $line]} {
+                    error "[lindex $words 0] sets pre_layout already"
+                }
+                set line [regsub {^(\s*(?:\S+\s+){5}\S+)} $line {\1 pre_layout=0}]
+                incr devices
+            }
+        }
+        lappend body $line
+    }
+    if {$devices == 0} {
+        error "the schematic of $cell holds no kit MOS"
+    }
+
+    set lines [split $extraction \n]
+    lassign [subcircuit_span $lines $cell] first last
+    set capacitors {}
+    foreach line [lrange $lines [expr {$first + 1}] [expr {$last - 1}]] {
+        if {[regexp {^\s*(\*|$)} $line] || [regexp -nocase {^x} $line]} continue
+        if {![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+\S+\s*$} $line -> a b]} {
+            error "unread line in the extraction of $cell: $line"
+        }
+        foreach net [list $a $b] {
+            if {[string tolower $net] ni $nets} {
+                error "the extraction couples net $net, which the schematic of $cell lacks"
+            }
+        }
+        lappend capacitors $line
+    }
+    if {[llength $capacitors] == 0} {
+        error "the extraction of $cell holds no capacitor"
+    }
+    return [join [concat [list [lindex $own $start]] $body $capacitors [list [lindex $own $end]]] \n]
+}
+
 # -----------------------------------------------------------------------------
 # Comparator noise
 # -----------------------------------------------------------------------------

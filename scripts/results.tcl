@@ -29,7 +29,7 @@ set sources {
     operating_point  "extracted array and comparator"
     midscale         "extracted array and comparator"
     weights          "extracted array"
-    offset           schematic
+    offset           "schematic, drawn wiring"
     offset_extracted "extracted comparator"
     startup          "extracted comparator"
     resolve          "extracted comparator"
