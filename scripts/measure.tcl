@@ -624,7 +624,8 @@ proc measure::back_annotated {schematic extraction cell} {
     foreach line [lrange $own [expr {$start + 1}] [expr {$end - 1}]] {
         if {[regexp -nocase {^x} $line]} {
             set words [regexp -all -inline {\S+} $line]
-            lappend nets {*}[string tolower [lrange $words 1 4]]
+            set terminals [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+            lappend nets {*}[string tolower [lrange $terminals 0 end-1]]
             if {[regexp -nocase {^sg13_lv_[np]mos$} [lindex $words 5]]} {
                 if {[regexp -nocase {\mpre_layout\s*=} $line]} {
                     error "[lindex $words 0] sets pre_layout already"
